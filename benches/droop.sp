@@ -1,0 +1,49 @@
+dark droop of one pixel over an exposure with the checks running
+.include benches/frame_timing.spice
+.include benches/photodiode.spice
+
+* supply and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vreset_level vrst_source 0 1.0
+rreset_level vrst_source vrst 1k
+* vth sits 100 mV below vrst, so a dark pixel never trips a check
+.param vth_level=0.9
+vthreshold vth_source 0 {vth_level}
+rthreshold vth_source vth 1k
+
+* pixel 1, dark
+xpixel vdd 0 vrst vth sense column reset_n row_reset1 cond_reset sleep strobe update
++ write1 write2 write3 select1 e1 e2 e3 pixel
+xphotodiode sense 0 photodiode iph1=0 iph2=0
+
+* column load
+xbias vdd 0 bias_on column column_bias
+xhold vdd 0 column sample_signal1 sample_signal2 sample_signal3 sample_signal4
++ sample_reset1 sample_reset2 sample_reset3 sample_reset4
++ read1 read2 read3 read4 clear vsig vrst_out sample_hold
+cwire_column column 0 25f
+cwire_sense sense 0 0.5f
+cload_vsig vsig 0 50f
+cload_vrst_out vrst_out 0 50f
+
+* Runs with the project's gmin = 1e-15. The default 1e-12 sits across the
+* photodiode and adds picoamps of leakage that no real junction has.
+.save v(sense) v(e1) v(e2) v(e3)
+* Skip the operating point, which fails at gmin = 1e-15 with the latches
+* undecided. The frame reset sets the pixel up long before the window opens.
+.tran 10n {frame1_select_on1 + 100n} uic
+
+* the window opens 0.2 us after the reset_n release and closes at select-on
+.meas tran sense_open find v(sense) at={frame1_start + 200n}
+.meas tran sense_close find v(sense) at={frame1_select_on1}
+.meas tran droop_mv param='abs(sense_open - sense_close) * 1000'
+.meas tran e1_close find v(e1) at={frame1_select_on1}
+.meas tran e2_close find v(e2) at={frame1_select_on1}
+.meas tran e3_close find v(e3) at={frame1_select_on1}
+.meas tran resets param='(e1_close > vdd/2) + (e2_close > vdd/2) + (e3_close > vdd/2)'
+.control
+run
+rusage time
+.endc
+.end

@@ -1,0 +1,144 @@
+pixel comparator trip point against vth, by bisection
+.include benches/photodiode.spice
+
+* The sense node moves by fC. With the default chgtol the photodiode junction stalled
+* the time step in some runs.
+.option chgtol=1e-15
+
+.param drop=0.1
+.param vth_level=0.93
+
+* supplies and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vground vss 0 0
+vreset_source vrst_source 0 1.0
+rreset vrst_source vrst 1k
+vth_source vth_source 0 {vth_level}
+rth vth_source vth 1k
+
+* frame reset from the start, then one check at 1 us
+vrow row_source 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
+vreset_n reset_n_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
+vsleep sleep_source 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0)
+vstrobe strobe_source 0 pwl(0 0 1u 0 1.001u {vdd})
+rrow row_source row_reset 2k
+rreset_n reset_n_source reset_n 2k
+rsleep sleep_source sleep 2k
+rstrobe strobe_source strobe 2k
+rcond cond_reset 0 2k
+rupdate update 0 2k
+rwrite1 write1 0 2k
+rwrite2 write2 0 2k
+rwrite3 write3 0 2k
+rselect select 0 2k
+
+* pixel, its photodiode, the column's off sink and the exponent loads
+xdut vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xphoto sense vss photodiode iph1=0 iph2={drop*22f/0.55u} tstep=0.45u
+ccolumn column 0 100f
+xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u
+xsink_enable sink_foot vss vss vss sg13_lv_nmos w=2u l=0.13u
+ce1 e1 0 5f
+ce2 e2 0 5f
+ce3 e3 0 5f
+
+.save v(sense) v(vdd) v(vth) v(xdut.below) v(xdut.above)
+.control
+setplot const
+
+* the first two runs check that the flip lies inside the bracket
+let low = 0
+let high = 0.25
+let good = 0
+let runs = 0
+let step = 0
+while step < 11
+  let drop_now = (low + high) / 2
+  if step = 0
+    let drop_now = low
+  end
+  if step = 1
+    let drop_now = high
+  end
+  alterparam drop = $&drop_now
+  reset
+  let runs = runs + 1
+  tran 10n 1.1u
+
+  meas tran post_level find v(sense) at=0.44u
+  meas tran supply find v(vdd) at=0.44u
+  meas tran threshold find v(vth) at=0.44u
+  meas tran sense_level find v(sense) at=0.999u
+  meas tran decision find v(xdut.below) at=1.09u
+  meas tran decision_n find v(xdut.above) at=1.09u
+  set run_plot = $curplot
+  setplot const
+  let post_level = {$run_plot}.post_level
+  let supply = {$run_plot}.supply
+  let threshold = {$run_plot}.threshold
+  let sense_level = {$run_plot}.sense_level
+  let decision = {$run_plot}.decision
+  let decision_n = {$run_plot}.decision_n
+  destroy {$run_plot}
+
+  let below = 0
+  let above = 0
+  if decision > 0.9 * supply
+    if decision_n < 0.1 * supply
+      let below = 1
+    end
+  end
+  if decision < 0.1 * supply
+    if decision_n > 0.9 * supply
+      let above = 1
+    end
+  end
+  if step = 0
+    if above = 1
+      let good = good + 1
+      let sense_above = sense_level
+    end
+  end
+  if step = 1
+    if below = 1
+      let good = good + 1
+      let sense_below = sense_level
+    end
+  end
+  * a balanced latch means the sense level sits on the trip point
+  if step > 1
+    if below = 1
+      let good = good + 1
+      let high = drop_now
+      let sense_below = sense_level
+    end
+    if above = 1
+      let good = good + 1
+      let low = drop_now
+      let sense_above = sense_level
+    end
+    if below + above = 0
+      let good = good + 1
+      let sense_above = sense_level
+      let sense_below = sense_level
+      let step = 11
+    end
+  end
+  let step = step + 1
+end
+
+if good = runs
+  let trip = (sense_above + sense_below) / 2
+  let offset_mv = 1000 * (trip - threshold)
+  let post_reset_mv = 1000 * (post_level - 1.0)
+  let trip_mv = 1000 * (post_level - trip)
+  echo "offset_mv = $&offset_mv"
+  echo "post_reset_mv = $&post_reset_mv"
+  echo "trip_mv = $&trip_mv"
+else
+  echo "bisection failed after $&good valid decisions"
+end
+rusage time
+.endc
+.end

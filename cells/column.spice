@@ -1,0 +1,57 @@
+* tidal-snap column: four pixels, bias, sample-and-hold
+
+.subckt column vdd vss vrst vth sense1 sense2 sense3 sense4
++ reset_n cond_reset sleep strobe update write1 write2 write3
++ row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4
++ bias_on sample_signal1 sample_signal2 sample_signal3 sample_signal4
++ sample_reset1 sample_reset2 sample_reset3 sample_reset4
++ read1 read2 read3 read4 clear vsig vrst_out
++ e1_p1 e2_p1 e3_p1 e1_p2 e2_p2 e3_p2 e1_p3 e2_p3 e3_p3 e1_p4 e2_p4 e3_p4
+
+* pixels
+xpixel1 vdd vss vrst vth sense1 column reset_n row_reset1 cond_reset sleep strobe update
++ write1 write2 write3 select1 e1_p1 e2_p1 e3_p1 pixel
+xpixel2 vdd vss vrst vth sense2 column reset_n row_reset2 cond_reset sleep strobe update
++ write1 write2 write3 select2 e1_p2 e2_p2 e3_p2 pixel
+xpixel3 vdd vss vrst vth sense3 column reset_n row_reset3 cond_reset sleep strobe update
++ write1 write2 write3 select3 e1_p3 e2_p3 e3_p3 pixel
+xpixel4 vdd vss vrst vth sense4 column reset_n row_reset4 cond_reset sleep strobe update
++ write1 write2 write3 select4 e1_p4 e2_p4 e3_p4 pixel
+
+* readout
+xbias vdd vss bias_on column column_bias
+xhold vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_signal4
++ sample_reset1 sample_reset2 sample_reset3 sample_reset4
++ read1 read2 read3 read4 clear vsig vrst_out sample_hold
+
+* vth decoupling
+* About 490 fF holds vth within a few mV while four comparators kick it at once.
+xvth_decoupling vth vss cap_cmim w=18u l=18u
+
+* estimated wire loads
+* A 4-pixel column of about 60 um with the readout below it. Shared lines run the
+* whole column, row lines one pixel.
+cwire_column column vss 25f
+cwire_vth vth vss 8f
+cwire_vrst vrst vss 8f
+cwire_reset_n reset_n vss 10f
+cwire_cond_reset cond_reset vss 10f
+cwire_sleep sleep vss 10f
+cwire_strobe strobe vss 10f
+cwire_update update vss 10f
+cwire_write1 write1 vss 10f
+cwire_write2 write2 vss 10f
+cwire_write3 write3 vss 10f
+cwire_row_reset1 row_reset1 vss 3f
+cwire_row_reset2 row_reset2 vss 3f
+cwire_row_reset3 row_reset3 vss 3f
+cwire_row_reset4 row_reset4 vss 3f
+cwire_select1 select1 vss 3f
+cwire_select2 select2 vss 3f
+cwire_select3 select3 vss 3f
+cwire_select4 select4 vss 3f
+cwire_sense1 sense1 vss 0.5f
+cwire_sense2 sense2 vss 0.5f
+cwire_sense3 sense3 vss 0.5f
+cwire_sense4 sense4 vss 0.5f
+.ends column

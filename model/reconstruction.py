@@ -1,0 +1,108 @@
+"""Photocurrent reconstruction from a pixel's exponent and mantissa."""
+
+import pathlib
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+EXPOSURE_US = 64.0
+TIMING_TABLE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml"
+
+
+@dataclass(frozen=True)
+class FrameTiming:
+    """Frame times in us from the frame reset release."""
+
+    checks: tuple          # strobe rise of each check, tk
+    reset_release: tuple   # tr(n) for n = 0 .. number of checks
+    signal_sample: tuple   # ts(p), end of each pixel's signal sample
+    delta: tuple           # dt(p), delta reset release to end of reset sample
+
+    def integration_us(self, pixel, resets):
+        if not 1 <= pixel <= len(self.signal_sample):
+            raise ValueError(f"pixel {pixel} is not in 1..{len(self.signal_sample)}")
+        if not 0 <= resets <= len(self.checks):
+            raise ValueError(f"{resets} resets is not in 0..{len(self.checks)}")
+        return self.signal_sample[pixel - 1] - self.reset_release[resets] - self.delta[pixel - 1]
+
+
+def load_timing(path=TIMING_TABLE):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    try:
+        marks = table["marks"]
+        signals = table["signals"]
+        low_pulses = sorted(signals["reset_n"]["pulses"])
+        pixels = sorted(int(name[2:]) for name in marks if name.startswith("ts"))
+        checks = tuple(float(marks[f"check{k}"]) for k in (1, 2, 3))
+        signal_sample = tuple(float(marks[f"ts{p}"]) for p in pixels)
+        delta_starts = [float(marks[f"delta{p}"]) for p in pixels]
+        reset_samples = [sorted(signals[f"sample_reset{p}"]["pulses"]) for p in pixels]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: timing table lacks {error}") from None
+
+    def release_after(time):
+        for start, end in low_pulses:
+            if start >= time:
+                return float(end)
+        raise ValueError(f"{path}: no reset_n pulse after {time} us")
+
+    frame_release = [end for start, end in low_pulses if start < 0.0 <= end]
+    if len(frame_release) != 1:
+        raise ValueError(f"{path}: no frame reset release at t = 0")
+    reset_release = (float(frame_release[0]),) + tuple(release_after(t) for t in checks)
+    delta = tuple(float(samples[-1][1]) - release_after(start)
+                  for samples, start in zip(reset_samples, delta_starts))
+    return FrameTiming(checks, reset_release, signal_sample, delta)
+
+
+def reset_count(bits):
+    """Number of resets from the exponent bits (e1, e2, e3), a thermometer code."""
+    bits = [int(bit) for bit in bits]
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"exponent {bits} is not binary")
+    count = sum(bits)
+    if bits != [1] * count + [0] * (len(bits) - count):
+        raise ValueError(f"exponent {bits} is not a thermometer code")
+    return count
+
+
+def scaled_mantissa(mantissa, pixel, resets, timing):
+    """Mantissa referred to the whole exposure, m T / t_int."""
+    return mantissa * EXPOSURE_US / timing.integration_us(pixel, resets)
+
+
+@dataclass(frozen=True)
+class Fit:
+    gain: float
+    offset: float
+
+    def __call__(self, scaled):
+        # The offset is taken after scaling, because sense-node leakage adds a
+        # current, which T / t_int would otherwise multiply by up to 9.
+        return self.gain * np.asarray(scaled) - self.offset
+
+
+def fit_two_point(scaled, currents):
+    """Gain and offset through the lowest and the highest current."""
+    scaled = np.asarray(scaled, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if scaled.shape != currents.shape or scaled.size < 2:
+        raise ValueError("need matching scaled mantissas and currents, two or more")
+    low, high = int(np.argmin(currents)), int(np.argmax(currents))
+    if scaled[high] == scaled[low]:
+        raise ValueError("the fit points have equal mantissas")
+    gain = (currents[high] - currents[low]) / (scaled[high] - scaled[low])
+    return Fit(gain, gain * scaled[low] - currents[low])
+
+
+def reconstruction_error_pct(scaled, currents):
+    """Largest relative error of the currents between the two fit points, in %."""
+    currents = np.asarray(currents, dtype=float)
+    fit = fit_two_point(scaled, currents)
+    inner = (currents > currents.min()) & (currents < currents.max())
+    if not inner.any():
+        raise ValueError("no current lies between the fit points")
+    error = (fit(np.asarray(scaled, dtype=float)) - currents) / currents
+    return float(100 * np.max(np.abs(error[inner])))

@@ -1,0 +1,7 @@
+# Pixel benches stopped by the photodiode junction
+
+**Symptom.** Some runs stopped with "timestep too small" in the photodiode junction (xphoto.xjunction), either on a reset edge or at strobe, in some mismatch samples and corners only.
+
+**Cause.** The sense node moves by fC on a node with pA currents, below the default charge and current tolerances. Newton iterations on the junction's series-resistance node then failed to converge on a fast edge.
+
+**Fix.** The offset and wakeup decks set chgtol to 1e-15. The shift and sleep decks, which stopped at slow and fast even then, set chgtol to 1e-16 and abstol to 1e-15. The decks also start with the reset active from the operating point instead of ramping the supply, because a supply ramp left sense floating and hit the same stop.

@@ -1,0 +1,13 @@
+# Read-noise bench problems
+
+## Diode series resistance
+
+The first reset figure was 3.2 times kT/C. The kit diode keeps its junction capacitance behind 8 kOhm (area part) and 80 kOhm (perimeter part), so above about 1 GHz the sense pin shows that resistance's thermal noise, and integration to 100 GHz added about 2 mV rms that no sample ever holds. The bench now reads the sense node through a noiseless observer whose pole sits ten times above the reset pole found by an ac run. This costs about 5% of the variance.
+
+## Operating point
+
+With two pixels in one deck (one in reset, one reading out), the operating point failed at every gmin and source step and fell back to a transient operating point, which changed from run to run and made one slow run fail. The bench now uses one pixel and swaps its reset controls with alter between the runs, and sets itl1 to 300. The remaining fallbacks happen in the reset configuration only and give repeatable figures.
+
+## Figure over the stretch limit
+
+The estimate is 0.89 mV at tt, 0.82 mV at slow and 0.98 mV at fast against the stretch limit of 0.8 mV. The reset part is 0.56 mV for each of the two samples at tt, which is 1.29 times kT/(22 fF) and above the budget of 0.45 mV. The chain part is 0.28 mV for each sample at the sense node, so 0.40 mV for two against a budget of 0.3 mV. The hold noise is 1.5 times kT/C of the 234 fF hold because the follower and sink add to the switch's own noise. Larger holds would lower the chain part but slow the column, since the sink slews them at 1 uA.
