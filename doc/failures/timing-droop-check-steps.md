@@ -11,4 +11,4 @@ At check 1 the global device's mid node sits at 1.157 V, is pulled to vrst (1.00
 | fast, vdd 1.08 V | 10.8 |
 | tt | 30.2 |
 
-The fix belongs to the pixel (mid-node charge and the own device), so it is not fixed here. Note that the gmin = 1e-12 run reads lower only because its false photodiode leakage pulls the node down against the steps.
+The fix was made in the pixel. The global reset device is now short (0.15/0.13 um), so reset_n's rising edge lifts the mid node only to about 1.15 V and the own device stays off (see the note on the mid-node kick), and the comparator's tail is held at vdd while asleep (see the note on kickback). With that pixel the droop bench gave 5.5 mV at fast (`signoff sim` droop at fast, schematic). Note that the gmin = 1e-12 run reads lower only because its false photodiode leakage pulls the node down against the steps.
