@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Analysis time of every bench run under a signoff output folder."""
+"""Time that ngspice spent in the analyses of every bench run under a signoff folder."""
 
 import pathlib
 import re
@@ -13,7 +13,8 @@ def collect(folder):
     for log in sorted(pathlib.Path(folder).glob("**/spec/*/*/run.log")):
         bench, run = log.parent.parent.name, log.parent.name
         found = PATTERN.findall(log.read_text(errors="replace"))
-        times.setdefault(bench, []).append((run, float(found[-1]) if found else None))
+        # each analysis prints its own time, so a search deck prints many
+        times.setdefault(bench, []).append((run, sum(map(float, found)) if found else None))
     return times
 
 

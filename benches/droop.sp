@@ -32,18 +32,26 @@ cload_vrst_out vrst_out 0 50f
 .save v(sense) v(e1) v(e2) v(e3)
 * Skip the operating point, which fails at gmin = 1e-15 with the latches
 * undecided. The frame reset sets the pixel up long before the window opens.
-.tran 10n {frame1_select_on1 + 100n} uic
+.tran 10n {frame1_select_on1 + 100n} 0 50n uic
 
 * the window opens 0.2 us after the reset_n release and closes at select-on
-.meas tran sense_open find v(sense) at={frame1_start + 200n}
-.meas tran sense_close find v(sense) at={frame1_select_on1}
-.meas tran droop_mv param='abs(sense_open - sense_close) * 1000'
-.meas tran e1_close find v(e1) at={frame1_select_on1}
-.meas tran e2_close find v(e2) at={frame1_select_on1}
-.meas tran e3_close find v(e3) at={frame1_select_on1}
-.meas tran resets param='(e1_close > vdd/2) + (e2_close > vdd/2) + (e3_close > vdd/2)'
+.csparam window_open={frame1_start + 200n}
+.csparam window_close={frame1_select_on1}
+
 .control
 run
 rusage time
+meas tran sense_open find v(sense) at=$&window_open
+meas tran sense_close find v(sense) at=$&window_close
+let droop_mv = abs(sense_open - sense_close) * 1000
+meas tran e1_close find v(e1) at=$&window_close
+meas tran e2_close find v(e2) at=$&window_close
+meas tran e3_close find v(e3) at=$&window_close
+let resets = (e1_close gt 0.5) + (e2_close gt 0.5) + (e3_close gt 0.5)
+if resets eq 0
+  echo "droop_mv = $&droop_mv"
+else
+  echo "droop: the dark pixel was reset at a check, so its droop is not measured"
+end
 .endc
 .end

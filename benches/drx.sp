@@ -81,6 +81,7 @@ while step lt 9
   alterparam current_plain = $&try_plain
   reset
   run
+  rusage time
   let run_end = time[length(time)-1]
   if run_end lt signal_sample
     echo "drx: the run at step $&step stopped at $&run_end s"
@@ -139,6 +140,5 @@ if failed eq 0 and ratio_checked lt 1.01 and ratio_plain lt 1.01
 else
   echo "drx: no extension figure, the search failed or did not reach 1%"
 end
-rusage time
 .endc
 .end

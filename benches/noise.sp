@@ -67,12 +67,17 @@ cprobe probe 0 1p
 * Gmin stepping needs more than the default 100 iterations with gmin at 1e-15.
 .options itl1=300
 
+* The project's 1e15 Ohm shunts on every node would add their own thermal noise.
+* .noise is linear and needs no help to converge, so we set them out of reach.
+.options rshunt=1e30
+
 .control
 let kelvin_now = $temp + 273.15
 let kt = boltz*kelvin_now
 
 * reset pole
 ac dec 40 10k 100G
+rusage time
 let reset_response = mag(v(sense))/mag(v(sense)[0])
 let k = 0
 let reset_pole = 0
@@ -93,6 +98,7 @@ let observer_cap = 1/(2*pi*1e3*10*reset_pole)
 alter cobserve = observer_cap
 
 noise v(settled) vreset_level dec 20 10k 100G
+rusage time
 set reset_rms = "$&onoise_total"
 
 alter rreset_n_on = 2k
@@ -101,11 +107,13 @@ alter rrow_reset_on = 1e12
 alter rrow_reset_off = 2k
 alter rsense = 1k
 noise v(xhold.signal1) vsense dec 20 10k 100G
+rusage time
 set hold_rms = "$&onoise_total"
 let chain_gain = noise3.onoise_spectrum[0]/noise3.inoise_spectrum[0]
 set chain_gain = "$&chain_gain"
 
 noise v(probe) vprobe dec 20 10k 100G
+rusage time
 set probe_rms = "$&onoise_total"
 
 let chain_rms = $hold_rms/$chain_gain
@@ -138,6 +146,5 @@ else
   let chain_noise_mv = 1000*chain_rms
   print read_noise_mv reset_noise_mv chain_noise_mv
 end
-rusage time
 .endc
 .end

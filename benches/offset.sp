@@ -65,6 +65,7 @@ while step < 11
   reset
   let runs = runs + 1
   tran 10n 1.1u
+  rusage time
 
   meas tran post_level find v(sense) at=0.44u
   meas tran supply find v(vdd) at=0.44u
@@ -139,6 +140,5 @@ if good = runs
 else
   echo "bisection failed after $&good valid decisions"
 end
-rusage time
 .endc
 .end

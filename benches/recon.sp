@@ -88,6 +88,7 @@ cexponent12 e3_p4 0 5f
 
 .control
 run
+rusage time
 
 * power from every source, control lines included
 let power = -v(vdd_source)*i(vsupply) - v(vrst_source)*i(vreset_ref) - v(vth_source)*i(vthreshold)
@@ -115,6 +116,5 @@ linearize v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v
 set wr_singlescale
 set wr_vecnames
 wrdata recon_waves.txt v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
-rusage time
 .endc
 .end

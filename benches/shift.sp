@@ -64,6 +64,7 @@ while level < 2
     alterparam cycle = $&with_cycle
     reset
     tran 10n 3.6u
+    rusage time
     meas tran before find v(sense) at=1.5u
     meas tran after find v(sense) at=3.5u
     meas tran flag_level find v(xdut.flag) at=3.5u
@@ -96,6 +97,5 @@ if valid = 4
 else
   echo "F did not stay at 0, so the shift was not measured"
 end
-rusage time
 .endc
 .end

@@ -50,6 +50,7 @@ ce3 e3 0 5f
 .save v(vdd) v(xdut.flag) v(e1) v(e2) v(e3) i(vsupply) i(vreset_source) i(vth_source) i(vrow) i(vreset_n) i(vupdate) i(vwrite1) i(vwrite2) i(vwrite3) i(vsleep) i(vstrobe) i(vcond) i(vselect)
 .control
 tran 20n 20u
+rusage time
 
 * every source's current, each averaged over the last microsecond of a state
 let total = abs(i(vsupply)) + abs(i(vreset_source)) + abs(i(vth_source)) + abs(i(vrow)) + abs(i(vreset_n)) + abs(i(vupdate)) + abs(i(vwrite1)) + abs(i(vwrite2)) + abs(i(vwrite3)) + abs(i(vsleep)) + abs(i(vstrobe)) + abs(i(vcond)) + abs(i(vselect))
@@ -83,6 +84,5 @@ if states_ok
 else
   echo "latch did not hold the written states"
 end
-rusage time
 .endc
 .end

@@ -49,7 +49,8 @@ cload_reset vrst_out 0 50f
 .options itl1=300
 
 .control
-tran 10n 19.8u
+tran 10n 19.8u uic
+rusage time
 linearize v(sense) v(xhold.signal1)
 let post_reset = v(sense)[130]
 let grid_error = abs(time[140] - 1.4e-6) + abs(time[1910] - 19.1e-6)
@@ -101,6 +102,5 @@ else
   print swing_mv gain_top
 end
 end
-rusage time
 .endc
 .end

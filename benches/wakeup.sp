@@ -67,6 +67,7 @@ while step < 8
   reset
   let runs = runs + 1
   tran 20n 1.1u
+  rusage time
 
   meas tran supply find v(vdd) at=0.44u
   meas tran sense_level find v(sense) at=0.999u
@@ -152,6 +153,7 @@ while wake_step < 5
     alterparam wake = $&wake_now
     reset
     tran 20n 1.1u
+    rusage time
     meas tran decision find v(xdut.below) at=1.09u
     meas tran decision_n find v(xdut.above) at=1.09u
     meas tran strobe_time when v(strobe)=$&const.half rise=1
@@ -224,6 +226,5 @@ if good = runs
 else
   echo "trip point bisection failed after $&good valid decisions"
 end
-rusage time
 .endc
 .end
