@@ -4,7 +4,7 @@
 .include benches/frame_timing.spice
 
 .param vrst_level=1.0
-.param vth_level=0.915
+.param vth_level=0.875
 .param current_checked=800p
 .param current_plain=100p
 

@@ -6,7 +6,7 @@
 
 .param full_scale=94p
 .param vrst_level=1.0
-.param vth_level=0.915
+.param vth_level=0.875
 
 * photocurrents, 0.25 to 7 full scale in seven equal ratios
 * Readout order pairs small and large mantissas both ways round in each frame.

@@ -6,6 +6,10 @@
 * turned the own device on and moved sense in pixels that were not being reset.
 xreset_global mid reset_n vrst vdd sg13_lv_pmos w=0.15u l=0.13u ; short, so little channel charge kicks mid when reset_n rises
 xreset_own sense reset_enable_n mid vdd sg13_lv_pmos w=0.15u l=2u ; long PMOS leaks least into sense, narrow for a small drain junction
+* The own device turns off while xreset_hold still ties mid to vrst, so about half of
+* its channel charge goes to vrst. With mid floating it all ended on sense and lifted the
+* post-reset level above a 1.08 V supply at fast.
+xreset_hold mid reset_hold_n vrst vdd sg13_lv_pmos w=0.15u l=0.13u ; short, so its own turn-off adds little charge to mid
 
 * source follower and row select
 xfollower vdd sense follower_source vss sg13_lv_nmos w=0.3u l=0.3u ; small gate on sense, saturated at 1 uA
@@ -92,6 +96,20 @@ xenable_flag_p reset_enable_n flag enable_up_c vdd sg13_lv_pmos w=0.15u l=0.5u ;
 xenable_cond_p1 enable_up_d cond_reset enable_up_c vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
 xenable_cond_p2 enable_up_e cond_reset enable_up_d vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
 xenable_cond_p3 reset_enable_n cond_reset enable_up_e vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+
+* hold release, two inverters after the enable
+xhold_early_p1 hold_early_p1 reset_enable_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_early_p2 hold_early_p2 reset_enable_n hold_early_p1 vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_early_p3 reset_enable reset_enable_n hold_early_p2 vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_early_n3 reset_enable reset_enable_n hold_early_n2 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+xhold_early_n2 hold_early_n2 reset_enable_n hold_early_n1 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+xhold_early_n1 hold_early_n1 reset_enable_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+xhold_late_p1 hold_late_p1 reset_enable vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_late_p2 hold_late_p2 reset_enable hold_late_p1 vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_late_p3 reset_hold_n reset_enable hold_late_p2 vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack leaks least
+xhold_late_n3 reset_hold_n reset_enable hold_late_n2 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+xhold_late_n2 hold_late_n2 reset_enable hold_late_n1 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+xhold_late_n1 hold_late_n1 reset_enable vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
 .ends pixel
 
 * static bit with three-high stacks
