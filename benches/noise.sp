@@ -67,11 +67,9 @@ cprobe probe 0 1p
 * Gmin stepping needs more than the default 100 iterations with gmin at 1e-15.
 .options itl1=300
 
-* The project's 1e15 Ohm shunts on every node would add their own thermal noise.
-* .noise is linear and needs no help to converge, so we set them out of reach. The
-* operating point with the pixel held in reset at slow and -20 C converges only with
-* reltol at 1e-3, which is ample for the gm and gds that the noise analysis uses.
-.options rshunt=1e30 reltol=1e-3
+* The operating point with the pixel held in reset at slow and -20 C converges only
+* with reltol at 1e-3, which is ample for the gm and gds that .noise uses.
+.options reltol=1e-3
 
 .control
 let kelvin_now = $temp + 273.15
