@@ -68,8 +68,9 @@ cprobe probe 0 1p
 .options itl1=300
 
 * The operating point with the pixel held in reset at slow and -20 C converges only
-* with reltol at 1e-3, which is ample for the gm and gds that .noise uses.
-.options reltol=1e-3
+* with reltol at 1e-3, which is ample for the gm and gds that .noise uses. The
+* project's KLU solver breaks .noise, so this deck goes back to Sparse.
+.options reltol=1e-3 sparse
 
 .control
 let kelvin_now = $temp + 273.15
