@@ -37,7 +37,7 @@ First review
        apart.
      - Every reset ends with reset_n rising and the enable falling 100 ns later.
      - ``tests/test_timing_rules.py`` checks that order for every reset in the
-       timing table. recon prints post_reset_spread_mv, 0.39 mV at tt in the CI
+       timing table. recon prints post_reset_spread_mv, 0.15 mV at tt in the CI
        run.
    * - DR2
      - serious
@@ -157,7 +157,7 @@ Second review
        the own device turns off, which halves that charge. With the sense node
        300 mV below vrst the pair leaks 2.3 pA at this crossing.
      - A project row, reconstruction_fast_low_supply, runs recon at fast and
-       1.08 V in CI. It gave 7.8% before the fix (``signoff sim``) and 3.6% in
+       1.08 V in CI. It gave 7.8% before the fix (``signoff sim``) and 3.7% in
        the CI run after it.
    * - R2
      - serious

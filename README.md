@@ -22,9 +22,32 @@ The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhig
 
 ## Results
 
-Schematic view, all from the CI run of `signoff run signoff/tidal_snap.toml` unless the row says otherwise. No block is drawn yet, so no figure is from an extracted layout. CPU is the user time of one ngspice run of the bench on this machine.
+All figures are from the schematic view, in the CI run of `signoff run signoff/tidal_snap.toml` on 2026-12-20 unless the text says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+| row | limit | result | where | bench, analysis time |
+|---|---|---|---|---|
+| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.84% | tt | recon, 150 s |
+| the same with mismatch (three fixed seeds) | 5% at most | 1.40% worst | tt | recon |
+| saturated pixels | 0 | 0 in every run | tt and its samples | recon |
+| average power per pixel | 2 nW at most | 0.48 nW | tt | recon |
+| dynamic-range extension | 17 dB at least | 18.35 dB worst | fast (18.35 at tt, 18.36 at slow) | drx, 182 s for its nine runs |
+| sense-node swing followed linearly | 300 mV at least | 487 mV worst | slow (559 mV at fast) | swing, 21 s |
+| dark droop over one exposure | 15 mV at most | 4.2 mV | fast | droop, 7 s |
+| wake-up to a correct decision | 200 ns at most | 25.2 ns worst | slow | wakeup, 27 s |
+| net shift of a check cycle | 5 mV at most | 1.46 mV worst | fast | shift, 20 s |
+| sleep current per pixel | 5 nA at most | 3.47 nA | fast | sleep, 8 s |
+| reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 3.71% | fast, 1.08 V | recon |
+| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.78, 0.86, 0.94 mV | slow, tt, fast | noise, 50 s |
+| comparator offset sigma before trim (stretch) | 5 mV at most | 8.1 mV, missed | tt, 30 seeds | offset, 19 s a seed |
+| model agreement, sequencer bench and flow | | not built yet | | |
+
+The recon bench also prints post_reset_spread_mv (0.15 mV) and select_kick_mv (3.7 mV) at tt. The comparator's trip point sits 68 mV above vth on average over the 30 seeds of the CI run (72 mV without mismatch, in a `signoff sim` offset run at tt), so vth = 0.875 V puts it about 92 mV below the post-reset level at tt. The recon rows with mismatch run at tt alone in signoff. We ran recon once at slow and once at fast outside CI (`signoff sim` of this configuration, `recon --corner slow`, then fast, without mismatch, just before the KLU solver was selected), with 0.58% at slow and 1.16% at fast and no saturated pixel, using the same vth.
+
+The analysis time is the time ngspice reports for its analyses, summed over the analyses of one run and taken in the CI run with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 5.5 minutes on 8 cores. The noise bench (50 s at slow) is above the 30 s we aim for a one-pixel bench, because its operating point falls back to a transient one there.
+
+![recon at tt](doc/recon.png)
+
+The plot is made from the CI run's recon folder by `python3 benches/plot_recon.py build/signoff/tidal_snap/spec/recon/tt`. It shows the four sense nodes of frame 1, with their conditional resets, and the error of every reconstructed current with its exponent.
 
 The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -34,7 +57,7 @@ Two commands cover a fresh machine with the tools below installed:
 
 | command | what it does |
 |---|---|
-| `make recon` | runs the whole column for two frames at the typical corner and prints its figures (about 3 CPU-minutes) |
+| `make recon` | runs the whole column for two frames at the typical corner and prints its figures (about 2.5 CPU-minutes) |
 | `make test` | runs the unit tests and then `signoff run` on every configuration in `signoff/`, as CI does |
 
 `make bench BENCH=offset CORNER=fast` runs any one bench at one corner, `make leakage-sweep` redoes the off-current sweep in `doc/leakage_sweep.md`, and `make timing` regenerates `benches/frame_timing.spice` from its table.
@@ -54,4 +77,8 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 wit
 
 ## Photodiode bench model
 
-The photodiode is a bench model, not part of the IP. It is the kit's p+/n-well diode (dpantenna, 5.6 um square) with its n-well on the sense node, 20.0 fF at 1.0 V and 27 C, and a PWL photocurrent. We do not use the kit's n+ antenna diode, because its soft-breakdown fit leaks 77 pA at 1.0 V and 27 C, close to full scale (`doc/failures/photodiode-dark-current.md`).
+The photodiode is a bench model, not part of the IP. It is the area and perimeter parts of the kit's p+/n-well diode (dparea and dpperim of a 5.6 um square dpantenna) with the n-well on the sense node, 20.0 fF at 1.0 V and 27 C, and a PWL photocurrent. We do not use the kit's n+ antenna diode, because its soft-breakdown fit leaks 77 pA at 1.0 V and 27 C, close to full scale (`doc/failures/photodiode-dark-current.md`). The corner part of dpantenna is left out because its node without capacitance stalled the simulator (`doc/failures/pixel-timestep.md`).
+
+## Simulator options
+
+Every bench runs with gmin = 1e-15 (the default 1e-12 across the photodiode discharges the sense node by several mV an exposure), gear integration, reltol = 1e-4, abstol = 1e-14 (the sense node carries pA) and the KLU solver, which ran through the latch edges where Sparse 1.3 stopped. The noise bench alone goes back to Sparse, because KLU breaks .noise.
