@@ -12,3 +12,5 @@
 
 **Solver.** One recon mismatch sample at tt still stopped at a strobe edge with these options. The same run went through with ngspice's KLU solver in place of Sparse 1.3 (and also with trtol at 1, at 50% more time). With KLU the 27 drx runs above went through as well, in 40% less time, so the project's options now select KLU. The noise bench goes back to Sparse, because KLU breaks .noise.
 
+
+**Still open.** A robustness run of recon over 30 mismatch seeds at tt (`signoff sim` recon at tt with 30 samples, outside CI) stopped in 3 of them: seeds 20 and 28 at 2.104 us, 4 ns after row_reset falls at the end of the frame reset, and seed 15 at 110.4 us, on the strobe's falling edge of the second frame's first check. The CI run uses seeds 1 to 3, which run through, and a run with a given seed repeats exactly. With trtol at 1 seeds 20 and 28 ran past the stop, at roughly twice the time, which would take recon over its 4-minute budget, so it is not set. The case stays on the pending list.
