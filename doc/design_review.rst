@@ -182,8 +182,9 @@ Second review
      - The previous row stays selected until the next select rises, and an NMOS
        keeper holds the idle column near vdd after bias_on falls.
      - ``tests/test_timing_rules.py`` checks that a row is selected whenever a
-       sample is held before 68.5 us. A one-pixel transient at fast lost
-       0.015 mV over 4 us with the keeper and 6.5 mV without it.
+       sample is held before 68.5 us. A one-pixel transient at fast (a
+       scratch deck of the schematic, outside CI) lost 0.015 mV over 4 us with
+       the keeper and 6.5 mV without it.
    * - R5
      - serious
      - Sense-node leakage adds a current, but an offset taken on the mantissa

@@ -15,3 +15,5 @@
 | 0.13 | 4 | 1.4 | 0.10 |
 
 A third series PMOS gave 1.9 pA. The chosen 0.13/2 pair trades 0.8 pA against the mid-node kick described in pixel-mid-kick.md. At fast, 1.32 V the same pair leaks 0.64 pA at 0.7 V and 0.33 pA at 1.0 V, which is the case the droop row binds. The recon failure at that crossing had a different cause, the post-reset level above the supply, and was fixed with a hold device on the mid node (see the note on reconstruction at fast and 1.08 V). The 2.3 pA into a low sense node is unchanged, and recon at fast and 1.08 V now meets its 5% row.
+
+The figures in this note come from `signoff sim` runs of the schematic and from plain ngspice decks in a scratch folder, run while the block was designed. None is from the CI run or from an extracted layout.

@@ -11,3 +11,5 @@ With the sink off and every row select off, nothing holds the column, and leakag
 ## Fix
 
 column_bias now contains a minimum NMOS keeper from vdd, gated by the inverse of bias_on, which holds the idle column about one threshold below vdd. The same transient then gave a droop of 0.002 mV at tt and 0.015 mV at fast. The keeper sources only leakage, because nothing else drives the idle column. We also put a series enable device under the sink so that the off sink leaks as a stack.
+
+The figures in this note come from `signoff sim` runs of the schematic and from plain ngspice decks in a scratch folder, run while the block was designed. None is from the CI run or from an extracted layout.

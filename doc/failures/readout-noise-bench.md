@@ -11,3 +11,5 @@ With two pixels in one deck (one in reset, one reading out), the operating point
 ## Figure over the stretch limit
 
 The estimate is 0.89 mV at tt, 0.82 mV at slow and 0.98 mV at fast against the stretch limit of 0.8 mV. The reset part is 0.56 mV for each of the two samples at tt, which is 1.29 times kT/(22 fF) and above the budget of 0.45 mV. The chain part is 0.28 mV for each sample at the sense node, so 0.40 mV for two against a budget of 0.3 mV. The hold noise is 1.5 times kT/C of the 234 fF hold because the follower and sink add to the switch's own noise. Larger holds would lower the chain part but slow the column, since the sink slews them at 1 uA.
+
+The figures in this note come from `signoff sim` runs of the schematic and from plain ngspice decks in a scratch folder, run while the block was designed. None is from the CI run or from an extracted layout.

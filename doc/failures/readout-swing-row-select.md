@@ -11,3 +11,5 @@ The pixel's row select (W 0.5 um, L 2 um) drops 54 mV at the top of the swing at
 ## Fix
 
 The row select belongs to the pixel. With a local copy of the pixel whose select is 3 um by 1 um, and the same column_bias and sample_hold, the bench gave 577 mV at tt, 535 mV at slow and 606 mV at fast. The sampling switches and the sink were not the limit in any of these runs.
+
+The figures in this note come from `signoff sim` runs of the schematic and from plain ngspice decks in a scratch folder, run while the block was designed. None is from the CI run or from an extracted layout.
