@@ -156,8 +156,9 @@ def measure(waves, values, timing, table, offset, period, vdd):
 
 
 def table_delta_release(table, pixel):
+    """End of the delta reset of a pixel, when its row_reset falls, in us."""
     delta = float(table["marks"][f"delta{pixel}"])
-    for start, end in sorted(table["signals"]["reset_n"]["pulses"]):
+    for start, end in sorted(table["signals"][f"row_reset{pixel}"]["pulses"]):
         if start >= delta:
             return float(end)
     raise MeasureError(f"no delta reset of pixel {pixel}")

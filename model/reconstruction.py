@@ -15,9 +15,9 @@ class FrameTiming:
     """Frame times in us from the frame reset release."""
 
     checks: tuple          # strobe rise of each check, tk
-    reset_release: tuple   # tr(n) for n = 0 .. number of checks
+    reset_release: tuple   # tr(n), the enable's falling edge, n = 0 .. number of checks
     signal_sample: tuple   # ts(p), end of each pixel's signal sample
-    delta: tuple           # dt(p), delta reset release to end of reset sample
+    delta: tuple           # dt(p), delta reset release (row_reset falls) to end of reset sample
 
     def integration_us(self, pixel, resets):
         if not 1 <= pixel <= len(self.signal_sample):
@@ -28,32 +28,37 @@ class FrameTiming:
 
 
 def load_timing(path=TIMING_TABLE):
+    # Every reset ends when the pixel's own device turns off, which is when its
+    # enable falls (row_reset, or cond_reset for a check). The mid-node hold keeps
+    # mid at vrst until then, so the reset_n edges do not set any release time.
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     try:
         marks = table["marks"]
         signals = table["signals"]
-        low_pulses = sorted(signals["reset_n"]["pulses"])
         pixels = sorted(int(name[2:]) for name in marks if name.startswith("ts"))
         checks = tuple(float(marks[f"check{k}"]) for k in (1, 2, 3))
         signal_sample = tuple(float(marks[f"ts{p}"]) for p in pixels)
         delta_starts = [float(marks[f"delta{p}"]) for p in pixels]
+        row_resets = [sorted(signals[f"row_reset{p}"]["pulses"]) for p in pixels]
+        cond_resets = sorted(signals["cond_reset"]["pulses"])
         reset_samples = [sorted(signals[f"sample_reset{p}"]["pulses"]) for p in pixels]
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: timing table lacks {error}") from None
 
-    def release_after(time):
-        for start, end in low_pulses:
+    def release_after(pulses, time, name):
+        for start, end in pulses:
             if start >= time:
                 return float(end)
-        raise ValueError(f"{path}: no reset_n pulse after {time} us")
+        raise ValueError(f"{path}: no {name} pulse after {time} us")
 
-    frame_release = [end for start, end in low_pulses if start < 0.0 <= end]
-    if len(frame_release) != 1:
-        raise ValueError(f"{path}: no frame reset release at t = 0")
-    reset_release = (float(frame_release[0]),) + tuple(release_after(t) for t in checks)
-    delta = tuple(float(samples[-1][1]) - release_after(start)
-                  for samples, start in zip(reset_samples, delta_starts))
+    frame_releases = {float(end) for pulses in row_resets for start, end in pulses if start < 0.0 <= end}
+    if len(frame_releases) != 1:
+        raise ValueError(f"{path}: the rows do not share one frame reset release after t = 0")
+    reset_release = (frame_releases.pop(),) + tuple(
+        release_after(cond_resets, t, "cond_reset") for t in checks)
+    delta = tuple(float(samples[-1][1]) - release_after(pulses, start, "row_reset")
+                  for samples, pulses, start in zip(reset_samples, row_resets, delta_starts))
     return FrameTiming(checks, reset_release, signal_sample, delta)
 
 

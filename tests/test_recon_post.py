@@ -37,7 +37,7 @@ def frame_waves(currents, kick=0.0, spread=0.0):
             level = POST_RESET + (spread if index else 0.0)
             inside = (time >= begin) & (time < end)
             sense[inside] = level - current * (time[inside] - begin) / CAPACITANCE
-        delta = start + (65.5 + 0.8 * (pixel - 1)) * 1e-6
+        delta = start + (65.6 + 0.8 * (pixel - 1)) * 1e-6
         inside = (time >= delta) & (time < start + 74e-6)
         sense[inside] = POST_RESET - current * (time[inside] - delta) / CAPACITANCE
         select_on = start + 63.8e-6

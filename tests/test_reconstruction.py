@@ -9,8 +9,9 @@ from model.reconstruction import (EXPOSURE_US, FrameTiming, fit_two_point, load_
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # frame timing of the column, in us
-TIMING = FrameTiming(checks=(32.0, 48.0, 56.0), reset_release=(0.0, 32.9, 48.9, 56.9),
-                     signal_sample=(64.0, 64.3, 64.6, 64.9), delta=(0.5, 0.5, 0.5, 0.5))
+TIMING = FrameTiming(checks=(32.0, 48.0, 56.0), reset_release=(0.1, 33.0, 49.0, 57.0),
+                     signal_sample=(64.0, 64.3, 64.6, 64.9), delta=(0.4, 0.4, 0.4, 0.4))
+TABLE_TEXT = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml").read_text()
 CAPACITANCE = 22e-15
 CHAIN_GAIN = 0.6
 
@@ -23,24 +24,56 @@ def mantissa(current, pixel, resets, timing=TIMING, offset=0.0):
 def test_timing_table_gives_the_frame_times():
     timing = load_timing()
     assert timing.checks == (32.0, 48.0, 56.0)
-    assert timing.reset_release == (0.0, 32.9, 48.9, 56.9)
+    assert timing.reset_release == (0.1, 33.0, 49.0, 57.0)
     assert timing.signal_sample == (64.0, 64.3, 64.6, 64.9)
-    assert timing.delta == pytest.approx((0.5,) * 4)
+    assert timing.delta == pytest.approx((0.4,) * 4)
+
+
+def moved_table(tmp_path, old, new):
+    assert TABLE_TEXT.count(old) == 1
+    path = tmp_path / "moved.toml"
+    path.write_text(TABLE_TEXT.replace(old, new))
+    return load_timing(path)
+
+
+def test_release_follows_the_enable(tmp_path):
+    # cond_reset of check 2 ends 0.2 us later, so a pixel with two resets integrates 0.2 us less
+    late = moved_table(tmp_path, "[48.4, 49.0]", "[48.4, 49.2]")
+    assert late.reset_release == pytest.approx((0.1, 33.0, 49.2, 57.0))
+    assert late.integration_us(3, 2) == pytest.approx(TIMING.integration_us(3, 2) - 0.2)
+    assert late.integration_us(3, 1) == pytest.approx(TIMING.integration_us(3, 1))
+
+
+def test_delta_release_follows_the_row_reset(tmp_path):
+    # pixel 2's delta reset ends 0.1 us earlier, so dt grows by 0.1 us
+    early = moved_table(tmp_path, "[66.0, 66.4]", "[66.0, 66.3]")
+    assert early.delta == pytest.approx((0.4, 0.5, 0.4, 0.4))
+    assert early.integration_us(2, 0) == pytest.approx(TIMING.integration_us(2, 0) - 0.1)
+
+
+def test_reset_n_alone_moves_no_release(tmp_path):
+    moved = moved_table(tmp_path, "[48.5, 48.9]", "[48.5, 48.7]")
+    assert moved == load_timing()
+
+
+def test_rows_with_different_frame_releases(tmp_path):
+    with pytest.raises(ValueError):
+        moved_table(tmp_path, "[[-1.0, 0.1], [66.0, 66.4]]", "[[-1.0, 0.2], [66.0, 66.4]]")
 
 
 def test_integration_time_of_the_brightest_pixel():
-    # pixel 4, three resets: 64.9 - 56.9 - 0.5
+    # pixel 4, three resets: 64.9 - 57.0 - 0.4
     assert TIMING.integration_us(4, 3) == pytest.approx(7.5)
     assert TIMING.integration_us(1, 0) == pytest.approx(63.5)
 
 
 def test_integration_time_counts_dt():
-    # A pixel with three resets reads 6.7% low when dt is ignored.
+    # A pixel with three resets reads 5% low when dt is ignored.
     without = FrameTiming(TIMING.checks, TIMING.reset_release, TIMING.signal_sample, (0.0,) * 4)
     held = mantissa(500e-12, 4, 3)
     assert scaled_mantissa(held, 4, 3, TIMING) == pytest.approx(CHAIN_GAIN * 500e-12 * EXPOSURE_US * 1e-6 / CAPACITANCE)
     assert scaled_mantissa(held, 4, 3, without) == pytest.approx(
-        scaled_mantissa(held, 4, 3, TIMING) * 7.5 / 8.0)
+        scaled_mantissa(held, 4, 3, TIMING) * 7.5 / 7.9)
 
 
 def test_bad_pixel_or_reset_count():
