@@ -13,7 +13,7 @@ vthreshold vth_source 0 {vth_level}
 rthreshold vth_source vth 1k
 
 * pixel 1, dark
-xpixel vdd 0 vrst vth sense column reset_n row_reset1 cond_reset sleep strobe update
+xpixel vdd 0 vrst vth sense column row_reset1 cond_reset sleep strobe update
 + write1 write2 write3 select1 e1 e2 e3 pixel
 xphotodiode sense 0 photodiode iph1=0 iph2=0
 
@@ -34,8 +34,8 @@ cload_vrst_out vrst_out 0 50f
 * undecided. The frame reset sets the pixel up long before the window opens.
 .tran 10n {frame1_select_on1 + 100n} 0 50n uic
 
-* the window opens 0.2 us after the reset_n release and closes at select-on
-.csparam window_open={frame1_start + 200n}
+* the window opens 0.2 us after row_reset ends the frame reset and closes at select-on
+.csparam window_open={frame1_start + 300n}
 .csparam window_close={frame1_select_on1}
 
 .control

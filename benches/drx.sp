@@ -18,7 +18,7 @@ rthreshold vth_source vth 1k
 xvth_decoupling vth 0 cap_cmim w=18u l=18u
 
 * pixel 4 with its checks, on its own column path
-xchecked vdd 0 vrst vth sense_checked column_checked reset_n row_reset4 cond_reset sleep strobe update
+xchecked vdd 0 vrst vth sense_checked column_checked row_reset4 cond_reset sleep strobe update
 + write1 write2 write3 select4 e1_checked e2_checked e3_checked pixel
 xbias_checked vdd 0 bias_on column_checked column_bias
 xhold_checked vdd 0 column_checked sample_signal1 sample_signal2 sample_signal3 sample_signal4
@@ -29,7 +29,7 @@ cwire_checked column_checked 0 25f
 
 * the same with its conditional reset held off
 rno_checks no_checks 0 2k
-xplain vdd 0 vrst vth sense_plain column_plain reset_n row_reset4 no_checks sleep strobe update
+xplain vdd 0 vrst vth sense_plain column_plain row_reset4 no_checks sleep strobe update
 + write1 write2 write3 select4 e1_plain e2_plain e3_plain pixel
 xbias_plain vdd 0 bias_on column_plain column_bias
 xhold_plain vdd 0 column_plain sample_signal1 sample_signal2 sample_signal3 sample_signal4
@@ -44,8 +44,8 @@ cload2 vrst_out_checked 0 50f
 cload3 vsig_plain 0 50f
 cload4 vrst_out_plain 0 50f
 
-.csparam last_release={frame1_start+56.9u+0.2u}
-.csparam frame_release={frame1_start+0.2u}
+.csparam last_release={frame1_start+57.0u+0.2u}
+.csparam frame_release={frame1_start+0.3u}
 .csparam signal_sample={frame1_ts4}
 .csparam exponent_time={frame1_ts4+0.1u}
 .save v(vdd) v(sense_checked) v(sense_plain) v(e1_checked) v(e2_checked) v(e3_checked) v(e1_plain)

@@ -11,7 +11,7 @@ TABLE = ROOT / "benches" / "frame_timing.toml"
 OUTPUT = ROOT / "benches" / "frame_timing.spice"
 
 SIGNALS = (
-    ["reset_n"] + [f"row_reset{p}" for p in range(1, 5)] + ["cond_reset"]
+    [f"row_reset{p}" for p in range(1, 5)] + ["cond_reset"]
     + ["sleep", "strobe", "update", "write1", "write2", "write3"]
     + ["bias_on"] + [f"select{p}" for p in range(1, 5)]
     + [f"sample_signal{p}" for p in range(1, 5)] + [f"sample_reset{p}" for p in range(1, 5)]
@@ -98,7 +98,7 @@ def check(table):
             raise TimingError(f"{name}: no pulses")
         signals[name] = (idle, pulses)
 
-    # A pixel must be deselected while its own row reset lets the global reset through
+    # A pixel must be deselected while its own row reset holds it at vrst
     for p in range(1, 5):
         for start, end in signals[f"select{p}"][1]:
             for reset_start, reset_end in signals[f"row_reset{p}"][1]:

@@ -30,7 +30,7 @@ vthreshold vth_source 0 {vth_level}
 rthreshold vth_source vth 1k
 
 xcolumn vdd 0 vrst vth sense1 sense2 sense3 sense4
-+ reset_n cond_reset sleep strobe update write1 write2 write3
++ cond_reset sleep strobe update write1 write2 write3
 + row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4
 + bias_on sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4
@@ -62,7 +62,7 @@ cexponent12 e3_p4 0 5f
 + v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2)
 + v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
 + v(vdd_source) i(vsupply) v(vrst_source) i(vreset_ref) v(vth_source) i(vthreshold)
-+ v(reset_n_drive) i(vreset_n) v(cond_reset_drive) i(vcond_reset)
++ v(cond_reset_drive) i(vcond_reset)
 + v(sleep_drive) i(vsleep) v(strobe_drive) i(vstrobe) v(update_drive) i(vupdate)
 + v(write1_drive) i(vwrite1) v(write2_drive) i(vwrite2) v(write3_drive) i(vwrite3)
 + v(row_reset1_drive) i(vrow_reset1) v(row_reset2_drive) i(vrow_reset2)
@@ -92,7 +92,7 @@ rusage time
 
 * power from every source, control lines included
 let power = -v(vdd_source)*i(vsupply) - v(vrst_source)*i(vreset_ref) - v(vth_source)*i(vthreshold)
-foreach line reset_n cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
+foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
   let power = power - v({$line}_drive)*i(v{$line})
 end
 let frame_end = frame_begin + frame_length

@@ -1,4 +1,4 @@
-pixel sense-node shift across one check cycle with F = 0
+pixel sense-node shift across one check cycle
 .include benches/photodiode.spice
 
 * The sense node moves on pA and fC. With the default abstol and chgtol the photodiode
@@ -7,6 +7,7 @@ pixel sense-node shift across one check cycle with F = 0
 
 .param drop=0
 .param cycle=1
+.param clearing=0
 
 * supplies and references
 vsupply vdd_source 0 {vdd}
@@ -14,21 +15,21 @@ rsupply vdd_source vdd 1
 vground vss 0 0
 vreset_source vrst_source 0 1.0
 rreset vrst_source vrst 1k
-vth_source vth_source 0 pwl(0 0.5 1.1u 0.5 1.101u 0.93)
+vth_source vth_source 0 pwl(0 0.5 1.1u 0.5 1.101u {0.93 - 0.43*clearing})
 rth vth_source vth 1k
 
-* Frame reset from the start, then a check with vth pulled down to 0.5 V clears F at every
-* level. The check at 2 us runs only when cycle is 1, so the run with cycle at 0 is the
-* reference.
+* Two kinds of cycle, each run with and without the check at 2 us (cycle 1 and 0).
+* With clearing at 0, a first check with vth at 0.5 V clears F, so the cycle at 2 us
+* runs with F = 0. With clearing at 1, F stays set and write1 copies it into e1, and
+* the cycle at 2 us then clears F in its update and flips e1 back to 0 in its write.
+* vth stays at 0.5 V there, so the decision lets F clear at both sense levels.
 vrow row_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
-vreset_n reset_n_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u {vdd*(1-cycle)} 2.9u {vdd*(1-cycle)} 2.901u {vdd})
-vupdate update_source 0 pwl(0 0 0.85u 0 0.851u {vdd} 0.95u {vdd} 0.951u 0 2.1u 0 2.101u {vdd*cycle} 2.2u {vdd*cycle} 2.201u 0)
+vupdate update_source 0 pwl(0 0 0.85u 0 0.851u {vdd*(1-clearing)} 0.95u {vdd*(1-clearing)} 0.951u 0 2.1u 0 2.101u {vdd*cycle} 2.2u {vdd*cycle} 2.201u 0)
 vsleep sleep_source 0 pwl(0 {vdd} 0.65u {vdd} 0.651u 0 1u 0 1.001u {vdd} 1.7u {vdd} 1.701u {vdd*(1-cycle)} 2.4u {vdd*(1-cycle)} 2.401u {vdd})
 vstrobe strobe_source 0 pwl(0 0 0.8u 0 0.801u {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd*cycle} 2.4u {vdd*cycle} 2.401u 0)
-vwrite1 write1_source 0 pwl(0 0 2.2u 0 2.201u {vdd*cycle} 2.3u {vdd*cycle} 2.301u 0)
+vwrite1 write1_source 0 pwl(0 0 1.2u 0 1.201u {vdd*clearing} 1.3u {vdd*clearing} 1.301u 0 2.2u 0 2.201u {vdd*cycle} 2.3u {vdd*cycle} 2.301u 0)
 vcond cond_source 0 pwl(0 0 2.4u 0 2.401u {vdd*cycle} 3u {vdd*cycle} 3.001u 0)
 rrow row_source row_reset 2k
-rreset_n reset_n_source reset_n 2k
 rupdate update_source update 2k
 rsleep sleep_source sleep 2k
 rstrobe strobe_source strobe 2k
@@ -40,7 +41,7 @@ rselect select 0 2k
 
 * pixel, its photodiode (lit only until 1 us to set the level), the column's off sink
 * and the exponent loads
-xdut vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
 xphoto sense vss photodiode iph1={drop*22f/0.5u} iph2=0 tstep=1u
 ccolumn column 0 100f
 xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u
@@ -49,53 +50,105 @@ ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
 
-.save v(sense) v(vdd) v(xdut.flag)
+.save v(sense) v(vdd) v(xdut.flag) v(e1)
 .control
 setplot const
 let shift = 0
+let shift_held = 0
+let shift_clearing = 0
 let valid = 0
-let level = 0
-while level < 2
-  let drop_now = 0.25 * level
-  alterparam drop = $&drop_now
-  let change = 0
-  let with_cycle = 1
-  while with_cycle > -1
-    alterparam cycle = $&with_cycle
-    reset
-    tran 10n 3.6u
-    rusage time
-    meas tran before find v(sense) at=1.5u
-    meas tran after find v(sense) at=3.5u
-    meas tran flag_level find v(xdut.flag) at=3.5u
-    meas tran supply find v(vdd) at=3.5u
-    set run_plot = $curplot
-    setplot const
-    let flag_now = {$run_plot}.flag_level
-    let supply_now = {$run_plot}.supply
-    if flag_now lt 0.1 * supply_now
-      let valid = valid + 1
+let runs = 0
+let kind = 0
+while kind < 2
+  alterparam clearing = $&kind
+  let level = 0
+  while level < 2
+    let drop_now = 0.25 * level
+    alterparam drop = $&drop_now
+    let change = 0
+    let with_cycle = 1
+    while with_cycle > -1
+      alterparam cycle = $&with_cycle
+      reset
+      tran 10n 3.6u
+      rusage time
+      let runs = runs + 1
+      meas tran before find v(sense) at=1.5u
+      meas tran after find v(sense) at=3.5u
+      meas tran flag_level find v(xdut.flag) at=3.5u
+      meas tran bit_before find v(e1) at=1.5u
+      meas tran bit_after find v(e1) at=3.5u
+      meas tran supply find v(vdd) at=3.5u
+      set run_plot = $curplot
+      setplot const
+      let low = 0.1 * {$run_plot}.supply
+      let high = 0.9 * {$run_plot}.supply
+      let flag_now = {$run_plot}.flag_level
+      let bit_was = {$run_plot}.bit_before
+      let bit_now = {$run_plot}.bit_after
+
+      * F = 0 after the cycle, and with clearing e1 goes from 1 to 0; without the
+      * cycle a clearing run keeps F and e1 at 1
+      let good = 0
+      if kind = 0
+        if flag_now lt low
+          let good = 1
+        end
+      else
+        if with_cycle = 1
+          if flag_now lt low
+            if bit_was gt high
+              if bit_now lt low
+                let good = 1
+              end
+            end
+          end
+        else
+          if flag_now gt high
+            if bit_now gt high
+              let good = 1
+            end
+          end
+        end
+      end
+      let valid = valid + good
+
+      if with_cycle = 1
+        let change = {$run_plot}.after - {$run_plot}.before
+      else
+        let change = change - ({$run_plot}.after - {$run_plot}.before)
+      end
+      destroy {$run_plot}
+      let with_cycle = with_cycle - 1
     end
-    if with_cycle = 1
-      let change = {$run_plot}.after - {$run_plot}.before
+    if kind = 0
+      if abs(change) gt shift_held
+        let shift_held = abs(change)
+      end
     else
-      let change = change - ({$run_plot}.after - {$run_plot}.before)
+      if abs(change) gt shift_clearing
+        let shift_clearing = abs(change)
+      end
     end
-    destroy {$run_plot}
-    let with_cycle = with_cycle - 1
+    echo "clearing $&kind level $&level: shift $&change V"
+    let level = level + 1
   end
-  if abs(change) gt shift
-    let shift = abs(change)
-  end
-  echo "level $&level: shift $&change V"
-  let level = level + 1
+  let kind = kind + 1
 end
 
-if valid = 4
+if valid = runs
+  let shift = shift_held
+  if shift_clearing gt shift
+    let shift = shift_clearing
+  end
   let shift_mv = 1000 * shift
+  let shift_held_mv = 1000 * shift_held
+  let shift_clearing_mv = 1000 * shift_clearing
+  echo "shift_held_mv = $&shift_held_mv"
+  echo "shift_clearing_mv = $&shift_clearing_mv"
   echo "shift_mv = $&shift_mv"
 else
-  echo "F did not stay at 0, so the shift was not measured"
+  echo "shift: $&valid of $&runs runs left F and e1 as the cycle intends, so no shift is measured"
 end
 .endc
 .end

@@ -17,7 +17,6 @@ rth vth_source vth 1k
 * Frame reset from the start, then a check on the dark pixel clears F, which is copied
 * into e1 to e3. Later row_reset sets F again and it is copied once more.
 vrow row_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0 10.5u 0 10.501u {vdd} 10.6u {vdd} 10.601u 0)
-vreset_n reset_n_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vupdate update_source 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.2u {vdd} 1.201u 0)
 vwrite1 write1_source 0 pwl(0 0 1.5u 0 1.501u {vdd} 1.6u {vdd} 1.601u 0 10.8u 0 10.801u {vdd} 10.9u {vdd} 10.901u 0)
 vwrite2 write2_source 0 pwl(0 0 1.7u 0 1.701u {vdd} 1.8u {vdd} 1.801u 0 11.0u 0 11.001u {vdd} 11.1u {vdd} 11.101u 0)
@@ -27,7 +26,6 @@ vstrobe strobe_source 0 pwl(0 0 1.0u 0 1.001u {vdd} 1.4u {vdd} 1.401u 0)
 vcond cond_source 0 0
 vselect select_source 0 0
 rrow row_source row_reset 2k
-rreset_n reset_n_source reset_n 2k
 rupdate update_source update 2k
 rwrite1 write1_source write1 2k
 rwrite2 write2_source write2 2k
@@ -38,7 +36,7 @@ rcond cond_source cond_reset 2k
 rselect select_source select 2k
 
 * pixel, dark photodiode, the column sink's output stack (off) and the exponent loads
-xdut vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
 xphoto sense vss photodiode iph1=0 iph2=0 tstep=1u
 ccolumn column 0 100f
 xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u
@@ -47,13 +45,13 @@ ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
 
-.save v(vdd) v(xdut.flag) v(e1) v(e2) v(e3) i(vsupply) i(vreset_source) i(vth_source) i(vrow) i(vreset_n) i(vupdate) i(vwrite1) i(vwrite2) i(vwrite3) i(vsleep) i(vstrobe) i(vcond) i(vselect)
+.save v(vdd) v(xdut.flag) v(e1) v(e2) v(e3) i(vsupply) i(vreset_source) i(vth_source) i(vrow) i(vupdate) i(vwrite1) i(vwrite2) i(vwrite3) i(vsleep) i(vstrobe) i(vcond) i(vselect)
 .control
 tran 20n 20u
 rusage time
 
 * every source's current, each averaged over the last microsecond of a state
-let total = abs(i(vsupply)) + abs(i(vreset_source)) + abs(i(vth_source)) + abs(i(vrow)) + abs(i(vreset_n)) + abs(i(vupdate)) + abs(i(vwrite1)) + abs(i(vwrite2)) + abs(i(vwrite3)) + abs(i(vsleep)) + abs(i(vstrobe)) + abs(i(vcond)) + abs(i(vselect))
+let total = abs(i(vsupply)) + abs(i(vreset_source)) + abs(i(vth_source)) + abs(i(vrow)) + abs(i(vupdate)) + abs(i(vwrite1)) + abs(i(vwrite2)) + abs(i(vwrite3)) + abs(i(vsleep)) + abs(i(vstrobe)) + abs(i(vcond)) + abs(i(vselect))
 meas tran current_zeros avg total from=9u to=10u
 meas tran current_ones avg total from=19u to=20u
 meas tran supply find v(vdd) at=10u

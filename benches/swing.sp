@@ -15,8 +15,6 @@ vthreshold vth_drive 0 0.9
 rthreshold vth_drive vth 1k
 
 * controls
-vreset_n reset_n_drive 0 pwl(0 0 1.1u 0 1.101u {vdd})
-rreset_n reset_n_drive reset_n 2k
 vrow_reset row_reset_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 rrow_reset row_reset_drive row_reset 2k
 vselect select_drive 0 {vdd}
@@ -31,7 +29,7 @@ vlow low 0 0
 
 * pixel under test
 xphotodiode sense 0 photodiode iph1=0 iph2=0.9n tstep=1.3u
-xpixel vdd 0 vrst vth sense column reset_n row_reset low sleep low low low low low select e1 e2 e3 pixel
+xpixel vdd 0 vrst vth sense column row_reset low sleep low low low low low select e1 e2 e3 pixel
 ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f

@@ -20,11 +20,9 @@ rth vth_source vth 1k
 
 * frame reset from the start, then one check at 1 us with the sleep release moved by wake
 vrow row_source 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
-vreset_n reset_n_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
 vsleep sleep_source 0 pwl(0 {vdd} {1u-wake} {vdd} {1.001u-wake} 0)
 vstrobe strobe_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rrow row_source row_reset 2k
-rreset_n reset_n_source reset_n 2k
 rsleep sleep_source sleep 2k
 rstrobe strobe_source strobe 2k
 rcond cond_reset 0 2k
@@ -35,7 +33,7 @@ rwrite3 write3 0 2k
 rselect select 0 2k
 
 * pixel, its photodiode, the column's off sink and the exponent loads
-xdut vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
 xphoto sense vss photodiode iph1=0 iph2={drop*22f/0.55u} tstep=0.45u
 ccolumn column 0 100f
 xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u

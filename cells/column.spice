@@ -1,7 +1,7 @@
 * tidal-snap column: four pixels, bias, sample-and-hold
 
 .subckt column vdd vss vrst vth sense1 sense2 sense3 sense4
-+ reset_n cond_reset sleep strobe update write1 write2 write3
++ cond_reset sleep strobe update write1 write2 write3
 + row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4
 + bias_on sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4
@@ -9,13 +9,13 @@
 + e1_p1 e2_p1 e3_p1 e1_p2 e2_p2 e3_p2 e1_p3 e2_p3 e3_p3 e1_p4 e2_p4 e3_p4
 
 * pixels
-xpixel1 vdd vss vrst vth sense1 column reset_n row_reset1 cond_reset sleep strobe update
+xpixel1 vdd vss vrst vth sense1 column row_reset1 cond_reset sleep strobe update
 + write1 write2 write3 select1 e1_p1 e2_p1 e3_p1 pixel
-xpixel2 vdd vss vrst vth sense2 column reset_n row_reset2 cond_reset sleep strobe update
+xpixel2 vdd vss vrst vth sense2 column row_reset2 cond_reset sleep strobe update
 + write1 write2 write3 select2 e1_p2 e2_p2 e3_p2 pixel
-xpixel3 vdd vss vrst vth sense3 column reset_n row_reset3 cond_reset sleep strobe update
+xpixel3 vdd vss vrst vth sense3 column row_reset3 cond_reset sleep strobe update
 + write1 write2 write3 select3 e1_p3 e2_p3 e3_p3 pixel
-xpixel4 vdd vss vrst vth sense4 column reset_n row_reset4 cond_reset sleep strobe update
+xpixel4 vdd vss vrst vth sense4 column row_reset4 cond_reset sleep strobe update
 + write1 write2 write3 select4 e1_p4 e2_p4 e3_p4 pixel
 
 * readout
@@ -34,7 +34,6 @@ xvth_decoupling vth vss cap_cmim w=18u l=18u
 cwire_column column vss 25f
 cwire_vth vth vss 8f
 cwire_vrst vrst vss 8f
-cwire_reset_n reset_n vss 10f
 cwire_cond_reset cond_reset vss 10f
 cwire_sleep sleep vss 10f
 cwire_strobe strobe vss 10f

@@ -1,10 +1,10 @@
 * tidal-snap pixel
-.subckt pixel vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3
+.subckt pixel vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3
 
 * reset pair
-* The global device is short. A long one lifted mid above vdd when reset_n rose, which
-* turned the own device on and moved sense in pixels that were not being reset.
-xreset_global mid reset_n vrst vdd sg13_lv_pmos w=0.15u l=0.13u ; short, so little channel charge kicks mid when reset_n rises
+* There is no global reset device in series. The hold device ties mid to vrst for as
+* long as the enable is on, so a global device in parallel with it had no function,
+* and its gate pulses only kicked mid in pixels that were not being reset.
 xreset_own sense reset_enable_n mid vdd sg13_lv_pmos w=0.15u l=2u ; long PMOS leaks least into sense, narrow for a small drain junction
 * The own device turns off while xreset_hold still ties mid to vrst, so about half of
 * its channel charge goes to vrst. With mid floating it all ended on sense and lifted the

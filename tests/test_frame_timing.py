@@ -72,9 +72,9 @@ def test_known_edges(default_text):
     assert level(nets["sleep"], (2 + 76 + 48) * 1000 - 400) == 1
     assert rising(nets["write2"], (2 + 76 + 48) * 1000 + 200)
 
-    # frame 1 reset release, reset_n first, row_reset 100 ns later
-    assert rising(nets["reset_n"], 2000)
+    # frame 1 reset release
     assert falling(nets["row_reset3"], 2100)
+    assert level(nets["row_reset3"], 2000) == 1
 
     # select4 holds from its burst slot until select1 returns
     assert rising(nets["select4"], 2000 + 64700)

@@ -51,8 +51,8 @@ def test_delta_release_follows_the_row_reset(tmp_path):
     assert early.integration_us(2, 0) == pytest.approx(TIMING.integration_us(2, 0) - 0.1)
 
 
-def test_reset_n_alone_moves_no_release(tmp_path):
-    moved = moved_table(tmp_path, "[48.5, 48.9]", "[48.5, 48.7]")
+def test_start_of_a_reset_moves_no_release(tmp_path):
+    moved = moved_table(tmp_path, "[48.4, 49.0]", "[48.5, 49.0]")
     assert moved == load_timing()
 
 

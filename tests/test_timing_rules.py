@@ -44,10 +44,10 @@ def test_clear_and_read_never_overlap_and_leave_a_gap():
 
 
 @pytest.mark.parametrize("enable", ["cond_reset"] + [f"row_reset{p}" for p in PIXELS])
-def test_every_reset_ends_with_reset_n_first(enable):
-    releases = {ticks(end) for start, end in SIGNALS["reset_n"]["pulses"]}
+def test_every_reset_lasts_long_enough_to_settle(enable):
+    # 400 ns is the shortest reset that the recon bench has run at every corner.
     for start, end in SIGNALS[enable]["pulses"]:
-        assert ticks(end) - 1 in releases, f"{enable} falls at {end} us without reset_n rising 100 ns before"
+        assert ticks(end) - ticks(start) >= 4, f"{enable} pulse from {start} to {end} us is under 400 ns"
 
 
 def test_select_edges_never_meet_the_end_of_a_sample():

@@ -30,11 +30,6 @@ slot_end3 = 71.5
 slot_end4 = 72.5
 
 # Resets
-[signals.reset_n]
-idle = 1
-pulses = [[-0.9, 0.0], [32.5, 32.9], [48.5, 48.9], [56.5, 56.9],
-          [65.3, 65.5], [66.1, 66.3], [66.9, 67.1], [67.7, 67.9]]
-
 [signals.row_reset1]
 pulses = [[-1.0, 0.1], [65.2, 65.6]]
 
