@@ -16,7 +16,9 @@ from model.reconstruction import (load_timing, reconstruction_error_pct,  # noqa
 
 FRAME_PERIOD_S = 33e-3
 FULL_SCALE_V = 0.300
-SETTLE_S = 0.2e-6
+# Post-reset levels are read this long after each release. The delta reset leaves
+# only 100 ns before its pixel is reselected, and the select-on kick must stay out.
+SETTLE_S = 80e-9
 READ_MARGIN_S = 20e-9
 KICK_WINDOW_S = 50e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -19,15 +19,16 @@ vth_source vth_source 0 pwl(0 0.5 1.1u 0.5 1.101u {0.93 - 0.43*clearing})
 rth vth_source vth 1k
 
 * Two kinds of cycle, each run with and without the check at 2 us (cycle 1 and 0).
-* With clearing at 0, a first check with vth at 0.5 V clears F, so the cycle at 2 us
-* runs with F = 0. With clearing at 1, F stays set and write1 copies it into e1, and
-* the cycle at 2 us then clears F in its update and flips e1 back to 0 in its write.
-* vth stays at 0.5 V there, so the decision lets F clear at both sense levels.
+* With clearing at 0, a first check with vth at 0.5 V clears F and write1 copies it
+* into e1, so the cycle at 2 us runs with F = 0 and nothing in the latch moves. With
+* clearing at 1, F stays set and e1 copies a 1, and the cycle then clears F in its
+* update and flips e1 back to 0 in its write. vth stays at 0.5 V there, so the
+* decision lets F clear at both sense levels.
 vrow row_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
 vupdate update_source 0 pwl(0 0 0.85u 0 0.851u {vdd*(1-clearing)} 0.95u {vdd*(1-clearing)} 0.951u 0 2.1u 0 2.101u {vdd*cycle} 2.2u {vdd*cycle} 2.201u 0)
 vsleep sleep_source 0 pwl(0 {vdd} 0.65u {vdd} 0.651u 0 1u 0 1.001u {vdd} 1.7u {vdd} 1.701u {vdd*(1-cycle)} 2.4u {vdd*(1-cycle)} 2.401u {vdd})
 vstrobe strobe_source 0 pwl(0 0 0.8u 0 0.801u {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd*cycle} 2.4u {vdd*cycle} 2.401u 0)
-vwrite1 write1_source 0 pwl(0 0 1.2u 0 1.201u {vdd*clearing} 1.3u {vdd*clearing} 1.301u 0 2.2u 0 2.201u {vdd*cycle} 2.3u {vdd*cycle} 2.301u 0)
+vwrite1 write1_source 0 pwl(0 0 1.2u 0 1.201u {vdd} 1.3u {vdd} 1.301u 0 2.2u 0 2.201u {vdd*cycle} 2.3u {vdd*cycle} 2.301u 0)
 vcond cond_source 0 pwl(0 0 2.4u 0 2.401u {vdd*cycle} 3u {vdd*cycle} 3.001u 0)
 rrow row_source row_reset 2k
 rupdate update_source update 2k
@@ -87,12 +88,16 @@ while kind < 2
       let bit_was = {$run_plot}.bit_before
       let bit_now = {$run_plot}.bit_after
 
-      * F = 0 after the cycle, and with clearing e1 goes from 1 to 0; without the
-      * cycle a clearing run keeps F and e1 at 1
+      * F and e1 stay at 0 without clearing; with clearing the cycle takes both
+      * from 1 to 0, and without the cycle a clearing run keeps them at 1
       let good = 0
       if kind = 0
         if flag_now lt low
-          let good = 1
+          if bit_was lt low
+            if bit_now lt low
+              let good = 1
+            end
+          end
         end
       else
         if with_cycle = 1
