@@ -5,10 +5,10 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep signoff clean
+.PHONY: test recon bench timing leakage-sweep layout signoff clean
 
 # the tests that CI runs
-test:
+test: layout
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -28,7 +28,11 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
 
-signoff:
+# the pixel's GDS, drawn from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel.py
+
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
