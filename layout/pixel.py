@@ -114,10 +114,12 @@ PORTS = ("vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strob
          "write1 write2 write3 select e1 e2 e3").split()
 PROBED = ["flag", "above", "below"]
 
-# Sense runs on one track between the reset row and the pair's gates, with a vss track on
-# either side, and no other net's riser may cross it.
-SHIELDED = "sense"
-SHIELD = "vss"
+# Sense runs on one short track between the reset row and the pair's gates, with an empty
+# level on either side, and only the supplies' risers may cross near it. A step on flag,
+# flag_n or e1 to e3 couples into sense for good, and 0.05 fF of it already costs 3% of
+# reconstruction.
+ISOLATED = "sense"
+QUIET = ("vss", "vdd")
 
 # rows, bottom to top; patterns pick devices in table order, ~ draws a device mirrored
 ROWS = [
@@ -130,10 +132,11 @@ ROWS = [
                          "xtail", "xsleep_*"]),
     ("latches_p", "pmos", ["xflag/xq_p*", "xflag/xqn_p*", "xbit1/xlatch/xq*_p*", "tap",
                            "xbit2/xlatch/xq*_p*", "xbit3/xlatch/xq*_p*"]),
-    ("logic_p", "pmos", ["xenable_*_p*", "xhold_*_p*", "tap", "xawake_p*", "xabove_p*", "xbelow_p*"]),
-    ("reset", "pmos", ["xtail_hold", "xreset_global", "xreset_hold", "xreset_own"]),
-    ("pair", "nmos", ["dummy_left", "xinput_sense/1", "xinput_vth/1", "~xinput_vth/2",
-                      "~xinput_sense/2", "dummy_right", "xfollower", "xselect"]),
+    ("logic_p", "pmos", ["xenable_*_p*", "xhold_*_p*", "tap", "xawake_p*", "xabove_p*", "xbelow_p*",
+                         "xtail_hold"]),
+    ("reset", "pmos", ["xreset_global", "xreset_hold", "xreset_own"]),
+    ("pair", "nmos", ["xfollower", "dummy_left", "xinput_vth/1", "xinput_sense/1",
+                      "~xinput_sense/2", "~xinput_vth/2", "dummy_right", "xselect"]),
     ("cascode", "nmos", ["xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth"]),
     ("regen", "pmos", ["xprecharge_drain_sense", "xprecharge_sense", "xprecharge_dec",
                        "xregen_p_sense", "~xregen_p_vth", "~xprecharge_dec_n",
@@ -151,7 +154,7 @@ GATE_DROP = 0.36
 FIRST_TRACK = 0.9
 TRACK_GAP = 0.6
 RISER_PITCH = 0.52
-KEEP_OUT = 1.2
+KEEP_OUT = 2.5
 
 # ntap1 1 um wide for NBL.a, ptap1 large enough for the Activ and pSD areas
 TAPS = {"pmos": ("ntap1", {"w": "1u", "l": "1u"}), "nmos": ("ptap1", {"w": "0.5u", "l": "0.5u"})}
@@ -319,13 +322,13 @@ def draw():
                     nets.setdefault(terminal[0], []).append(terminal[1])
             halves.append({"row": index, "side": side, "nets": nets})
 
-    # the shielded net takes one track between the two halves that it touches
-    touching = [number for number, half in enumerate(halves) if SHIELDED in half["nets"]]
+    # the isolated net takes one track between the two halves that it touches
+    touching = [number for number, half in enumerate(halves) if ISOLATED in half["nets"]]
     if len(touching) != 2 or touching[1] != touching[0] + 1 or halves[touching[0]]["side"] != "sd":
-        raise LayoutError(f"{SHIELDED} must join a row's drain-source side to the next row's gates")
+        raise LayoutError(f"{ISOLATED} must join a row's drain-source side to the next row's gates")
     lower, upper = touching
-    shielded_x = halves[lower]["nets"].pop(SHIELDED) + halves[upper]["nets"].pop(SHIELDED)
-    shielded_span = (min(shielded_x), max(shielded_x))
+    isolated_x = halves[lower]["nets"].pop(ISOLATED) + halves[upper]["nets"].pop(ISOLATED)
+    isolated_span = (min(isolated_x), max(isolated_x))
 
     # one Metal4 riser for every net with tracks in more than one half
     spans = {}
@@ -335,8 +338,6 @@ def draw():
             span[0] = min(span[0], number)
             span[1] = max(span[1], number)
             span[2] += xs
-    spans[SHIELD][0] = min(spans[SHIELD][0], lower)
-    spans[SHIELD][1] = max(spans[SHIELD][1], upper)
     width = max(item[5][1] for item in row_items)
     slots = [[] for _ in range(int(width / RISER_PITCH) + 1)]
     risers = {}
@@ -345,11 +346,11 @@ def draw():
             continue
         xs = sorted(xs)
         target = xs[len(xs) // 2]
-        crosses = first <= lower and last >= upper and net != SHIELD
+        crosses = first <= lower and last >= upper and net not in QUIET
         candidates = sorted(range(len(slots)), key=lambda slot: abs(slot * RISER_PITCH + 0.5 - target))
         for slot in candidates:
             x = slot * RISER_PITCH + 0.5
-            if crosses and shielded_span[0] - KEEP_OUT < x < shielded_span[1] + KEEP_OUT:
+            if crosses and isolated_span[0] - KEEP_OUT < x < isolated_span[1] + KEEP_OUT:
                 continue
             if all(last < used_first - 1 or first > used_last + 1 for used_first, used_last in slots[slot]):
                 slots[slot].append((first, last))
@@ -369,9 +370,6 @@ def draw():
             if right - left < 0.6:
                 right = left + 0.6
             extents.append((left, right, net))
-        if number in (lower, upper):
-            shield_x = [shielded_span[0] - KEEP_OUT + 0.2, shielded_span[1] + KEEP_OUT - 0.2, risers[SHIELD][0]]
-            shield = (min(shield_x), max(shield_x), SHIELD + "#shield")
         levels = []
         for extent in sorted(extents):
             for level in levels:
@@ -381,7 +379,7 @@ def draw():
             else:
                 levels.append([extent])
         if number in (lower, upper):
-            levels.append([shield])
+            levels.append([])
         if half["side"] == "gate":
             levels.reverse()
         half["levels"] = levels
@@ -403,13 +401,13 @@ def draw():
             track_y = y + level_number * PITCH
             tracks += [(net, left, right, track_y, 2 * index + 1) for left, right, net in level]
         if 2 * index + 1 == lower:
-            shielded_y = y + len(sd_half["levels"]) * PITCH
-            tracks.append((SHIELDED, shielded_span[0], shielded_span[1], shielded_y, None))
-            y = shielded_y + PITCH
+            isolated_y = y + len(sd_half["levels"]) * PITCH
+            tracks.append((ISOLATED, isolated_span[0], isolated_span[1], isolated_y, None))
+            y = isolated_y + PITCH
         else:
             y = y + len(sd_half["levels"]) * PITCH + (PITCH if sd_half["levels"] else 0)
 
-    track_at = {(net, half): track_y for net, _, _, track_y, half in tracks if "#" not in net}
+    track_at = {(net, half): track_y for net, _, _, track_y, half in tracks}
 
     # devices, wells and implants
     for index, (row_name, kind, instances, terminals, height, span, segments) in enumerate(row_items):
@@ -438,7 +436,7 @@ def draw():
             else:
                 drawing.pad("metal1", x, pad_y, PAD, PAD_LONG)
                 half = 2 * index + 1
-            if net == SHIELDED:
+            if net == ISOLATED:
                 half = None
             track_y = track_at[(net, half)]
             drawing.via("via1", x, pad_y)
@@ -457,12 +455,11 @@ def draw():
     riser_ends = {}
     for net, left, right, track_y, half in tracks:
         drawing.box("metal3", left - PAD / 2, track_y - PAD / 2, right + PAD / 2, track_y + PAD / 2)
-        owner = net.split("#")[0]
-        if owner in risers:
-            x = risers[owner][0]
+        if net in risers:
+            x = risers[net][0]
             if left - 0.01 <= x <= right + 0.01:
                 drawing.via("via3", x, track_y)
-                ends = riser_ends.setdefault(owner, [track_y, track_y])
+                ends = riser_ends.setdefault(net, [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
     for net, (x, _, _) in risers.items():
         bottom, top = riser_ends[net]
