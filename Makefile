@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep layout signoff clean
+.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean
 
 # the tests that CI runs
 test: layout
@@ -31,6 +31,10 @@ leakage-sweep:
 # the pixel's GDS, drawn from the kit's PCells
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel.py
+
+# doc/pixel_layout.png from the built GDS
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,38 @@
+# Saves a PNG of build/layout/pixel.gds as doc/pixel_layout.png (klayout -zz -r layout/plot.py).
+import os
+
+import pya
+
+GDS = "build/layout/pixel.gds"
+IMAGE = "doc/pixel_layout.png"
+WIDTH = 700
+
+# devices, first metals and the tracks; Metal5 and above are empty
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
+         (49, 0), (50, 0)}
+
+
+class PlotError(Exception):
+    pass
+
+
+if not os.path.exists(GDS):
+    raise PlotError(f"{GDS} is missing, run make layout first")
+
+view = pya.LayoutView()
+view.load_layout(GDS, False)
+properties = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+view.load_layer_props(properties)
+for layer in view.each_layer():
+    source = layer.source_layer, layer.source_datatype
+    layer.visible = source in SHOWN
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+
+box = view.cellview(0).layout().top_cell().dbbox()
+height = int(WIDTH * box.height() / box.width())
+view.save_image(IMAGE, WIDTH, height)
+print(f"{IMAGE}: {WIDTH} x {height} pixels, {os.path.getsize(IMAGE) // 1024} kB")
