@@ -110,6 +110,8 @@ EXPONENT_BIT = [
 # the input pair is drawn in two halves, common-centroid
 FINGERS = {"xinput_sense": 2, "xinput_vth": 2}
 
+GDS = "build/layout/pixel.gds"
+
 PORTS = ("vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update "
          "write1 write2 write3 select e1 e2 e3").split()
 PROBED = ["flag", "above", "below"]
@@ -121,27 +123,36 @@ PROBED = ["flag", "above", "below"]
 ISOLATED = "sense"
 QUIET = ("vss", "vdd")
 
-# rows, bottom to top; patterns pick devices in table order, ~ draws a device mirrored
+# rows, bottom to top; patterns pick devices in table order, ~ draws a device mirrored.
+# The comparator's rows are centred on one axis, the midpoint of the two devices named.
 ROWS = [
-    ("bits", "nmos", ["xbit1/xset_*", "xbit1/xclear_*", "xbit2/xset_*", "tap", "xbit2/xclear_*",
-                      "xbit3/xset_*", "xbit3/xclear_*"]),
-    ("latches_n", "nmos", ["xflag/xq_n*", "xflag/xqn_n*", "xbit1/xlatch/xq*_n*", "tap",
-                           "xbit2/xlatch/xq*_n*", "xbit3/xlatch/xq*_n*"]),
-    ("logic_n", "nmos", ["xflag_set_*", "xflag_clear_*", "xbelow_load", "xenable_*",
-                         "tap", "xhold_*_n*", "xabove_n", "xbelow_n", "xawake_n*", "xtail_cut_*",
-                         "xtail", "xsleep_*"]),
-    ("latches_p", "pmos", ["xflag/xq_p*", "xflag/xqn_p*", "xbit1/xlatch/xq*_p*", "tap",
-                           "xbit2/xlatch/xq*_p*", "xbit3/xlatch/xq*_p*"]),
-    ("logic_p", "pmos", ["xenable_*_p*", "xhold_*_p*", "tap", "xawake_p*", "xabove_p*", "xbelow_p*",
-                         "xtail_hold"]),
-    ("reset", "pmos", ["xreset_global", "xreset_hold", "xreset_own"]),
-    ("pair", "nmos", ["xfollower", "dummy_left", "xinput_vth/1", "xinput_sense/1",
-                      "~xinput_sense/2", "~xinput_vth/2", "dummy_right", "xselect"]),
-    ("cascode", "nmos", ["xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth"]),
-    ("regen", "pmos", ["xprecharge_drain_sense", "xprecharge_sense", "xprecharge_dec",
-                       "xregen_p_sense", "~xregen_p_vth", "~xprecharge_dec_n",
-                       "~xprecharge_vth", "~xprecharge_drain_vth"]),
+    ("bits", "nmos", None, ["xbit1/xset_*", "xbit1/xclear_*", "xbit2/xset_*", "tap", "xbit2/xclear_*",
+                            "xbit3/xset_*", "xbit3/xclear_*"]),
+    ("latches_n", "nmos", None, ["xflag/xq_n*", "xflag/xqn_n*", "xbit1/xlatch/xq*_n*", "tap",
+                                 "xbit2/xlatch/xq*_n*", "xbit3/xlatch/xq*_n*"]),
+    ("logic_n", "nmos", None, ["xflag_set_*", "xflag_clear_*", "xbelow_load", "xenable_*", "tap",
+                               "xhold_*_n*", "xawake_n*", "xtail", "xsleep_*"]),
+    ("latches_p", "pmos", None, ["xflag/xq_p*", "xflag/xqn_p*", "xbit1/xlatch/xq*_p*", "tap",
+                                 "xbit2/xlatch/xq*_p*", "xbit3/xlatch/xq*_p*"]),
+    ("logic_p", "pmos", None, ["xenable_*_p*", "xhold_*_p*", "tap", "xawake_p*", "xtail_hold"]),
+    ("reset", "pmos", None, ["xreset_global", "xreset_hold", "xreset_own"]),
+    ("pair", "nmos", ("xinput_sense/1", "xinput_sense/2"),
+     ["xfollower", "dummy_left", "xinput_vth/1", "~xinput_sense/1", "xinput_sense/2", "~xinput_vth/2",
+      "dummy_right", "xselect"]),
+    ("cascode", "nmos", ("xcascode_sense", "xcascode_vth"),
+     ["xabove_n", "xtail_cut_dec", "xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth",
+      "~xtail_cut_dec_n", "~xbelow_n"]),
+    ("regen", "pmos", ("xregen_p_sense", "xregen_p_vth"),
+     ["xabove_p3", "xabove_p2", "xabove_p1", "xprecharge_drain_sense", "xprecharge_sense",
+      "xprecharge_dec", "xregen_p_sense", "~xregen_p_vth", "~xprecharge_dec_n", "~xprecharge_vth",
+      "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3"]),
 ]
+AXIS = 14.0
+
+# the comparator's two sides, whose tracks and risers are drawn mirrored about the axis
+MIRRORED_NETS = [("drain_sense", "drain_vth"), ("regen_sense", "regen_vth"), ("dec", "dec_n")]
+# nets shared by both sides, with a riser on either side of the axis
+SYMMETRIC = ["vdd", "vss", "tail", "strobe"]
 
 # drawing rules, um
 DEVICE_GAP = 0.42
@@ -254,13 +265,15 @@ def micron(value):
 
 
 def draw():
+    if os.path.exists(GDS):
+        os.remove(GDS)
     devices = netlist()
     drawing = Drawing()
     rows = []
-    for row_name, kind, patterns in ROWS:
+    for row_name, kind, axis, patterns in ROWS:
         order = row_order(devices, kind, patterns)
-        rows.append((row_name, kind, order))
-    placed = [name for _, _, order in rows for name, _ in order if name != "tap"]
+        rows.append((row_name, kind, axis, order))
+    placed = [name for _, _, _, order in rows for name, _ in order if name != "tap"]
     if len(placed) != len(set(placed)):
         raise LayoutError("a device sits in two rows")
     missing = sorted(set(devices) - set(placed))
@@ -269,10 +282,11 @@ def draw():
 
     # devices, taps and their terminals, each row with its active bottom at 0
     row_items = []
-    for row_name, kind, order in rows:
+    for row_name, kind, axis, order in rows:
         terminals = []
         instances = []
         segments = []
+        centres = {}
         x = 0.0
         height = 0.0
         tap, tap_params = TAPS[kind]
@@ -304,13 +318,22 @@ def draw():
                 pad_y = max(stripe.bottom + PAD_LONG / 2, stripe.top - PAD_LONG / 2)
                 terminals.append((net, offset + stripe.center().x, pad_y, "sd"))
             terminals.append((gate, offset + poly.center().x, -GATE_DROP, "gate", poly, offset))
+            centres[name] = offset + active.center().x
             if segments[-1] is None:
                 segments[-1] = [offset + active.left, offset + active.right]
             segments[-1][1] = offset + active.right
             height = max(height, active.top)
             x = offset + active.right + DEVICE_GAP
         segments = [segment for segment in segments if segment]
-        row_items.append((row_name, kind, instances, terminals, height, (0.0, x), segments))
+        shift = AXIS - (centres[axis[0]] + centres[axis[1]]) / 2 if axis else 0.0
+        if shift < 0:
+            raise LayoutError(f"row {row_name} does not fit left of the axis")
+        instances = [(cell, offset + shift) for cell, offset in instances]
+        terminals = [(terminal[0], terminal[1] + shift, *terminal[2:5], terminal[5] + shift)
+                     if terminal[3] == "gate" else (terminal[0], terminal[1] + shift, *terminal[2:])
+                     for terminal in terminals]
+        segments = [[left + shift, right + shift] for left, right in segments]
+        row_items.append((row_name, kind, instances, terminals, height, (shift, x + shift), segments))
 
     # half channels: the gate side below each row and the drain-source side above it
     halves = []
@@ -339,41 +362,91 @@ def draw():
             span[1] = max(span[1], number)
             span[2] += xs
     width = max(item[5][1] for item in row_items)
-    slots = [[] for _ in range(int(width / RISER_PITCH) + 1)]
+    leaders = {first: second for first, second in MIRRORED_NETS}
+    followers = set(leaders.values())
+    placed = []
     risers = {}
+
+    def free(net, x):
+        first, last = spans[net][:2]
+        if not 0.5 <= x <= width:
+            return False
+        crosses = first <= lower and last >= upper and net not in QUIET
+        if crosses and isolated_span[0] - KEEP_OUT < x < isolated_span[1] + KEEP_OUT:
+            return False
+        return all(abs(x - other) >= RISER_PITCH or last < other_first - 1 or first > other_last + 1
+                   for other, other_first, other_last in placed)
+
     for net, (first, last, xs) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0], reverse=True):
-        if first == last:
+        if first == last or net in followers:
             continue
         xs = sorted(xs)
         target = xs[len(xs) // 2]
-        crosses = first <= lower and last >= upper and net not in QUIET
-        candidates = sorted(range(len(slots)), key=lambda slot: abs(slot * RISER_PITCH + 0.5 - target))
-        for slot in candidates:
-            x = slot * RISER_PITCH + 0.5
-            if crosses and isolated_span[0] - KEEP_OUT < x < isolated_span[1] + KEEP_OUT:
+        candidates = sorted((round(target + step * RISER_PITCH / 2, 3) for step in range(-400, 400)),
+                            key=lambda x: abs(x - target))
+        partner = leaders.get(net, net if net in SYMMETRIC else None)
+        for x in candidates:
+            if not free(net, x):
                 continue
-            if all(last < used_first - 1 or first > used_last + 1 for used_first, used_last in slots[slot]):
-                slots[slot].append((first, last))
-                risers[net] = (x, first, last)
+            if partner is None:
+                risers[net] = [x]
+                placed.append((x, first, last))
+                break
+            mirror = round(2 * AXIS - x, 3)
+            if abs(mirror - x) >= RISER_PITCH and free(partner, mirror):
+                if partner == net:
+                    risers[net] = [x, mirror]
+                else:
+                    risers[net], risers[partner] = [x], [mirror]
+                placed += [(x, first, last), (mirror, *spans[partner][:2])]
                 break
         else:
-            raise LayoutError(f"no free riser slot for {net}")
+            raise LayoutError(f"no free riser place for {net}")
 
-    # tracks packed left to right into levels, one level list per half
+    # tracks packed left to right into levels, one level list per half, mirrored nets first
+    def fits(level, extent):
+        return all(extent[0] - other[1] >= TRACK_GAP or other[0] - extent[1] >= TRACK_GAP for other in level)
+
     for number, half in enumerate(halves):
-        extents = []
+        extents = {}
         for net, xs in half["nets"].items():
             xs = list(xs)
-            if net in risers:
-                xs.append(risers[net][0])
+            xs += risers.get(net, [])
             left, right = min(xs), max(xs)
             if right - left < 0.6:
                 right = left + 0.6
-            extents.append((left, right, net))
+            extents[net] = (left, right, net)
+        # the two sides' tracks span the same length, each the other's mirror image
+        for pair in MIRRORED_NETS:
+            if all(net in extents for net in pair):
+                left = min(extents[pair[0]][0], 2 * AXIS - extents[pair[1]][1])
+                right = max(extents[pair[0]][1], 2 * AXIS - extents[pair[1]][0])
+                extents[pair[0]] = (left, right, pair[0])
+                extents[pair[1]] = (2 * AXIS - right, 2 * AXIS - left, pair[1])
+        # Mirrored nets go first. Where the two sides' tracks overlap they take two levels
+        # between two empty ones, so that both see the same neighbours, and they swap places
+        # from half to half, so that neither side is always the nearer one.
         levels = []
-        for extent in sorted(extents):
-            for level in levels:
-                if extent[0] - level[-1][1] >= TRACK_GAP:
+        closed = set()
+        placed_nets = set()
+        for pair in MIRRORED_NETS:
+            if not all(net in extents for net in pair):
+                continue
+            first, second = [extents[net] for net in (pair if number % 4 < 2 else pair[::-1])]
+            placed_nets.update(pair)
+            if fits([first], second):
+                for index, level in enumerate(levels):
+                    if index not in closed and fits(level, first) and fits(level, second):
+                        level += [first, second]
+                        break
+                else:
+                    levels.append([first, second])
+            else:
+                closed.update(range(len(levels), len(levels) + 4))
+                levels += [[], [first], [second], []]
+        for extent in sorted(extent for net, extent in extents.items() if net not in placed_nets):
+            for index, level in enumerate(levels):
+                if index not in closed and fits(level, extent):
                     level.append(extent)
                     break
             else:
@@ -455,14 +528,14 @@ def draw():
     riser_ends = {}
     for net, left, right, track_y, half in tracks:
         drawing.box("metal3", left - PAD / 2, track_y - PAD / 2, right + PAD / 2, track_y + PAD / 2)
-        if net in risers:
-            x = risers[net][0]
+        for x in risers.get(net, []):
             if left - 0.01 <= x <= right + 0.01:
                 drawing.via("via3", x, track_y)
-                ends = riser_ends.setdefault(net, [track_y, track_y])
+                ends = riser_ends.setdefault((net, x), [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
-    for net, (x, _, _) in risers.items():
-        bottom, top = riser_ends[net]
+    for (net, x), (bottom, top) in riser_ends.items():
+        if top - bottom < PITCH:
+            raise LayoutError(f"a riser of {net} joins only one track")
         drawing.box("metal4", x - PAD / 2, bottom - PAD / 2, x + PAD / 2, top + PAD / 2)
 
     # port and probe labels on the first track of each net
@@ -477,8 +550,8 @@ def draw():
         text = pya.DText(net, pya.DTrans(pya.DVector((left + right) / 2, track_y)))
         drawing.top.shapes(drawing.layers[layer]).insert(text)
 
-    os.makedirs("build/layout", exist_ok=True)
-    drawing.layout.write("build/layout/pixel.gds")
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    drawing.layout.write(GDS)
     bbox = drawing.top.dbbox()
     print(f"pixel: {len(devices)} devices, {bbox.width():.2f} x {bbox.height():.2f} um")
 
