@@ -4,6 +4,9 @@ import os
 
 import pya
 
+# input pair, w and l (um) of each of the two devices
+PAIR = (1.2, 0.6)
+
 # devices of the pixel: name, type, w, l (um), drain, gate, source
 PIXEL = [
     ("xreset_global", "pmos", 0.15, 0.13, "mid", "reset_n", "vrst"),
@@ -11,8 +14,8 @@ PIXEL = [
     ("xreset_hold", "pmos", 0.15, 0.13, "mid", "reset_hold_n", "vrst"),
     ("xfollower", "nmos", 0.3, 0.3, "vdd", "sense", "follower_source"),
     ("xselect", "nmos", 2.0, 1.0, "follower_source", "select", "column"),
-    ("xinput_sense", "nmos", 1.2, 0.6, "drain_sense", "sense", "tail"),
-    ("xinput_vth", "nmos", 1.2, 0.6, "drain_vth", "vth", "tail"),
+    ("xinput_sense", "nmos", *PAIR, "drain_sense", "sense", "tail"),
+    ("xinput_vth", "nmos", *PAIR, "drain_vth", "vth", "tail"),
     ("xcascode_sense", "nmos", 1.0, 0.13, "regen_sense", "vdd", "drain_sense"),
     ("xcascode_vth", "nmos", 1.0, 0.13, "regen_vth", "vdd", "drain_vth"),
     ("xtail_hold", "pmos", 0.15, 0.13, "tail", "awake", "vdd"),
@@ -118,8 +121,8 @@ PROBED = ["flag", "above", "below"]
 
 # Sense runs on one short track between the reset row and the pair's gates, with an empty
 # level on either side, and only the supplies' risers may cross near it. A step on flag,
-# flag_n or e1 to e3 couples into sense for good, and 0.05 fF of it already costs 3% of
-# reconstruction.
+# flag_n or e1 to e3 couples into sense for good, and about 0.05 fF of such coupling already
+# breaks the 3% reconstruction limit.
 ISOLATED = "sense"
 QUIET = ("vss", "vdd")
 
