@@ -254,7 +254,7 @@ class Drawing:
             if cell is None:
                 raise LayoutError(f"the kit has no PCell {name}")
             shapes = {}
-            for layer in ("activ", "gatpoly", "metal1", "nwell", "psd"):
+            for layer in ("activ", "gatpoly", "metal1"):
                 region = pya.Region(cell.begin_shapes_rec(self.layers[layer]))
                 shapes[layer] = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
             self.pcells[key] = (cell, shapes)
@@ -311,6 +311,10 @@ def draw():
                 segments.append(None)
                 continue
             _, width, length, drain, gate, source = devices[name]
+            # The kit's PCell draws no contacts in a finger under 0.3 um that is no multiple
+            # of 10 nm, and KLayout goes on without a word.
+            if width < 0.3 and round(width * 100, 6) % 1:
+                raise LayoutError(f"{name}: w = {width} um is under 0.3 um and no multiple of 10 nm")
             cell, shapes = drawing.pcell(kind, {"w": micron(width), "l": micron(length), "ng": "1"})
             active = shapes["activ"][0]
             stripes = sorted(shapes["metal1"], key=lambda box: box.left)
