@@ -22,8 +22,7 @@ xbias vdd 0 bias_on column column_bias
 xhold vdd 0 column sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4
 + read1 read2 read3 read4 clear vsig vrst_out sample_hold
-cwire_column column 0 25f
-cwire_sense sense 0 0.5f
+cwire_column column 0 40f
 cload_vsig vsig 0 50f
 cload_vrst_out vrst_out 0 50f
 

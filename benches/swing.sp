@@ -37,7 +37,7 @@ ce3 e3 0 5f
 * readout
 xbias vdd 0 bias_on column column_bias
 xhold vdd 0 column sample_signal1 low low low low low low low low low low low low vsig vrst_out sample_hold
-cwire_column column 0 25f
+cwire_column column 0 40f
 cload_signal vsig 0 50f
 cload_reset vrst_out 0 50f
 

@@ -29,28 +29,25 @@ xhold vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_signal4
 xvth_decoupling vth vss cap_cmim w=18u l=18u
 
 * estimated wire loads
-* A 4-pixel column of about 60 um with the readout below it. Shared lines run the
-* whole column, row lines one pixel.
-cwire_column column vss 25f
-cwire_vth vth vss 8f
-cwire_vrst vrst vss 8f
-cwire_cond_reset cond_reset vss 10f
-cwire_sleep sleep vss 10f
-cwire_strobe strobe vss 10f
-cwire_update update vss 10f
-cwire_write1 write1 vss 10f
-cwire_write2 write2 vss 10f
-cwire_write3 write3 vss 10f
-cwire_row_reset1 row_reset1 vss 3f
-cwire_row_reset2 row_reset2 vss 3f
-cwire_row_reset3 row_reset3 vss 3f
-cwire_row_reset4 row_reset4 vss 3f
-cwire_select1 select1 vss 3f
-cwire_select2 select2 vss 3f
-cwire_select3 select3 vss 3f
-cwire_select4 select4 vss 3f
-cwire_sense1 sense1 vss 0.5f
-cwire_sense2 sense2 vss 0.5f
-cwire_sense3 sense3 vss 0.5f
-cwire_sense4 sense4 vss 0.5f
+* Four drawn pixels of 41.8 x 65.3 um make a column of about 270 um with the readout
+* below it. At about 0.15 fF/um, lines that run the whole column carry 40 fF and row
+* lines, which cross one pixel, 6 fF. The sense nodes' own wiring is in the drawn pixel.
+cwire_column column vss 40f
+cwire_vth vth vss 40f
+cwire_vrst vrst vss 40f
+cwire_cond_reset cond_reset vss 40f
+cwire_sleep sleep vss 40f
+cwire_strobe strobe vss 40f
+cwire_update update vss 40f
+cwire_write1 write1 vss 40f
+cwire_write2 write2 vss 40f
+cwire_write3 write3 vss 40f
+cwire_row_reset1 row_reset1 vss 6f
+cwire_row_reset2 row_reset2 vss 6f
+cwire_row_reset3 row_reset3 vss 6f
+cwire_row_reset4 row_reset4 vss 6f
+cwire_select1 select1 vss 6f
+cwire_select2 select2 vss 6f
+cwire_select3 select3 vss 6f
+cwire_select4 select4 vss 6f
 .ends column

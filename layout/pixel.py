@@ -9,7 +9,6 @@ PAIR = (1.2, 0.6)
 
 # devices of the pixel: name, type, w, l (um), drain, gate, source
 PIXEL = [
-    ("xreset_global", "pmos", 0.15, 0.13, "mid", "reset_n", "vrst"),
     ("xreset_own", "pmos", 0.15, 2.0, "sense", "reset_enable_n", "mid"),
     ("xreset_hold", "pmos", 0.15, 0.13, "mid", "reset_hold_n", "vrst"),
     ("xfollower", "nmos", 0.3, 0.3, "vdd", "sense", "follower_source"),
@@ -55,7 +54,7 @@ PIXEL = [
     ("xflag_clear_1", "nmos", 0.3, 0.13, "flag_clear_a", "update", "flag_clear_b"),
     ("xflag_clear_2", "nmos", 0.3, 0.13, "flag_clear_b", "update", "flag_clear_c"),
     ("xflag_clear_3", "nmos", 0.3, 0.13, "flag_clear_c", "update", "vss"),
-    ("xbelow_load", "nmos", 0.3, 0.13, "below_load", "below", "below_load"),
+    ("xbelow_load", "nmos", 0.3, 0.13, "vss", "below", "vss"),
     ("xenable_row_1", "nmos", 0.3, 0.13, "reset_enable_n", "row_reset", "enable_row_a"),
     ("xenable_row_2", "nmos", 0.3, 0.13, "enable_row_a", "row_reset", "enable_row_b"),
     ("xenable_row_3", "nmos", 0.3, 0.13, "enable_row_b", "row_reset", "vss"),
@@ -115,7 +114,7 @@ FINGERS = {"xinput_sense": 2, "xinput_vth": 2}
 
 GDS = "build/layout/pixel.gds"
 
-PORTS = ("vdd vss vrst vth sense column reset_n row_reset cond_reset sleep strobe update "
+PORTS = ("vdd vss vrst vth sense column row_reset cond_reset sleep strobe update "
          "write1 write2 write3 select e1 e2 e3").split()
 PROBED = ["flag", "above", "below"]
 
@@ -139,7 +138,7 @@ ROWS = [
                                  "xbit3/xlatch/xq*_p*", "xawake_p*"]),
     ("logic_p", "pmos", None, ["xflag/xq_p*", "xflag/xqn_p*", "xenable_*_p*", "tap", "xhold_*_p*",
                                "xtail_hold"]),
-    ("reset", "pmos", None, ["xreset_global", "xreset_hold", "xreset_own"]),
+    ("reset", "pmos", None, ["xreset_hold", "xreset_own"]),
     ("pair", "nmos", ("xinput_sense/1", "xinput_sense/2"),
      ["xfollower", "dummy_left", "xinput_vth/1", "~xinput_sense/1", "xinput_sense/2", "~xinput_vth/2",
       "dummy_right", "xselect"]),
