@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep signoff clean
+.PHONY: test recon bench timing leakage-sweep signoff clean crossings margin-edge
 
 # the tests that CI runs
 test:
@@ -33,3 +33,12 @@ signoff:
 
 clean:
 	rm -rf build
+
+# once, outside CI: the crossings of the specification's ranges beyond the corners
+CROSSINGS := ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives
+crossings:
+	signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner $(CROSSINGS) --samples 0 -j 2
+
+# once, outside CI: pixel 4 placed 1 mV short of its own trip point at check 3
+margin-edge:
+	signoff sim $(CONFIG) margin --corner slow --samples 0 --at edge_run=1 -j 1

@@ -18,25 +18,28 @@ rthreshold vth_source vth 1k
 xvth_decoupling vth 0 cap_cmim w=18u l=18u
 
 * pixel 4 with its checks, on its own column path
-xchecked vdd 0 vrst vth sense_checked column_checked reset_n row_reset4 cond_reset sleep strobe update
+xchecked vdd 0 vrst vth sense_checked column_checked reset_n_line row_reset4_line cond_reset sleep_line strobe_line update
 + write1 write2 write3 select4 e1_checked e2_checked e3_checked pixel
 xbias_checked vdd 0 bias_on column_checked column_bias
 xhold_checked vdd 0 column_checked sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear
 + vsig_checked vrst_out_checked sample_hold
-xdiode_checked sense_checked 0 photodiode iph1={current_checked} iph2={current_checked} tstep=1
+xdiode_checked sense_checked 0 photodiode iph1={(1-trim_mode)*current_checked} iph2={(1-trim_mode)*current_checked} tstep=1
 cwire_checked column_checked 0 25f
 
 * the same with its conditional reset held off
 rno_checks no_checks 0 2k
-xplain vdd 0 vrst vth sense_plain column_plain reset_n row_reset4 no_checks sleep strobe update
+xplain vdd 0 vrst vth sense_plain column_plain reset_n_line row_reset4_line no_checks sleep_line strobe_line update
 + write1 write2 write3 select4 e1_plain e2_plain e3_plain pixel
 xbias_plain vdd 0 bias_on column_plain column_bias
 xhold_plain vdd 0 column_plain sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear
 + vsig_plain vrst_out_plain sample_hold
-xdiode_plain sense_plain 0 photodiode iph1={current_plain} iph2={current_plain} tstep=1
+xdiode_plain sense_plain 0 photodiode iph1={(1-trim_mode)*current_plain} iph2={(1-trim_mode)*current_plain} tstep=1
 cwire_plain column_plain 0 25f
+
+* trim light on the checked pixel, whose comparator alone is trimmed
+itrim1 sense_checked 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current1} {trim_light_off} {trim_current1} {trim_light_off+1n} 0)
 
 * converter inputs
 cload1 vsig_checked 0 50f
@@ -44,11 +47,18 @@ cload2 vrst_out_checked 0 50f
 cload3 vsig_plain 0 50f
 cload4 vrst_out_plain 0 50f
 
+.control
+set trim_pixels = ( xchecked )
+set trim_senses = ( sense_checked )
+.endc
+
+.include benches/trim.spice
+
 .csparam last_release={frame1_start+56.9u+0.2u}
 .csparam frame_release={frame1_start+0.2u}
 .csparam signal_sample={frame1_ts4}
 .csparam exponent_time={frame1_ts4+0.1u}
-.save v(vdd) v(sense_checked) v(sense_plain) v(e1_checked) v(e2_checked) v(e3_checked) v(e1_plain)
+.save v(vdd) v(sense_checked) v(sense_plain) v(xchecked.below) v(xchecked.above) v(e1_checked) v(e2_checked) v(e3_checked) v(e1_plain)
 * Start from rest: the frame reset sets both pixels long before the checks, and
 * the operating point of two undecided latches is hard to find at gmin 1e-15.
 .tran 5n {frame1_ts4+0.2u} 0 50n uic

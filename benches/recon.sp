@@ -30,17 +30,25 @@ vthreshold vth_source 0 {vth_level}
 rthreshold vth_source vth 1k
 
 xcolumn vdd 0 vrst vth sense1 sense2 sense3 sense4
-+ reset_n cond_reset sleep strobe update write1 write2 write3
-+ row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4
++ reset_n_line cond_reset sleep_line strobe_line update write1 write2 write3
++ row_reset1_line row_reset2_line row_reset3_line row_reset4_line select1 select2 select3 select4
 + bias_on sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4
 + read1 read2 read3 read4 clear vsig vrst_out
 + e1_p1 e2_p1 e3_p1 e1_p2 e2_p2 e3_p2 e1_p3 e2_p3 e3_p3 e1_p4 e2_p4 e3_p4 column
 
-xdiode1 sense1 0 photodiode iph1={iph_h} iph2={iph_e} tstep={tstep}
-xdiode2 sense2 0 photodiode iph1={iph_a} iph2={iph_c} tstep={tstep}
-xdiode3 sense3 0 photodiode iph1={iph_g} iph2={iph_d} tstep={tstep}
-xdiode4 sense4 0 photodiode iph1={iph_b} iph2={iph_f} tstep={tstep}
+* dark while the trim runs
+.param lit={1-trim_mode}
+xdiode1 sense1 0 photodiode iph1={lit*iph_h} iph2={lit*iph_e} tstep={tstep}
+xdiode2 sense2 0 photodiode iph1={lit*iph_a} iph2={lit*iph_c} tstep={tstep}
+xdiode3 sense3 0 photodiode iph1={lit*iph_g} iph2={lit*iph_d} tstep={tstep}
+xdiode4 sense4 0 photodiode iph1={lit*iph_b} iph2={lit*iph_f} tstep={tstep}
+
+* trim light
+itrim1 sense1 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current1} {trim_light_off} {trim_current1} {trim_light_off+1n} 0)
+itrim2 sense2 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current2} {trim_light_off} {trim_current2} {trim_light_off+1n} 0)
+itrim3 sense3 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current3} {trim_light_off} {trim_current3} {trim_light_off+1n} 0)
+itrim4 sense4 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current4} {trim_light_off} {trim_current4} {trim_light_off+1n} 0)
 
 * converter input and exponent readers
 cload_signal vsig 0 50f
@@ -58,7 +66,16 @@ cexponent10 e1_p4 0 5f
 cexponent11 e2_p4 0 5f
 cexponent12 e3_p4 0 5f
 
-.save v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out)
+.control
+set trim_pixels = ( xcolumn.xpixel1 xcolumn.xpixel2 xcolumn.xpixel3 xcolumn.xpixel4 )
+set trim_senses = ( sense1 sense2 sense3 sense4 )
+.endc
+
+.include benches/trim.spice
+
+.save v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(vdd)
++ v(xcolumn.xpixel1.below) v(xcolumn.xpixel1.above) v(xcolumn.xpixel2.below) v(xcolumn.xpixel2.above)
++ v(xcolumn.xpixel3.below) v(xcolumn.xpixel3.above) v(xcolumn.xpixel4.below) v(xcolumn.xpixel4.above)
 + v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2)
 + v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
 + v(vdd_source) i(vsupply) v(vrst_source) i(vreset_ref) v(vth_source) i(vthreshold)

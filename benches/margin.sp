@@ -1,0 +1,218 @@
+* tidal-snap margin: trip-point drop at the corner after trim, and the end drop it gives
+
+.include cells/column.spice
+.include benches/photodiode.spice
+.include benches/frame_timing.spice
+
+.param vrst_level=1.0
+.param vth_level=0.875
+.param kick_mode=0
+.param shift_bound=5m
+.param edge_run=0
+.param edge_current=0
+
+* supply and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vreset_ref vrst_source 0 {vrst_level}
+rreset_ref vrst_source vrst 1k
+vthreshold vth_source 0 {vth_level}
+rthreshold vth_source vth 1k
+
+xcolumn vdd 0 vrst vth sense1 sense2 sense3 sense4
++ reset_n_line cond_reset sleep_line strobe_line update write1 write2 write3
++ row_reset1_line row_reset2_line row_reset3_line row_reset4_line select1 select2 select3 select4_line
++ bias_on_line sample_signal1 sample_signal2 sample_signal3 sample_signal4
++ sample_reset1 sample_reset2 sample_reset3 sample_reset4
++ read1 read2 read3 read4 clear vsig vrst_out
++ e1_p1 e2_p1 e3_p1 e1_p2 e2_p2 e3_p2 e1_p3 e2_p3 e3_p3 e1_p4 e2_p4 e3_p4 column
+
+* dark photodiodes, pixel 4 lit in the edge run
+xdiode1 sense1 0 photodiode iph1=0 iph2=0 tstep=1
+xdiode2 sense2 0 photodiode iph1=0 iph2=0 tstep=1
+xdiode3 sense3 0 photodiode iph1=0 iph2=0 tstep=1
+xdiode4 sense4 0 photodiode iph1={edge_current} iph2={edge_current} tstep=1
+
+* trim light
+itrim1 sense1 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current1} {trim_light_off} {trim_current1} {trim_light_off+1n} 0)
+itrim2 sense2 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current2} {trim_light_off} {trim_current2} {trim_light_off+1n} 0)
+itrim3 sense3 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current3} {trim_light_off} {trim_current3} {trim_light_off+1n} 0)
+itrim4 sense4 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current4} {trim_light_off} {trim_current4} {trim_light_off+1n} 0)
+
+* converter input and exponent readers
+cload_signal vsig 0 50f
+cload_reset vrst_out 0 50f
+cexponent1 e1_p4 0 5f
+cexponent2 e2_p4 0 5f
+cexponent3 e3_p4 0 5f
+
+.control
+set trim_pixels = ( xcolumn.xpixel1 xcolumn.xpixel2 xcolumn.xpixel3 xcolumn.xpixel4 )
+set trim_senses = ( sense1 sense2 sense3 sense4 )
+.endc
+
+.include benches/trim.spice
+
+* select-on of pixel 4 after its decision in the last search run, for the select kick
+.param kick_on={kick_mode*search_last*vdd}
+vkick_bias_on bias_on_line bias_on pwl(0 0 {trim_strobe-0.5u} 0 {trim_strobe-0.5u+1n} {kick_on})
+vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+1n} {kick_on})
+.csparam kick_before={trim_strobe+49n}
+.csparam kick_after={trim_strobe+100n}
+.csparam kick_stop={trim_strobe+105n}
+.csparam edge_mode={edge_run}
+.csparam shift_limit={shift_bound}
+.csparam edge_check3={frame1_check3}
+.csparam edge_signal={frame1_ts4}
+.csparam edge_stop={frame1_ts4+0.1u}
+.csparam check3_sense={frame1_check3-1n}
+.csparam trim_capacitance_value={trim_capacitance}
+
+.save v(vdd) v(sense1) v(sense2) v(sense3) v(sense4)
++ v(xcolumn.xpixel1.below) v(xcolumn.xpixel1.above) v(xcolumn.xpixel2.below) v(xcolumn.xpixel2.above)
++ v(xcolumn.xpixel3.below) v(xcolumn.xpixel3.above) v(xcolumn.xpixel4.below) v(xcolumn.xpixel4.above)
++ v(xcolumn.xpixel4.reset_enable_n) v(e1_p4) v(e2_p4) v(e3_p4)
+.tran 5n {trim_strobe+105n} 0 1u uic
+
+.control
+* trip points at the corner's own supply and temperature
+setplot const
+let vth_at_corner = vth_trim
+let trim_failed = search_failed
+let search_low = vt_target_level - 0.032
+let search_high = vt_target_level + 0.032
+let search_steps = 5
+let search_last_stop = kick_stop
+alterparam trim_mode = 1
+alterparam kick_mode = 1
+.endc
+
+.include benches/trim_search.spice
+
+.control
+setplot const
+let corner_drops = trip_drops
+let corner_failed = search_failed
+
+* release and sample times from the frame timing's own sources
+let supply_level = supply_at_corner
+let points = @vcond_reset[pwl]
+let falls = 0
+let release2 = 0
+let index = 1
+while index < length(points)/2
+  if points[2*index-1] > supply_level/2 and points[2*index+1] < supply_level/2
+    let falls = falls + 1
+    if falls = 2
+      let release2 = (points[2*index-2] + points[2*index])/2
+    end
+  end
+  let index = index + 1
+end
+let points = @vstrobe[pwl]
+let rises = 0
+let check3 = 0
+let index = 1
+while index < length(points)/2
+  if points[2*index-1] < supply_level/2 and points[2*index+1] > supply_level/2
+    let rises = rises + 1
+    if rises = 3
+      let check3 = (points[2*index-2] + points[2*index])/2
+    end
+  end
+  let index = index + 1
+end
+let points = @vsample_signal4[pwl]
+let signal4 = 0
+let index = 1
+while index < length(points)/2
+  if signal4 = 0 and points[2*index-1] > supply_level/2 and points[2*index+1] < supply_level/2
+    let signal4 = (points[2*index-2] + points[2*index])/2
+  end
+  let index = index + 1
+end
+let end_ratio = (signal4 - release2)/(check3 - release2)
+echo "release2 $&release2 check3 $&check3 signal4 $&signal4 end_ratio $&end_ratio"
+
+* select kick of pixel 4 in the last search run
+setplot $run_plot
+meas tran unselected find v(sense4) at=$&kick_before
+meas tran selected find v(sense4) at=$&kick_after
+setplot const
+let kick = {$run_plot}.unselected - {$run_plot}.selected
+destroy $run_plot
+
+* The check shift is not simulated here. It is bounded by the check_shift row,
+* 5 mV at every corner, which the shift bench holds. The kick of pixel 4 stands
+* for every pixel's.
+let end_drops = 1000*(corner_drops*end_ratio + shift_limit + kick)
+let trip_drop_mv = 1000*vecmax(corner_drops)
+let end_drop_mv = vecmax(end_drops)
+let select_kick_mv = 1000*kick
+let end_ratio_value = end_ratio
+if trim_failed = 0 and corner_failed = 0 and falls > 2 and rises > 2 and signal4 > check3
+  echo "trip_drop_mv = $&trip_drop_mv"
+  echo "end_drop_mv = $&end_drop_mv"
+  echo "select_kick_mv = $&select_kick_mv"
+  echo "end_ratio = $&end_ratio_value"
+else
+  echo "margin: no figures, a search failed, or the timing was not read"
+end
+let corner_drops_mv = 1000*corner_drops
+print corner_drops_mv
+* Edge run, outside CI: pixel 4 lit from the start, reset at checks 1 and 2, and
+* 1 mV short of its own trip point at check 3. The current is scaled until the drop
+* at check 3 lands within 0.2 mV of that.
+if edge_mode = 1
+  setplot const
+  let half_supply = supply_level/2
+  let edge_target = corner_drops[3] - 0.001
+  let edge_now = edge_target*trim_capacitance_value/(check3 - release2)
+  let edge_step = 0
+  let edge_done = 0
+  alterparam trim_mode = 0
+  alterparam kick_mode = 0
+  while edge_step < 4 and edge_done = 0
+    alterparam edge_current = $&edge_now
+    reset
+    tran 5n $&edge_stop 0 50n uic
+    rusage time
+    set edge_plot = $curplot
+    let edge_from = release2 - 0.3e-6
+    meas tran edge_release when v(xcolumn.xpixel4.reset_enable_n)=$&half_supply rise=1 td=$&edge_from
+    meas tran edge_post find v(sense4) at=$&edge_release
+    meas tran edge_check find v(sense4) at=$&check3_sense
+    meas tran edge_signal_level find v(sense4) at=$&signal4
+    meas tran edge_e1 find v(e1_p4) at=$&edge_stop
+    meas tran edge_e2 find v(e2_p4) at=$&edge_stop
+    meas tran edge_e3 find v(e3_p4) at=$&edge_stop
+    setplot const
+    let edge_post = {$edge_plot}.edge_post
+    let edge_check_drop = edge_post - {$edge_plot}.edge_check
+    let edge_end_drop_mv = 1000*(edge_post - {$edge_plot}.edge_signal_level)
+    let edge_e1 = {$edge_plot}.edge_e1
+    let edge_e2 = {$edge_plot}.edge_e2
+    let edge_e3 = {$edge_plot}.edge_e3
+    destroy $edge_plot
+    let edge_check_drop_mv = 1000*edge_check_drop
+    let edge_target_mv = 1000*edge_target
+    let edge_current_pa = 1e12*edge_now
+    echo "edge step $&edge_step current $&edge_current_pa pA check-3 drop $&edge_check_drop_mv mV target $&edge_target_mv mV end drop $&edge_end_drop_mv mV e1 $&edge_e1 e2 $&edge_e2 e3 $&edge_e3"
+    if abs(edge_check_drop - edge_target) < 0.0002
+      let edge_done = 1
+    else
+      let edge_now = edge_now*edge_target/edge_check_drop
+    end
+    let edge_step = edge_step + 1
+  end
+  if edge_done = 1
+    echo "edge_end_drop_mv = $&edge_end_drop_mv"
+    echo "edge_check_drop_mv = $&edge_check_drop_mv"
+    echo "edge_target_mv = $&edge_target_mv"
+    echo "edge_e3_v = $&edge_e3"
+  else
+    echo "margin edge: the check-3 drop did not settle within 0.2 mV"
+  end
+end
+.endc
+.end
