@@ -79,9 +79,9 @@ vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+
 setplot const
 let vth_at_corner = vth_trim
 let trim_failed = search_failed
-let search_low = vt_target_level - 0.032
-let search_high = vt_target_level + 0.032
-let search_steps = 5
+let search_low = vt_target_level - 0.024
+let search_high = vt_target_level + 0.024
+let search_steps = 4
 let search_last_stop = kick_stop
 alterparam trim_mode = 1
 alterparam kick_mode = 1

@@ -46,8 +46,8 @@ vtrim_strobe strobe_line strobe pwl(0 0 {trim_strobe} 0 {trim_strobe+1n} {trim_h
 setplot const
 let supply_at_corner = corner_supply
 let vth_start = vth_reference
-let search_low = 0.04
-let search_high = 0.168
+let search_low = 0.055
+let search_high = 0.151
 let search_steps = 5
 let search_stop = trim_stop
 let search_last_stop = trim_stop
