@@ -79,8 +79,11 @@ vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+
 setplot const
 let vth_at_corner = vth_trim
 let trim_failed = search_failed
-let search_low = vt_target_level - 0.024
-let search_high = vt_target_level + 0.024
+* Each pixel's bracket is centred on its own trim-point bracket less the vth step, because
+* the four pixels sit up to some 40 mV apart.
+let expected_drops = (low + high)/2 - (vth_trim - vth_start)
+let search_low = expected_drops - 0.024
+let search_high = expected_drops + 0.024
 let search_steps = 4
 let search_last_stop = kick_stop
 alterparam trim_mode = 1

@@ -74,7 +74,9 @@ let search_failed = 0
 let index = 0
 while index < pixel_count
   if aboves[index] = 0 or belows[index] = 0 or aboves[index] + belows[index] < search_steps
-    echo "trip search: pixel $&index decided $&aboves[$&index] times above and $&belows[$&index] times below"
+    let above_count = aboves[index]
+    let below_count = belows[index]
+    echo "trip search: pixel $&index decided $&above_count times above and $&below_count times below"
     let search_failed = 1
   end
   let index = index + 1
