@@ -38,8 +38,10 @@ xhold_plain vdd 0 column_plain sample_signal1 sample_signal2 sample_signal3 samp
 xdiode_plain sense_plain 0 photodiode iph1={(1-trim_mode)*current_plain} iph2={(1-trim_mode)*current_plain} tstep=1
 cwire_plain column_plain 0 25f
 
-* trim light on the checked pixel, whose comparator alone is trimmed
+* trim light
+* Both comparators share vth, so both are trimmed.
 itrim1 sense_checked 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current1} {trim_light_off} {trim_current1} {trim_light_off+1n} 0)
+itrim2 sense_plain 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current2} {trim_light_off} {trim_current2} {trim_light_off+1n} 0)
 
 * converter inputs
 cload1 vsig_checked 0 50f
@@ -48,8 +50,8 @@ cload3 vsig_plain 0 50f
 cload4 vrst_out_plain 0 50f
 
 .control
-set trim_pixels = ( xchecked )
-set trim_senses = ( sense_checked )
+set trim_pixels = ( xchecked xplain )
+set trim_senses = ( sense_checked sense_plain )
 .endc
 
 .include benches/trim.spice
@@ -58,7 +60,7 @@ set trim_senses = ( sense_checked )
 .csparam frame_release={frame1_start+0.2u}
 .csparam signal_sample={frame1_ts4}
 .csparam exponent_time={frame1_ts4+0.1u}
-.save v(vdd) v(sense_checked) v(sense_plain) v(xchecked.below) v(xchecked.above) v(e1_checked) v(e2_checked) v(e3_checked) v(e1_plain)
+.save v(vdd) v(sense_checked) v(sense_plain) v(xchecked.below) v(xchecked.above) v(xplain.below) v(xplain.above) v(e1_checked) v(e2_checked) v(e3_checked) v(e1_plain)
 * Start from rest: the frame reset sets both pixels long before the checks, and
 * the operating point of two undecided latches is hard to find at gmin 1e-15.
 .tran 5n {frame1_ts4+0.2u} 0 50n uic

@@ -44,6 +44,10 @@ vtrim_strobe strobe_line strobe pwl(0 0 {trim_strobe} 0 {trim_strobe+1n} {trim_h
 * trim point
 .control
 setplot const
+if $#trim_pixels < 2
+  echo "trim: list two pixels or more"
+  quit 1
+end
 let supply_at_corner = corner_supply
 let vth_start = vth_reference
 let search_low = 0.055

@@ -2,6 +2,7 @@
 .control
 * Every pixel is bisected in the same runs, each on its own drop. A pixel whose
 * decisions did not come out both ways inside the bracket fails the search.
+* ngspice cannot index a vector of length one, so a deck lists two pixels or more.
 setplot const
 let pixel_count = $#trim_pixels
 let low = vector(pixel_count)*0 + search_low
