@@ -12,6 +12,7 @@ let sense_below = vector(pixel_count)*0
 let post_levels = vector(pixel_count)*0
 let aboves = vector(pixel_count)*0
 let belows = vector(pixel_count)*0
+let search_stopped = 0
 let step = 0
 while step < search_steps
   let index = 0
@@ -33,6 +34,11 @@ while step < search_steps
   end
   rusage time
   set run_plot = $curplot
+  let run_end = time[length(time)-1]
+  if run_end < search_stop - 1e-9
+    echo "trip search: the run at step $&step stopped at $&run_end s"
+    let search_stopped = 1
+  end
 
   let index = 0
   foreach pixel $trim_pixels
@@ -71,7 +77,7 @@ while step < search_steps
 end
 
 let trip_drops = post_levels - (sense_above + sense_below)/2
-let search_failed = 0
+let search_failed = search_stopped
 let index = 0
 while index < pixel_count
   if aboves[index] = 0 or belows[index] = 0 or aboves[index] + belows[index] < search_steps
