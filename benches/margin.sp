@@ -39,6 +39,10 @@ itrim2 sense2 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current2} {tr
 itrim3 sense3 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current3} {trim_light_off} {trim_current3} {trim_light_off+1n} 0)
 itrim4 sense4 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_current4} {trim_light_off} {trim_current4} {trim_light_off+1n} 0)
 
+* The search at slow stalled the time step at a sense junction a few ns after the
+* start from rest, so the sense nodes start at the reset reference.
+.ic v(sense1)=1.0 v(sense2)=1.0 v(sense3)=1.0 v(sense4)=1.0
+
 * converter input and exponent readers
 cload_signal vsig 0 50f
 cload_reset vrst_out 0 50f

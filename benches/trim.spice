@@ -11,7 +11,6 @@
 .param search_last=0
 .param trim_drop1=0 trim_drop2=0 trim_drop3=0 trim_drop4=0
 .param trim_capacitance=22.6f
-.param trim_start=50n
 .param trim_release=0.3u
 .param trim_light_on={trim_release+0.15u}
 .param trim_strobe={trim_release+0.55u}
@@ -24,20 +23,13 @@
 .param trim_high={trim_mode*vdd}
 
 * frame reset and one check, in series with the frame timing's drivers
-* Every trim run ends before the timing's own frame reset at 1 us. The reset starts
-* 50 ns after the start from rest, because a reset from t = 0 stalled the time step
-* at slow. The light stops 20 ns before the strobe, so the comparator decides on a
-* still level.
-vtrim_reset_n reset_n_line reset_n pwl(0 0 {trim_start} 0 {trim_start+1n} {-trim_high}
-+ {trim_release-0.1u} {-trim_high} {trim_release-0.1u+1n} 0)
-vtrim_row_reset1 row_reset1_line row_reset1 pwl(0 0 {trim_start} 0 {trim_start+1n} {trim_high}
-+ {trim_release} {trim_high} {trim_release+1n} 0)
-vtrim_row_reset2 row_reset2_line row_reset2 pwl(0 0 {trim_start} 0 {trim_start+1n} {trim_high}
-+ {trim_release} {trim_high} {trim_release+1n} 0)
-vtrim_row_reset3 row_reset3_line row_reset3 pwl(0 0 {trim_start} 0 {trim_start+1n} {trim_high}
-+ {trim_release} {trim_high} {trim_release+1n} 0)
-vtrim_row_reset4 row_reset4_line row_reset4 pwl(0 0 {trim_start} 0 {trim_start+1n} {trim_high}
-+ {trim_release} {trim_high} {trim_release+1n} 0)
+* Every trim run ends before the timing's own frame reset at 1 us. The light stops
+* 20 ns before the strobe, so the comparator decides on a still level.
+vtrim_reset_n reset_n_line reset_n pwl(0 {-trim_high} {trim_release-0.1u} {-trim_high} {trim_release-0.1u+1n} 0)
+vtrim_row_reset1 row_reset1_line row_reset1 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
+vtrim_row_reset2 row_reset2_line row_reset2 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
+vtrim_row_reset3 row_reset3_line row_reset3 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
+vtrim_row_reset4 row_reset4_line row_reset4 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
 vtrim_sleep sleep_line sleep pwl(0 0 {trim_strobe-0.3u} 0 {trim_strobe-0.3u+1n} {-trim_high})
 vtrim_strobe strobe_line strobe pwl(0 0 {trim_strobe} 0 {trim_strobe+1n} {trim_high})
 
