@@ -14,8 +14,8 @@
 .param trim_release=0.3u
 .param trim_light_on={trim_release+0.15u}
 .param trim_strobe={trim_release+0.55u}
-.param trim_light_off={trim_strobe-20n}
-.param trim_exposure={trim_light_off-trim_light_on}
+.param trim_light_off={trim_strobe+1u}
+.param trim_exposure={trim_strobe-trim_light_on}
 .param trim_current1={trim_mode*trim_drop1*trim_capacitance/trim_exposure}
 .param trim_current2={trim_mode*trim_drop2*trim_capacitance/trim_exposure}
 .param trim_current3={trim_mode*trim_drop3*trim_capacitance/trim_exposure}
@@ -23,8 +23,9 @@
 .param trim_high={trim_mode*vdd}
 
 * frame reset and one check, in series with the frame timing's drivers
-* Every trim run ends before the timing's own frame reset at 1 us. The light stops
-* 20 ns before the strobe, so the comparator decides on a still level.
+* Every trim run ends before the timing's own frame reset at 1 us. The light stays on
+* through the decision, as in operation, because a sense node left without current at
+* the strobe stalled the time step in a drx trim run at slow.
 vtrim_reset_n reset_n_line reset_n pwl(0 {-trim_high} {trim_release-0.1u} {-trim_high} {trim_release-0.1u+1n} 0)
 vtrim_row_reset1 row_reset1_line row_reset1 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
 vtrim_row_reset2 row_reset2_line row_reset2 pwl(0 {trim_high} {trim_release} {trim_high} {trim_release+1n} 0)
