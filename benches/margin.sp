@@ -64,6 +64,7 @@ vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+
 .csparam kick_before={trim_strobe+49n}
 .csparam kick_after={trim_strobe+100n}
 .csparam kick_stop={trim_strobe+105n}
+.csparam ramp_before={trim_strobe-52n}
 .csparam edge_mode={edge_run}
 .csparam shift_limit={shift_bound}
 .csparam edge_check3={frame1_check3}
@@ -142,11 +143,15 @@ let end_ratio = (signal4 - release2)/(check3 - release2)
 echo "release2 $&release2 check3 $&check3 signal4 $&signal4 end_ratio $&end_ratio"
 
 * select kick of pixel 4 in the last search run
+* The light is still on, so the fall over the same time before the strobe is taken off.
 setplot $run_plot
 meas tran unselected find v(sense4) at=$&kick_before
 meas tran selected find v(sense4) at=$&kick_after
+meas tran ramp_start find v(sense4) at=$&ramp_before
+meas tran ramp_end find v(sense4) at=$&trim_sense_time
 setplot const
-let kick = {$run_plot}.unselected - {$run_plot}.selected
+let ramp = {$run_plot}.ramp_start - {$run_plot}.ramp_end
+let kick = {$run_plot}.unselected - {$run_plot}.selected - ramp
 destroy $run_plot
 
 * The check shift is not simulated here. It is bounded by the check_shift row,
