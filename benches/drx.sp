@@ -3,6 +3,10 @@
 .include benches/photodiode.spice
 .include benches/frame_timing.spice
 
+* The sense node moves by fC. With the default chgtol the trim runs stalled the time
+* step at a sense junction at slow, as the offset bench did.
+.option chgtol=1e-15
+
 .param vrst_level=1.0
 .param vth_level=0.875
 .param current_checked=800p
