@@ -4,11 +4,11 @@ A chip is trimmed once, at 27 C and 1.2 V, and then runs over the whole supply a
 
 ## Trim in the benches
 
-The recon, drx and margin benches include `benches/trim.spice`, which runs the trim inside the deck before the bench's own runs. It moves the supply to 1.2 V with alterparam, sets the temperature to 27 C after every reset (a reset reloads the corner's own `.temp`), and bisects all pixels at once, each on its own drop. Each trim run is a frame reset from t = 0, a photocurrent that stops 20 ns before the strobe, a wake-up 300 ns before the strobe and one decision. The runs end before the frame timing's own frame reset at 1 us, so the trim sources sit in series with the timing's drivers and are 0 V in the main run. The trim then puts back the corner's supply, sets vth and resets, so the bench runs at the corner's own supply and temperature with the trimmed vth. Every bench prints `vth_trim_v` and `vt_target_mv`.
+The recon, drx and margin benches include `benches/trim.spice`, which runs the trim inside the deck before the bench's own runs. It moves the supply to 1.2 V with alterparam, sets the temperature to 27 C after every reset (a reset reloads the corner's own `.temp`), and bisects all pixels at once, each on its own drop. Each trim run is a frame reset from t = 0, a photocurrent from 0.15 us after the release, a wake-up 300 ns before the strobe and one decision, with the sense level read 1 ns before the strobe. The runs end before the frame timing's own frame reset at 1 us, so the trim sources sit in series with the timing's drivers and are 0 V in the main run. The trim then puts back the corner's supply, sets vth and resets, so the bench runs at the corner's own supply and temperature with the trimmed vth. Every bench prints `vth_trim_v` and `vt_target_mv`.
 
 The search itself is `benches/trim_search.spice`, a control block that the margin bench includes a second time for its search at the corner. A shared control block has to be an include, because ngspice's `source` command replaces the loaded circuit. A search whose pixel did not decide both ways inside its bracket stops the run, and so does a trim list of one pixel, because ngspice cannot index a vector of length one. drx therefore trims both of its comparators.
 
-The trim search bisects a drop from 55 to 151 mV in five runs, so the trimmed V_t is within about 1.5 mV of its target.
+The trim search bisects a drop from 55 to 151 mV in five runs, so the trimmed V_t is within about 1.5 mV of its target. The margin and drx decks set chgtol to 1e-15 and the margin deck starts its sense nodes at 1.0 V, because their trim runs stalled the time step at slow otherwise (see the note on trim time-step stops).
 
 ## Target V_t
 
@@ -24,7 +24,7 @@ The mismatch sample is the same in the trim and in the main run. At tt the searc
 
 ## Trim and reconstruction
 
-All figures below are from the schematic view, in single `signoff sim signoff/tidal_snap.toml recon --corner C --samples N` runs of this configuration, and every one has zero saturated pixels. The tt run used a trim bracket of 40 to 168 mV, and the slow and fast runs the final 55 to 151 mV. The limits are 3% for tt without mismatch, and 5% for the seeds and the 1.08 V row.
+All figures below are from the schematic view, in `signoff sim signoff/tidal_snap.toml recon --corner C --samples N -j 1` runs of this configuration (N = 0 at tt, 3 at slow and fast, each of which also runs the corner without mismatch and at 1.08 V), and every one has zero saturated pixels. These recon runs were made before the trim light was kept on through the decision, with the light stopping 20 ns before the strobe, and the tt run also used a wider trim bracket (40 to 168 mV). They were not repeated with the final trim. The limits are 3% for tt without mismatch, and 5% for the seeds and the 1.08 V row.
 
 | corner | seed | vth_trim_v (V) | error_pct (%) | select_kick_mv |
 |---|---|---|---|---|
@@ -41,3 +41,50 @@ All figures below are from the schematic view, in single `signoff sim signoff/ti
 | tt, 1.08 V | none | 0.87794 | 0.42 | 3.73 |
 
 The target is 100 mV in every run.
+
+## Threshold margin
+
+The margin bench (`benches/margin.sp`) trims like the other column benches and then searches each pixel's trip point again at the corner's own supply and temperature, with the trimmed vth. Each pixel's bracket is centred on its own trim result less the vth step and is 48 mV wide, bisected in four runs. The bench prints:
+
+| figure | meaning |
+|---|---|
+| trip_drop_mv | largest trip-point drop of the four pixels at the corner |
+| end_drop_mv | largest over the pixels of its drop times (ts(4) - tr(2)) / (t3 - tr(2)), plus the select kick and the check shift |
+| select_kick_mv | sense-node step of pixel 4 over 51 ns after its select rises, less the light's own fall over 51 ns before the strobe |
+| end_ratio | (ts(4) - tr(2)) / (t3 - tr(2)) |
+
+The ratio is read from the frame timing's own sources (the second fall of cond_reset, the third rise of strobe and the fall of sample_signal4 in their PWL vectors), so a change of the timing table moves it. It is 2.271. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 50 ns after it. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
+
+The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
+
+
+## Crossings
+
+The specification asks for each block's shortest bench to be run once at the crossings of its ranges beyond the three corners. `benches/crossings.toml` includes the locked limits and adds four corners named for what they are: ff_hot_low (ff, 85 C, 1.08 V, passives bcs), ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_mos_wcs_passives (ff MOS, 85 C, 1.32 V, resistors and capacitors wcs) and ss_mos_bcs_passives (ss MOS, -20 C, 1.08 V, resistors and capacitors bcs). Slow and cold is the slow corner itself. The pixel is covered by droop, sleep and wakeup, column_bias and sample_hold by swing, and the column by recon with the trim. `make crossings` runs them (schematic). The table below is from one such run on 2026-12-21, started as `signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives --samples 0 -j 1` so that it shared the machine with one other run. Its recon runs used the trim as it was before the light was kept on through the decision.
+
+The limits are the specification's. The 3% reconstruction limit and the 2 nW power limit bind at tt alone, so recon is held here to the 5% of the corner rows and its power is only printed.
+
+| crossing | bench | figure | value | limit | met |
+|---|---|---|---|---|---|
+| ff_hot_low | droop | droop_mv | 19.7 | 15 at most | no |
+| ss_hot_low | droop | droop_mv | 0.02 | 15 at most | yes |
+| ff_mos_wcs_passives | droop | droop_mv | 4.21 | 15 at most | yes |
+| ss_mos_bcs_passives | droop | droop_mv | 0.85 | 15 at most | yes |
+| ff_hot_low | sleep | sleep_na | 2.73 | 5 at most | yes |
+| ss_hot_low | sleep | sleep_na | 0.16 | 5 at most | yes |
+| ff_mos_wcs_passives | sleep | sleep_na | 3.47 | 5 at most | yes |
+| ss_mos_bcs_passives | sleep | sleep_na | 0.08 | 5 at most | yes |
+| ff_hot_low | wakeup | wake_ns | 24.7 | 200 at most | yes |
+| ss_hot_low | wakeup | wake_ns | 24.6 | 200 at most | yes |
+| ff_mos_wcs_passives | wakeup | wake_ns | 22.9 | 200 at most | yes |
+| ss_mos_bcs_passives | wakeup | wake_ns | 25.2 | 200 at most | yes |
+| ff_hot_low | swing | swing_mv | 166 | 300 at least | no |
+| ss_hot_low | swing | swing_mv | 496 | 300 at least | yes |
+| ff_mos_wcs_passives | swing | swing_mv | 621 | 300 at least | yes |
+| ss_mos_bcs_passives | swing | swing_mv | 453 | 300 at least | yes |
+| ff_hot_low | recon | error_pct, saturated | 3.72%, 0 | 5%, 0 | yes |
+| ss_hot_low | recon | error_pct, saturated | 0.57%, 0 | 5%, 0 | yes |
+| ff_mos_wcs_passives | recon | error_pct, saturated | 1.11%, 0 | 5%, 0 | yes |
+| ss_mos_bcs_passives | recon | error_pct, saturated | 0.44%, 0 | 5%, 0 | yes |
+
+Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest against the supply (the note on reconstruction at fast and 1.08 V). The pixel is not mended yet, so both cases are still open.
