@@ -176,19 +176,25 @@ else
 end
 let corner_drops_mv = 1000*corner_drops
 print corner_drops_mv
-* Edge run, outside CI: pixel 4 lit from the start, reset at checks 1 and 2, and
-* 1 mV short of its own trip point at check 3. The current is scaled until the drop
-* at check 3 lands within 0.2 mV of that.
+* Edge run, outside CI: pixel 4 lit from the start, reset at checks 1 and 2, and at
+* check 3 just short of its own trip point. The first run aims 1 mV short of the trip
+* point that the search found. The current is then bisected between a run in which
+* pixel 4 was not reset at check 3 and one in which it was, so the last run that was
+* not reset lies within the final step of the real trip point of the frame.
 if edge_mode = 1
   setplot const
   let half_supply = supply_level/2
   let edge_target = corner_drops[3] - 0.001
   let edge_now = edge_target*trim_capacitance_value/(check3 - release2)
+  let edge_kept = 0
+  let edge_reset = 0
+  let edge_kept_check_mv = 0
+  let edge_kept_end_mv = 0
+  let edge_reset_check_mv = 0
   let edge_step = 0
-  let edge_done = 0
   alterparam trim_mode = 0
   alterparam kick_mode = 0
-  while edge_step < 4 and edge_done = 0
+  while edge_step < 6
     alterparam edge_current = $&edge_now
     reset
     tran 5n $&edge_stop 0 50n uic
@@ -204,30 +210,47 @@ if edge_mode = 1
     meas tran edge_e3 find v(e3_p4) at=$&edge_stop
     setplot const
     let edge_post = {$edge_plot}.edge_post
-    let edge_check_drop = edge_post - {$edge_plot}.edge_check
-    let edge_end_drop_mv = 1000*(edge_post - {$edge_plot}.edge_signal_level)
+    let edge_check_mv = 1000*(edge_post - {$edge_plot}.edge_check)
+    let edge_end_mv = 1000*(edge_post - {$edge_plot}.edge_signal_level)
     let edge_e1 = {$edge_plot}.edge_e1
     let edge_e2 = {$edge_plot}.edge_e2
     let edge_e3 = {$edge_plot}.edge_e3
     destroy $edge_plot
-    let edge_check_drop_mv = 1000*edge_check_drop
-    let edge_target_mv = 1000*edge_target
     let edge_current_pa = 1e12*edge_now
-    echo "edge step $&edge_step current $&edge_current_pa pA check-3 drop $&edge_check_drop_mv mV target $&edge_target_mv mV end drop $&edge_end_drop_mv mV e1 $&edge_e1 e2 $&edge_e2 e3 $&edge_e3"
-    if abs(edge_check_drop - edge_target) < 0.0002
-      let edge_done = 1
+    echo "edge step $&edge_step current $&edge_current_pa pA check-3 drop $&edge_check_mv mV end drop $&edge_end_mv mV e1 $&edge_e1 e2 $&edge_e2 e3 $&edge_e3"
+    if edge_e1 < half_supply or edge_e2 < half_supply
+      echo "margin edge: pixel 4 was not reset at checks 1 and 2"
+      let edge_step = 6
+    end
+    if edge_e3 < half_supply
+      if edge_kept = 0 or edge_now > edge_kept
+        let edge_kept = edge_now
+        let edge_kept_check_mv = edge_check_mv
+        let edge_kept_end_mv = edge_end_mv
+      end
     else
-      let edge_now = edge_now*edge_target/edge_check_drop
+      if edge_reset = 0 or edge_now < edge_reset
+        let edge_reset = edge_now
+        let edge_reset_check_mv = edge_check_mv
+      end
+    end
+    if edge_kept = 0
+      let edge_now = edge_now*0.97
+    else
+      if edge_reset = 0
+        let edge_now = edge_now*1.03
+      else
+        let edge_now = (edge_kept + edge_reset)/2
+      end
     end
     let edge_step = edge_step + 1
   end
-  if edge_done = 1
-    echo "edge_end_drop_mv = $&edge_end_drop_mv"
-    echo "edge_check_drop_mv = $&edge_check_drop_mv"
-    echo "edge_target_mv = $&edge_target_mv"
-    echo "edge_e3_v = $&edge_e3"
+  if edge_kept > 0 and edge_reset > 0
+    echo "edge_end_drop_mv = $&edge_kept_end_mv"
+    echo "edge_check_drop_mv = $&edge_kept_check_mv"
+    echo "edge_reset_check_drop_mv = $&edge_reset_check_mv"
   else
-    echo "margin edge: the check-3 drop did not settle within 0.2 mV"
+    echo "margin edge: the trip point of the frame was not bracketed"
   end
 end
 .endc
