@@ -14,13 +14,13 @@ The trim search bisects a drop from 55 to 151 mV in five runs, so the trimmed V_
 
 The ceiling on the trip-point drop comes from the pixel that is reset at checks 1 and 2 and lies just under its trip point at check 3. It ends with its drop times (ts(4) - tr(2)) / (t3 - tr(2)). With tr(2) = 49.0 us (cond_reset falls 1.0 us after the strobe), t3 = 56.0 us and ts(4) = 64.9 us, that ratio is 2.27, and with about 5 mV of select kick and check shift the ceiling is (300 - 5) / 2.27, about 130 mV.
 
-The trim measures each comparator's own trip point, so the offset spread does not need the 4 sigma of the plan. It enters as its largest sample, which is how the datasheet's procedure (vth set at the trim point from the comparator offset spread) is carried out. What is still needed is margin for the drift of the trip point from the trim point to each corner, for the select kick and check shift, and for the search's resolution. We set V_t = 100 mV, 30 mV under the ceiling. Without mismatch the largest trip-point drop moved from 100 mV at the trim point to 106 mV at slow and 94 mV at fast.
+The trim measures each comparator's own trip point, so the offset spread does not need the 4 sigma of the plan. It enters as its largest sample, which is how the datasheet's procedure (vth set at the trim point from the comparator offset spread) is carried out. What is still needed is margin for the drift of the trip point from the trim point to each corner, for the select kick and check shift, and for the search's resolution. We set V_t = 100 mV, 30 mV under the ceiling. In the margin runs below, the largest trip-point drop moved from 100 mV at the trim point to 107 to 110 mV at slow and 90 to 91 mV at fast.
 
 ## Evidence that the trim does what it says
 
-The ngspice log of each margin run shows its five trim runs at `TEMP = 27` and its search at the corner's own temperature (-20 C at slow, 85 C at fast), so the temperature set inside the deck takes effect. The trip point moves with it: the largest drop is 106 mV at slow against 100 mV at the trim point.
+The ngspice log of each margin run shows its five trim runs at `TEMP = 27` and its search at the corner's own temperature (-20 C at slow, 85 C at fast), so the temperature set inside the deck takes effect. The trip point moves with it: the largest drop is 107 to 110 mV at slow against 100 mV at the trim point.
 
-The mismatch sample is the same in the trim and in the main run. At tt the search at the corner repeats the trim point with the trimmed vth, and in each seed it finds the largest drop at 99.5 to 102.0 mV, while the four pixels of one seed lie up to 37 mV apart. A new draw at each reset would put the largest drop anywhere in that spread. The same seed also gives the same vth in different benches (0.87947 V in recon and margin at slow, seed 1).
+The mismatch sample is the same in the trim and in the main run. At tt the search at the corner repeats the trim point with the trimmed vth, and in each seed it finds the largest drop at 99.5 to 102.0 mV, while the four pixels of one seed lie up to 37 mV apart. A new draw at each reset would put the largest drop anywhere in that spread. For tt seed 2, for example, the trim found the pixels' drops 37 mV apart and set vth 18.5 mV above its start, and the search at the corner found 82.1, 93.7 and 99.5 mV for three of them, within the searches' resolution of their trim drops less 18.5 mV. The same seed also gives nearly the same vth in different benches (0.8791 V in margin and 0.8795 V in recon at slow, seed 1, whose trims differ only in the light at the strobe).
 
 ## Trim and reconstruction
 
@@ -88,3 +88,19 @@ The limits are the specification's. The 3% reconstruction limit and the 2 nW pow
 | ss_mos_bcs_passives | recon | error_pct, saturated | 0.44%, 0 | 5%, 0 | yes |
 
 Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest against the supply (the note on reconstruction at fast and 1.08 V). The pixel is not mended yet, so both cases are still open.
+
+| corner | seed | vth_trim_v (V) | trip_drop_mv | end_drop_mv | select_kick_mv | analysis time (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.88196 | 102.0 | 244.3 | 7.7 | 90 |
+| tt | 2 | 0.89352 | 99.5 | 238.5 | 7.4 | 80 |
+| tt | 3 | 0.87317 | 101.7 | 243.6 | 7.6 | 97 |
+| slow | 1 | 0.87908 | 109.7 | 256.5 | 2.2 | 98 |
+| slow | 2 | 0.88776 | 107.1 | 250.3 | 2.0 | 129 |
+| slow | 3 | 0.87025 | 109.5 | 255.6 | 1.9 | 121 |
+| fast | 1 | 0.88777 | 90.1 | 217.3 | 7.7 | 108 |
+| fast | 2 | 0.89934 | 91.0 | 218.8 | 7.1 | 88 |
+| fast | 3 | 0.87614 | 91.4 | 219.7 | 7.2 | 76 |
+
+Every run met the row, with 44 mV to spare at slow. The analysis time is the sum over the nine transients of a run, taken while the machine ran eight ngspice processes, and is above the 60 s we aim for a short bench.
+
+The select kick here is larger than recon's select_kick_mv at tt and fast (about 3.7 mV), because the margin bench selects pixel 4 right after its strobe at a sense level near 0.9 V, with the column bias on for only 0.55 us. It is kept as measured, which errs on the safe side.
