@@ -1,0 +1,106 @@
+# Corners, trim and threshold margin
+
+A chip is trimmed once, at 27 C and 1.2 V, and then runs over the whole supply and temperature range with that vth. The trim finds the trip point of each of the four comparators against its own post-reset level, and sets one vth so that the pixel with the largest trip-point drop sits at the target V_t. The drift between the trim point and the corner therefore stays in every figure.
+
+## Trim in the benches
+
+The recon, drx and margin benches include `benches/trim.spice`, which runs the trim inside the deck before the bench's own runs. It moves the supply to 1.2 V with alterparam, sets the temperature to 27 C after every reset (a reset reloads the corner's own `.temp`), and bisects all pixels at once, each on its own drop. Each trim run is a frame reset from t = 0, a photocurrent from 0.15 us after the release, a wake-up 300 ns before the strobe and one decision, with the sense level read 1 ns before the strobe. The runs end before the frame timing's own frame reset at 1 us, so the trim sources sit in series with the timing's drivers and are 0 V in the main run. The trim then puts back the corner's supply, sets vth and resets, so the bench runs at the corner's own supply and temperature with the trimmed vth. Every bench prints `vth_trim_v` and `vt_target_mv`.
+
+The search itself is `benches/trim_search.spice`, a control block that the margin bench includes a second time for its search at the corner. A shared control block has to be an include, because ngspice's `source` command replaces the loaded circuit. A search whose pixel did not decide both ways inside its bracket stops the run, and so does a trim list of one pixel, because ngspice cannot index a vector of length one. drx therefore trims both of its comparators.
+
+The trim search bisects a drop from 55 to 151 mV in five runs, so the trimmed V_t is within about 1.5 mV of its target. The margin and drx decks set chgtol to 1e-15 and the margin deck starts its sense nodes at 1.0 V, because their trim runs stalled the time step at slow otherwise (see the note on trim time-step stops).
+
+## Target V_t
+
+The ceiling on the trip-point drop comes from the pixel that is reset at checks 1 and 2 and lies just under its trip point at check 3. It ends with its drop times (ts(4) - tr(2)) / (t3 - tr(2)). With tr(2) = 49.0 us (cond_reset falls 1.0 us after the strobe), t3 = 56.0 us and ts(4) = 64.9 us, that ratio is 2.27, and with about 5 mV of select kick and check shift the ceiling is (300 - 5) / 2.27, about 130 mV.
+
+The trim measures each comparator's own trip point, so the offset spread does not need the 4 sigma of the plan. It enters as its largest sample, which is how the datasheet's procedure (vth set at the trim point from the comparator offset spread) is carried out. What is still needed is margin for the drift of the trip point from the trim point to each corner, for the select kick and check shift, and for the search's resolution. We set V_t = 100 mV, 30 mV under the ceiling. In the margin runs below, the largest trip-point drop moved from 100 mV at the trim point to 107 to 110 mV at slow and 90 to 91 mV at fast.
+
+## Evidence that the trim does what it says
+
+The ngspice log of each margin run shows its five trim runs at `TEMP = 27` and its search at the corner's own temperature (-20 C at slow, 85 C at fast), so the temperature set inside the deck takes effect. The trip point moves with it: the largest drop is 107 to 110 mV at slow against 100 mV at the trim point.
+
+The mismatch sample is the same in the trim and in the main run. At tt the search at the corner repeats the trim point with the trimmed vth, and in each seed it finds the largest drop at 99.5 to 102.0 mV, while the four pixels of one seed lie up to 37 mV apart. A new draw at each reset would put the largest drop anywhere in that spread. For tt seed 2, for example, the trim found the pixels' drops 37 mV apart and set vth 18.5 mV above its start, and the search at the corner found 82.1, 93.7 and 99.5 mV for three of them, within the searches' resolution of their trim drops less 18.5 mV. The same seed also gives nearly the same vth in different benches (0.8791 V in margin and 0.8795 V in recon at slow, seed 1, whose trims differ only in the light at the strobe).
+
+## Trim and reconstruction
+
+All figures below are from the schematic view, in `signoff sim signoff/tidal_snap.toml recon --corner C --samples N -j 1` runs of this configuration (N = 0 at tt, 3 at slow and fast, each of which also runs the corner without mismatch and at 1.08 V), and every one has zero saturated pixels. These recon runs were made before the trim light was kept on through the decision, with the light stopping 20 ns before the strobe, and the tt run also used a wider trim bracket (40 to 168 mV). They were not repeated with the final trim. The limits are 3% for tt without mismatch, and 5% for the seeds and the 1.08 V row.
+
+| corner | seed | vth_trim_v (V) | error_pct (%) | select_kick_mv |
+|---|---|---|---|---|
+| tt | none | 0.87794 | 0.84 | 3.71 |
+| slow | none | 0.87358 | 0.58 | 4.55 |
+| slow | 1 | 0.87947 | 1.16 | 4.33 |
+| slow | 2 | 0.88818 | 0.80 | 4.43 |
+| slow | 3 | 0.87061 | 0.78 | 4.45 |
+| fast | none | 0.87943 | 1.16 | 3.76 |
+| fast | 1 | 0.88822 | 2.63 | 3.61 |
+| fast | 2 | 0.89983 | 2.21 | 3.79 |
+| fast | 3 | 0.87652 | 1.24 | 3.72 |
+| fast, 1.08 V | none | 0.87943 | 3.72 | 3.42 |
+| tt, 1.08 V | none | 0.87794 | 0.42 | 3.73 |
+
+The target is 100 mV in every run.
+
+## Threshold margin
+
+The margin bench (`benches/margin.sp`) trims like the other column benches and then searches each pixel's trip point again at the corner's own supply and temperature, with the trimmed vth. Each pixel's bracket is centred on its own trim result less the vth step and is 48 mV wide, bisected in four runs. The bench prints:
+
+| figure | meaning |
+|---|---|
+| trip_drop_mv | largest trip-point drop of the four pixels at the corner |
+| end_drop_mv | largest over the pixels of its drop times (ts(4) - tr(2)) / (t3 - tr(2)), plus the select kick and the check shift |
+| select_kick_mv | sense-node step of pixel 4 over 51 ns after its select rises, less the light's own fall over 51 ns before the strobe |
+| end_ratio | (ts(4) - tr(2)) / (t3 - tr(2)) |
+
+The ratio is read from the frame timing's own sources (the second fall of cond_reset, the third rise of strobe and the fall of sample_signal4 in their PWL vectors), so a change of the timing table moves it. It is 2.271. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 50 ns after it. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
+
+The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
+
+
+## Crossings
+
+The specification asks for each block's shortest bench to be run once at the crossings of its ranges beyond the three corners. `benches/crossings.toml` includes the locked limits and adds four corners named for what they are: ff_hot_low (ff, 85 C, 1.08 V, passives bcs), ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_mos_wcs_passives (ff MOS, 85 C, 1.32 V, resistors and capacitors wcs) and ss_mos_bcs_passives (ss MOS, -20 C, 1.08 V, resistors and capacitors bcs). Slow and cold is the slow corner itself. The pixel is covered by droop, sleep and wakeup, column_bias and sample_hold by swing, and the column by recon with the trim. `make crossings` runs them (schematic). The table below is from one such run on 2026-12-21, started as `signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives --samples 0 -j 1` so that it shared the machine with one other run. Its recon runs used the trim as it was before the light was kept on through the decision.
+
+The limits are the specification's. The 3% reconstruction limit and the 2 nW power limit bind at tt alone, so recon is held here to the 5% of the corner rows and its power is only printed.
+
+| crossing | bench | figure | value | limit | met |
+|---|---|---|---|---|---|
+| ff_hot_low | droop | droop_mv | 19.7 | 15 at most | no |
+| ss_hot_low | droop | droop_mv | 0.02 | 15 at most | yes |
+| ff_mos_wcs_passives | droop | droop_mv | 4.21 | 15 at most | yes |
+| ss_mos_bcs_passives | droop | droop_mv | 0.85 | 15 at most | yes |
+| ff_hot_low | sleep | sleep_na | 2.73 | 5 at most | yes |
+| ss_hot_low | sleep | sleep_na | 0.16 | 5 at most | yes |
+| ff_mos_wcs_passives | sleep | sleep_na | 3.47 | 5 at most | yes |
+| ss_mos_bcs_passives | sleep | sleep_na | 0.08 | 5 at most | yes |
+| ff_hot_low | wakeup | wake_ns | 24.7 | 200 at most | yes |
+| ss_hot_low | wakeup | wake_ns | 24.6 | 200 at most | yes |
+| ff_mos_wcs_passives | wakeup | wake_ns | 22.9 | 200 at most | yes |
+| ss_mos_bcs_passives | wakeup | wake_ns | 25.2 | 200 at most | yes |
+| ff_hot_low | swing | swing_mv | 166 | 300 at least | no |
+| ss_hot_low | swing | swing_mv | 496 | 300 at least | yes |
+| ff_mos_wcs_passives | swing | swing_mv | 621 | 300 at least | yes |
+| ss_mos_bcs_passives | swing | swing_mv | 453 | 300 at least | yes |
+| ff_hot_low | recon | error_pct, saturated | 3.72%, 0 | 5%, 0 | yes |
+| ss_hot_low | recon | error_pct, saturated | 0.57%, 0 | 5%, 0 | yes |
+| ff_mos_wcs_passives | recon | error_pct, saturated | 1.11%, 0 | 5%, 0 | yes |
+| ss_mos_bcs_passives | recon | error_pct, saturated | 0.44%, 0 | 5%, 0 | yes |
+
+Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest against the supply (the note on reconstruction at fast and 1.08 V). The pixel is not mended yet, so both cases are still open.
+
+| corner | seed | vth_trim_v (V) | trip_drop_mv | end_drop_mv | select_kick_mv | analysis time (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.88196 | 102.0 | 244.3 | 7.7 | 90 |
+| tt | 2 | 0.89352 | 99.5 | 238.5 | 7.4 | 80 |
+| tt | 3 | 0.87317 | 101.7 | 243.6 | 7.6 | 97 |
+| slow | 1 | 0.87908 | 109.7 | 256.5 | 2.2 | 98 |
+| slow | 2 | 0.88776 | 107.1 | 250.3 | 2.0 | 129 |
+| slow | 3 | 0.87025 | 109.5 | 255.6 | 1.9 | 121 |
+| fast | 1 | 0.88777 | 90.1 | 217.3 | 7.7 | 108 |
+| fast | 2 | 0.89934 | 91.0 | 218.8 | 7.1 | 88 |
+| fast | 3 | 0.87614 | 91.4 | 219.7 | 7.2 | 76 |
+
+Every run met the row, with 44 mV to spare at slow. The analysis time is the sum over the nine transients of a run, taken while the machine ran eight ngspice processes, and is above the 60 s we aim for a short bench.
+
+The select kick here is larger than recon's select_kick_mv at tt and fast (about 3.7 mV), because the margin bench selects pixel 4 right after its strobe at a sense level near 0.9 V, with the column bias on for only 0.55 us. It is kept as measured, which errs on the safe side.
