@@ -13,7 +13,7 @@ xreset_hold mid reset_hold_n vrst vdd sg13_lv_pmos w=0.15u l=0.13u ; short, so i
 
 * source follower and row select
 xfollower vdd sense follower_source vss sg13_lv_nmos w=0.3u l=0.3u ; small gate on sense, saturated at 1 uA
-xselect follower_source select column vss sg13_lv_nmos w=2u l=1u ; RSCE threshold keeps it in triode, under 10 mV at 1 uA at slow
+xselect follower_source select column vss sg13_lv_nmos w=6u l=1u ; RSCE threshold and width keep it in triode at the top of the swing, down to ff, 85 C and 1.08 V
 
 * comparator input pair and cascodes
 xinput_sense drain_sense sense tail vss sg13_lv_nmos w=1.2u l=0.6u ; 0.72 um2 for offset, matched to xinput_vth

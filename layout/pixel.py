@@ -12,7 +12,7 @@ PIXEL = [
     ("xreset_own", "pmos", 0.15, 2.0, "sense", "reset_enable_n", "mid"),
     ("xreset_hold", "pmos", 0.15, 0.13, "mid", "reset_hold_n", "vrst"),
     ("xfollower", "nmos", 0.3, 0.3, "vdd", "sense", "follower_source"),
-    ("xselect", "nmos", 2.0, 1.0, "follower_source", "select", "column"),
+    ("xselect", "nmos", 6.0, 1.0, "follower_source", "select", "column"),
     ("xinput_sense", "nmos", *PAIR, "drain_sense", "sense", "tail"),
     ("xinput_vth", "nmos", *PAIR, "drain_vth", "vth", "tail"),
     ("xcascode_sense", "nmos", 1.0, 0.13, "regen_sense", "vdd", "drain_sense"),
