@@ -104,3 +104,20 @@ Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest 
 Every run met the row, with 44 mV to spare at slow. The analysis time is the sum over the nine transients of a run, taken while the machine ran eight ngspice processes, and is above the 60 s we aim for a short bench.
 
 The select kick here is larger than recon's select_kick_mv at tt and fast (about 3.7 mV), because the margin bench selects pixel 4 right after its strobe at a sense level near 0.9 V, with the column bias on for only 0.55 us. It is kept as measured, which errs on the safe side.
+
+## Edge run
+
+`make margin-edge` runs the margin bench once at slow with edge_run = 1 (`signoff sim signoff/tidal_snap.toml margin --corner slow --samples 0 --at edge_run=1 -j 1`, schematic, no mismatch). After the trim and the search at the corner, pixel 4 is lit with a constant current through a whole frame of the real timing, so it is reset at checks 1 and 2. The first run aims its check-3 drop 1 mV short of the trip point that the search found (106.6 mV), and the current is then bisected between runs that kept the pixel and runs that reset it at check 3. The drop at check 3 is taken from the sense level at the enable's end of the second conditional reset.
+
+| run | current (pA) | drop at check 3 (mV) | reset at check 3 | drop at the signal sample (mV) |
+|---|---|---|---|---|
+| 0 | 340.9 | 100.65 | no | 236.6 |
+| 4 | 342.2 | 101.04 | no | 237.5 |
+| 5 | 342.8 | 101.24 | yes | 119.4 |
+| 3 | 343.5 | 101.43 | yes | 119.6 |
+
+The pixel that sits 0.2 mV short of its own trip point in the frame ends at 237.5 mV, 62 mV under full scale. In the frame pixel 4 trips at a drop about 5.4 mV smaller than the margin search finds, mostly because the frame's drop is counted from the level at the enable's edge and the search's from 100 ns after the release. The margin figure therefore errs on the safe side.
+
+## Dynamic-range extension with the trim
+
+drx trims both of its comparators and then runs its bisections with that vth (`signoff sim signoff/tidal_snap.toml drx --corner C --samples 0 -j 1`, schematic). It gave 18.35 dB at tt (vth 0.87279 V) and 18.35 dB at fast (vth 0.87581 V) with the trim light stopping before the strobe, and 18.36 dB at slow (vth 0.86944 V) with the final trim, against 17 dB.
