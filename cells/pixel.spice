@@ -74,7 +74,9 @@ xflag_clear_0 flag above flag_clear_a vss sg13_lv_nmos w=0.3u l=0.13u ; same as 
 xflag_clear_1 flag_clear_a update flag_clear_b vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
 xflag_clear_2 flag_clear_b update flag_clear_c vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
 xflag_clear_3 flag_clear_c update vss vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
-xbelow_load below_load below below_load vss sg13_lv_nmos w=0.3u l=0.13u ; copy of xflag_clear_0 so both outputs see one load
+* The load copy's channel sits on vss. With drain and source on a net of their own that
+* net had no DC path, and the gate's channel charge pumped it up to 0.8 V.
+xbelow_load vss below vss vss sg13_lv_nmos w=0.3u l=0.13u ; copy of xflag_clear_0 so both outputs see one load
 
 * exponent bits
 xbit1 e1 flag flag_n write1 vdd vss pixel_exponent_bit
