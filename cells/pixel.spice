@@ -112,6 +112,65 @@ xhold_late_p3 reset_hold_n reset_enable hold_late_p2 vdd sg13_lv_pmos w=0.15u l=
 xhold_late_n3 reset_hold_n reset_enable hold_late_n2 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
 xhold_late_n2 hold_late_n2 reset_enable hold_late_n1 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
 xhold_late_n1 hold_late_n1 reset_enable vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack leaks least
+
+* estimated wire loads, dropped when the extracted pixel replaces this schematic
+* About 0.03 fF per um of track in a 30 x 40 um pixel drawn in rows: 0.1 fF on a
+* stack node, 0.2 to 0.3 fF on a net within a row, 0.5 to 1 fF on a net across the pixel.
+* across the pixel
+cwire_flag flag vss 0.8f
+cwire_flag_n flag_n vss 0.8f
+cwire_reset_enable_n reset_enable_n vss 0.8f
+cwire_reset_hold_n reset_hold_n vss 0.6f
+cwire_awake awake vss 0.6f
+cwire_dec dec vss 0.5f
+cwire_dec_n dec_n vss 0.5f
+cwire_above above vss 0.5f
+cwire_below below vss 0.5f
+* within a row
+cwire_mid mid vss 0.2f
+cwire_reset_enable reset_enable vss 0.2f
+cwire_follower_source follower_source vss 0.2f
+cwire_tail tail vss 0.3f
+cwire_drain_sense drain_sense vss 0.2f
+cwire_drain_vth drain_vth vss 0.2f
+cwire_regen_sense regen_sense vss 0.2f
+cwire_regen_vth regen_vth vss 0.2f
+cwire_enable_up_c enable_up_c vss 0.2f
+* stack nodes
+cwire_cut_mid cut_mid vss 0.1f
+cwire_cut_low cut_low vss 0.1f
+cwire_sleep_top sleep_top vss 0.1f
+cwire_sleep_bottom sleep_bottom vss 0.1f
+cwire_above_p1 above_p1 vss 0.1f
+cwire_above_p2 above_p2 vss 0.1f
+cwire_below_p1 below_p1 vss 0.1f
+cwire_below_p2 below_p2 vss 0.1f
+cwire_awake_p1 awake_p1 vss 0.1f
+cwire_awake_p2 awake_p2 vss 0.1f
+cwire_awake_n2 awake_n2 vss 0.1f
+cwire_awake_n1 awake_n1 vss 0.1f
+cwire_flag_set_a flag_set_a vss 0.1f
+cwire_flag_set_b flag_set_b vss 0.1f
+cwire_flag_clear_a flag_clear_a vss 0.1f
+cwire_flag_clear_b flag_clear_b vss 0.1f
+cwire_flag_clear_c flag_clear_c vss 0.1f
+cwire_enable_row_a enable_row_a vss 0.1f
+cwire_enable_row_b enable_row_b vss 0.1f
+cwire_enable_cond_a enable_cond_a vss 0.1f
+cwire_enable_cond_b enable_cond_b vss 0.1f
+cwire_enable_cond_c enable_cond_c vss 0.1f
+cwire_enable_up_a enable_up_a vss 0.1f
+cwire_enable_up_b enable_up_b vss 0.1f
+cwire_enable_up_d enable_up_d vss 0.1f
+cwire_enable_up_e enable_up_e vss 0.1f
+cwire_hold_early_p1 hold_early_p1 vss 0.1f
+cwire_hold_early_p2 hold_early_p2 vss 0.1f
+cwire_hold_early_n2 hold_early_n2 vss 0.1f
+cwire_hold_early_n1 hold_early_n1 vss 0.1f
+cwire_hold_late_p1 hold_late_p1 vss 0.1f
+cwire_hold_late_p2 hold_late_p2 vss 0.1f
+cwire_hold_late_n2 hold_late_n2 vss 0.1f
+cwire_hold_late_n1 hold_late_n1 vss 0.1f
 .ends pixel
 
 * static bit with three-high stacks
@@ -128,6 +187,17 @@ xqn_p3 q_n q qn_p2 vdd sg13_lv_pmos w=0.15u l=0.5u ; long PMOS stack, weak so wr
 xqn_n3 q_n q qn_n2 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack, 100 pA off
 xqn_n2 qn_n2 q qn_n1 vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack, 100 pA off
 xqn_n1 qn_n1 q vss vss sg13_lv_nmos w=0.15u l=0.13u ; short NMOS stack, 100 pA off
+
+* estimated wire loads, dropped with those of the pixel
+* stack nodes
+cwire_q_p1 q_p1 vss 0.1f
+cwire_q_p2 q_p2 vss 0.1f
+cwire_q_n2 q_n2 vss 0.1f
+cwire_q_n1 q_n1 vss 0.1f
+cwire_qn_p1 qn_p1 vss 0.1f
+cwire_qn_p2 qn_p2 vss 0.1f
+cwire_qn_n2 qn_n2 vss 0.1f
+cwire_qn_n1 qn_n1 vss 0.1f
 .ends pixel_latch
 
 * exponent bit, copies flag while write is high
@@ -141,4 +211,15 @@ xclear_0 q flag_n clear_a vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack lea
 xclear_1 clear_a write clear_b vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
 xclear_2 clear_b write clear_c vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
 xclear_3 clear_c write vss vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least, overpowers the latch
+
+* estimated wire loads, dropped with those of the pixel
+* within the bit
+cwire_q_n q_n vss 0.2f
+* stack nodes
+cwire_set_a set_a vss 0.1f
+cwire_set_b set_b vss 0.1f
+cwire_set_c set_c vss 0.1f
+cwire_clear_a clear_a vss 0.1f
+cwire_clear_b clear_b vss 0.1f
+cwire_clear_c clear_c vss 0.1f
 .ends pixel_exponent_bit
