@@ -59,22 +59,34 @@ cwire_column column 0 25f
 cload_signal vsig 0 50f
 cload_reset vrst_out 0 50f
 
+* converter input bleed
+* The outputs, and the holds behind their open switches, have no DC path but gmin,
+* and at slow and -20 C the operating point could not resolve them, so it fell back
+* on a transient. A 1 GOhm bleed to vss at the converter input gives them one. It sits
+* behind an open read switch and adds nothing measurable to either noise run.
+rbleed_signal vsig 0 1g
+rbleed_reset vrst_out 0 1g
+
 * kit poly resistor probe
 vprobe probe_drive 0 dc 0.5 ac 1
 xprobe probe_drive probe 0 rhigh w=0.5u l=20u b=9
 cprobe probe 0 1p
 
-* Gmin stepping needs more than the default 100 iterations with gmin at 1e-15.
-.options itl1=300
+* latch states as after a frame reset
+.nodeset v(e1)=0 v(e2)=0 v(e3)=0 v(xpixel.flag)={vdd} v(xpixel.flag_n)=0
 
-* The operating point with the pixel held in reset at slow and -20 C converges only
-* with reltol at 1e-3, which is ample for the gm and gds that .noise uses. The
-* project's KLU solver breaks .noise, so this deck goes back to Sparse.
-.options reltol=1e-3 sparse
+* The project's KLU solver breaks .noise, so this deck goes back to Sparse.
+.options sparse
 
 .control
 let kelvin_now = $temp + 273.15
 let kt = boltz*kelvin_now
+
+* operating point of the reset run
+op
+let sense_op_v = v(sense)
+let column_op_v = v(column)
+print sense_op_v column_op_v
 
 * reset pole
 ac dec 40 10k 100G
@@ -107,6 +119,12 @@ alter rreset_n_off = 1e12
 alter rrow_reset_on = 1e12
 alter rrow_reset_off = 2k
 alter rsense = 1k
+
+* operating point of the chain run
+op
+let chain_sense_op_v = v(sense)
+let chain_column_op_v = v(column)
+print chain_sense_op_v chain_column_op_v
 noise v(xhold.signal1) vsense dec 20 10k 100G
 rusage time
 set hold_rms = "$&onoise_total"
