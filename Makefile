@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep signoff clean
+.PHONY: test recon bench timing leakage-sweep recon-seeds signoff clean
 
 # the tests that CI runs
 test:
@@ -27,6 +27,10 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
+
+# recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds.md
+recon-seeds:
+	$(PYTHON) benches/recon_seeds.py
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,60 @@
+import pathlib
+import shutil
+
+import pytest
+
+from benches.recon_seeds import read_corner, read_run, record, totals
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_normal_run():
+    run = read_run(CASES / "recon_seeds_normal")
+    assert run["error_pct"] == pytest.approx(0.8439)
+    assert run["saturated"] == 2
+    assert run["pixel_power_nw"] == pytest.approx(0.4767)
+    assert run["analysis_s"] == pytest.approx(227.586)
+    assert run["stop_us"] is None
+
+
+def test_stop():
+    run = read_run(CASES / "recon_seeds_stop")
+    assert run["stop_us"] == pytest.approx(2.10407)
+    assert run["message"].startswith("trouble with dparea-instance d.xdiode1")
+    assert "error_pct" not in run
+
+
+@pytest.mark.parametrize("case, error", [
+    ("recon_seeds_garbled", ValueError),
+    ("recon_seeds_short_post", ValueError),
+    ("recon_seeds_no_post", FileNotFoundError),
+    ("no_such_folder", FileNotFoundError),
+])
+def test_bad_input_fails(case, error):
+    with pytest.raises(error):
+        read_run(CASES / case)
+
+
+def make_corner(root, corner, samples):
+    for seed, case in samples.items():
+        shutil.copytree(CASES / case, root / corner / "spec" / "recon" / f"{corner}_sample_{seed}")
+
+
+def test_record_counts_each_seed_once(tmp_path):
+    make_corner(tmp_path, "tt", {1: "recon_seeds_stop", 2: "recon_seeds_normal", 12: "recon_seeds_normal"})
+    make_corner(tmp_path, "slow", {3: "recon_seeds_normal"})
+    text, runs = record(tmp_path, "schematic", "2026-01-01")
+    assert sorted(runs["tt"]) == [1, 2, 12]
+    assert totals(runs["tt"]) == (2, 1, 27)
+    assert totals(runs["slow"]) == (1, 0, 29)
+    assert totals(runs["fast"]) == (0, 0, 30)
+    assert "| tt | 2 | 1 | 27 |" in text
+    assert "| 1 | | | | | 2.1041 us, trouble with" in text
+    assert "| 12 | 0.844 | 2 | 0.477 | 228 | |" in text
+    assert "pixel as its schematic" in text
+
+
+def test_garbled_seed_fails_the_record(tmp_path):
+    make_corner(tmp_path, "tt", {1: "recon_seeds_normal", 2: "recon_seeds_garbled"})
+    with pytest.raises(ValueError):
+        read_corner(tmp_path / "tt", "tt")
