@@ -58,3 +58,10 @@ def test_garbled_seed_fails_the_record(tmp_path):
     make_corner(tmp_path, "tt", {1: "recon_seeds_normal", 2: "recon_seeds_garbled"})
     with pytest.raises(ValueError):
         read_corner(tmp_path / "tt", "tt")
+
+
+def test_note_goes_before_the_totals(tmp_path):
+    text, _ = record(tmp_path, "extraction", "2026-01-01", "Seed 1 at fast timed out.")
+    assert text.index("Seed 1 at fast timed out.") < text.index("| corner | ran through")
+    assert "pixel as its extraction" in text
+    assert "wire load" not in text
