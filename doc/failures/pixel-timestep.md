@@ -31,6 +31,6 @@
 
 The solver, the tolerances and the junction model therefore do not cause the stop. Any change of capacitance moves the step sequence, and with it the moment when one Newton iterate runs away, so a trial that clears a case shows little.
 
-**What changed.** The pixel now carries an estimated wire load on every internal net (0.1 fF on a stack node, 0.2 to 0.3 fF within a row, 0.5 to 0.8 fF across the pixel), because schematics must be simulated with them. xbelow_load's drain and source moved from a net of their own to vss, because that net had no DC path but gmin and its gate pumped it up to 0.8 V (pixels 1, 3 and 4 in the tt seed 15 run to 110.6 us). Both are right in themselves, but they do not remove the stops. `make recon-seeds` with both, recorded in the recon seed record, stopped at tt seed 4 (69.6 us, pixel 4's delta reset starts) and at slow seeds 3 (69.2 us, pixel 3's delta reset ends) and 7 (126.0 us, check 2 of frame 2).
+**What changed.** The pixel now carries an estimated wire load on every internal net (0.1 fF on a stack node, 0.2 to 0.3 fF within a row, 0.5 to 0.8 fF across the pixel), because schematics must be simulated with them. xbelow_load's drain and source moved from a net of their own to vss, because that net had no DC path but gmin and its gate pumped it up to 0.8 V (pixels 1, 3 and 4 in the tt seed 15 run to 110.6 us). Both are right in themselves, but they do not remove the stops. `make recon-seeds` with both, recorded in the recon seed record, stopped in 2 of 30 seeds at tt (seed 4 at 69.6 us, where pixel 4's delta reset starts, and seed 20 at 126.2 us, in check 2 of frame 2) and in 2 of 30 at slow (seed 3 at 69.2 us, where pixel 3's delta reset ends, and seed 7 at 126.0 us), against 3 of 30 at tt before. The 21 fast seeds that ran all went through.
 
 **Still open.** The trigger is numerical: a Newton iterate runs away on a stack node outside the rails, the PSP model overflows, and ngspice's OSDI path never recovers from that iterate. The circuit's part in it is the stack nodes that edges push outside the rails, where only exponential currents hold them. No seed is skipped and no limit is eased, so a recon row with mismatch fails when one of its seeds stops. Slow seed 3 is one of the three seeds that CI runs, and it stops with the present pixel, while the pixel before the wire loads ran through the same point (a deck cut at 69.4 us, slow seed 3). A remedy must keep the stack nodes inside the rails or out of the Newton runaway, and must be judged over 30 seeds at each corner.
