@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge
+.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds
 
 # the tests that CI runs
 test: layout
@@ -13,11 +13,11 @@ test: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # whole column at one corner, figures on the terminal
-recon:
+recon: layout
 	signoff sim $(CONFIG) recon --corner $(CORNER) --samples 0
 
 # any one bench: make bench BENCH=offset CORNER=fast
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 timing: benches/frame_timing.spice
@@ -27,6 +27,11 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
+
+# recon over 30 mismatch seeds at tt, slow and fast, with the drawn pixel's extraction
+SEED_JOBS ?= 1
+recon-seeds: layout
+	$(PYTHON) benches/recon_seeds.py --netlist extraction --jobs $(SEED_JOBS) --out build/recon_seeds_extracted --record doc/recon_seeds_extracted.md
 
 # the pixel's GDS, drawn from the kit's PCells
 layout:
@@ -44,9 +49,9 @@ clean:
 
 # once, outside CI: the crossings of the specification's ranges beyond the corners
 CROSSINGS := ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner $(CROSSINGS) --samples 0 -j 2
 
 # once, outside CI: pixel 4 placed 1 mV short of its own trip point at check 3
-margin-edge:
+margin-edge: layout
 	signoff sim $(CONFIG) margin --corner slow --samples 0 --at edge_run=1 -j 1
