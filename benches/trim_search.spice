@@ -58,12 +58,15 @@ while step < search_steps
     let supply_now = {$run_plot}.supply_now
     let post_levels[index] = post_now
     let drop_now = (low[index] + high[index])/2
-    if below_now > 0.9*supply_now and above_now < 0.1*supply_now
+    * A decision is read from the difference of the two buffered outputs, because
+    * near its balance point a latch resolves late, and its output, pulled up through
+    * a three-high PMOS stack, can still be short of 90% of vdd when it is read.
+    if below_now - above_now > 0.5*supply_now
       let high[index] = drop_now
       let sense_below[index] = sense_now
       let belows[index] = belows[index] + 1
     end
-    if above_now > 0.9*supply_now and below_now < 0.1*supply_now
+    if above_now - below_now > 0.5*supply_now
       let low[index] = drop_now
       let sense_above[index] = sense_now
       let aboves[index] = aboves[index] + 1

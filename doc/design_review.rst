@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice. The first review (DR1 to DR14) worked concrete
-cases through the plan by arithmetic, and its fixes went into the plan before
-any circuit was drawn. The second (R1 to R5) came in as cases read from the plan
-and the specification, again without simulation, while the first transistor
-column was built. Each case below names the test or run that covers it and what
-that run gave. Every figure is from the schematic view, because no block is
-drawn yet.
+The plan was reviewed three times. The first review (DR1 to DR14) worked
+concrete cases through the plan by arithmetic, and its fixes went into the plan
+before any circuit was drawn. The second (R1 to R5) came in as cases read from
+the plan and the specification, again without simulation, while the first
+transistor column was built. The third (R6 to R16) read the plan's sections on
+trim, reset release, layout, model and sequencer against the built column and
+its measured figures. Each case below names the test or run that covers it and
+what that run gave. The pixel is now drawn, and every column bench simulates its
+extraction with column_bias and sample_hold as schematics. A figure says which
+view it came from.
 
 Two kinds of run are named:
 
@@ -35,10 +38,12 @@ First review
        conditional reset 100 ns apart, so the global device's channel charge
        landed on the sense node in one case only and pixels started 5 to 26 mV
        apart.
-     - Every reset ends with reset_n rising and the enable falling 100 ns later.
-     - ``tests/test_timing_rules.py`` checks that order for every reset in the
-       timing table. recon prints post_reset_spread_mv, 0.15 mV at tt in the CI
-       run.
+     - Every reset ended with reset_n rising and the enable falling 100 ns
+       later. Once the mid-node hold of R1 existed the global device had no
+       function left, and it was removed with reset_n (R7), so every reset now
+       ends on its enable alone.
+     - recon prints post_reset_spread_mv, «spread_tt» mV at tt in the CI run
+       (extracted pixel).
    * - DR2
      - serious
      - The passive output select shared each held capacitor with a 50 fF load
@@ -95,7 +100,9 @@ First review
      - serious
      - The pixel integrates between the delta reset and the end of its reset
        sample, which a model without dt reads 2.8% low.
-     - t_int = ts(p) - tr(n) - dt with dt = 0.5 us, taken from the timing table.
+     - t_int = ts(p) - tr(n) - dt, taken from the timing table. Since R7, dt is
+       0.4 us from the end of the delta reset's row_reset to the end of the
+       reset sample.
      - ``tests/test_reconstruction.py::test_integration_time_counts_dt``.
    * - DR9
      - minor
@@ -113,10 +120,11 @@ First review
    * - DR11
      - minor
      - A shift bench that stops the global reset misses the mid-node charge.
-     - shift runs with F = 0 while reset_n and cond_reset pulse.
+     - shift runs with F = 0 while cond_reset pulses (reset_n pulsed too until
+       the global device was removed).
      - shift at every corner in the CI run. The bench found a 9.4 mV step from
        a long global device, fixed by making it short (see the failure note on
-       the mid-node kick).
+       the mid-node kick). The device is now gone (R7).
    * - DR12
      - minor
      - select(p) rose on the edge that ended sample(p-1).
@@ -126,7 +134,8 @@ First review
    * - DR13
      - minor
      - The droop window started on the own device's edge.
-     - The window starts 0.2 us after the reset_n release.
+     - The window starts 0.2 us after the release, which is row_reset's fall
+       since R7.
      - droop.
    * - DR14
      - minor
@@ -169,12 +178,13 @@ Second review
    * - R3
      - serious
      - Trimming vth at every corner hides drift over supply and temperature.
-     - vth is trimmed once at tt (0.875 V) and held in every recon and drx run
-       at every corner. A trim per mismatch sample at a stated supply and
-       temperature, with the drift taken off V_t, belongs to the datasheet's
-       trim procedure, which is not written yet.
-     - drx at every corner in CI, recon at fast and 1.08 V in CI, and recon at
-       slow and fast in ``signoff sim`` runs (README), all with the tt vth.
+     - vth is now trimmed inside the recon, drx and margin benches for each
+       corner's process and mismatch sample at 27 C and 1.2 V, and held at the
+       corner's own supply and temperature (doc/corners.md). The target V_t is
+       100 mV, 30 mV under the ceiling, for the drift from the trim point.
+     - Every one of those benches prints vth_trim_v. The margin bench holds the
+       drifted trip point (R6). The datasheet's written trim procedure comes
+       with the model.
    * - R4
      - serious
      - Between selects the 1 uA sink pulled the column to ground, and the off
@@ -193,3 +203,115 @@ Second review
      - The fitted offset is subtracted after scaling, y = g m T / t_int - o.
      - ``tests/test_reconstruction.py::test_fit_takes_out_a_leakage_current``.
        In one ``signoff sim`` recon run at tt the two forms gave 0.84% and 0.90%.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and result
+   * - R6
+     - serious
+     - The eight recon currents never sit at the threshold, so a pixel reset at
+       checks 1 and 2 that lies just under its own trip point at check 3 could
+       saturate while no_saturation passes.
+     - The margin bench trims, finds each pixel's trip point again at the
+       corner, and prints end_drop_mv, the largest trip-point drop times
+       (ts(4) - tr(2)) / (t3 - tr(2)) plus the select kick and a 5 mV bound on
+       the check shift.
+     - The project row end_drop_margin (300 mV, three seeds at tt, slow and
+       fast) is met in the CI run, worst «margin_worst» mV at «margin_where»
+       (extracted pixel). ``make margin-edge`` placed pixel 4 1 mV short of
+       its trip point at check 3 at slow, and it ended at 237.5 mV (schematic,
+       doc/corners.md).
+   * - R7
+     - minor
+     - tr and dt were taken from reset_n, although every reset ends on the
+       enable's edge, so a sequencer that moved reset_n alone would have moved
+       t_int unseen.
+     - tr(n) and dt come from the falling edge of row_reset or cond_reset. The
+       global reset device had no function beside the mid-node hold (droop at
+       fast 4.21 mV with reset_n pulsing at every check and 4.23 mV without,
+       scratch copies of a ``signoff sim`` deck, schematic), so it was removed
+       with reset_n's pulses.
+     - ``tests/test_reconstruction.py`` (test_release_follows_the_enable,
+       test_delta_release_follows_the_row_reset,
+       test_start_of_a_reset_moves_no_release).
+   * - R8
+     - serious
+     - Extraction can couple the sense node to flag, flag_n and e1 to e3, whose
+       steps are permanent, and a shift bench with F = 0 never moves them.
+     - The layout gives sense one short track with an empty level on each side
+       and no latch or control line near it. The shift bench adds a cycle in
+       which update clears F and the write flips e1 from 1 to 0.
+     - The extraction writes no capacitor from sense to flag, flag_n, e1 to e3,
+       update or write1 to 3, and 0.002 fF to strobe (``signoff extract``).
+       check_shift on the drawn pixel in signoff/pixel.toml is «shift_pixel» mV
+       worst at fast in the CI run.
+   * - R9
+     - serious
+     - Recon stopped with 'timestep too small' in some mismatch seeds, and no
+       internal pixel net carried a wire load.
+     - Wire loads were added to every internal net of the schematic and
+       xbelow_load's floating channel was tied to vss. The stops were traced to
+       a Newton iterate that runs away on stack nodes outside the rails, where
+       the MOS model has no limiting and overflows, and ngspice then retries
+       from that iterate. No fix at that cause has been found. The drawn
+       pixel's extraction now replaces the wire-load estimates.
+     - ``make recon-seeds`` records: doc/recon_seeds_schematic.md (wire-loaded
+       schematic, 2 of 30 seeds stopped at tt and at slow) and
+       doc/recon_seeds_extracted.md («seeds_extracted»). The analysis is in
+       the failure note on pixel time-step stops.
+   * - R10
+     - serious
+     - Column runs for every row, the model and co-simulation would take CI
+       past 30 minutes.
+     - recon itself is to be driven by the RTL through d_cosim.
+     - Not built yet (sequencer and co-simulation). The present CI run took
+       «ci_minutes» minutes.
+   * - R11
+     - serious
+     - d_cosim's bit order, dac_bridge's default high level and Icarus's
+       default timescale would each break the column run.
+     - Scalar ports or a stated bit order, out_high at vdd, an explicit
+       timescale.
+     - Not built yet (co-simulation).
+   * - R12
+     - minor
+     - The ceiling on the trip-point drop is about 130 mV once the real
+       release edges and both kicks are counted, not 133 mV.
+     - The margin bench reads the ratio from the timing's own sources (2.271)
+       and adds the measured select kick and the check-shift bound.
+     - margin in the CI run, as R6.
+   * - R13
+     - minor
+     - A model with 20 fF in place of 22.6 fF puts its exponent boundaries 11%
+       off.
+     - The sense-node capacitance is a model parameter from a block run.
+     - Not built yet (model).
+   * - R14
+     - minor
+     - An unregistered decoder output can glitch while the frame counter
+       steps.
+     - Every sequencer output comes from a register.
+     - Not built yet (sequencer).
+   * - R15
+     - minor
+     - The noise bench's operating point at slow converged only by the
+       transient fallback.
+     - A 1 GOhm bleed on the held outputs and nodesets on the latches, and the
+       bench prints its operating levels.
+     - noise at every corner in the CI run, with no fallback note. Sense sits
+       at «noise_sense» V in the chain run.
+   * - R16
+     - serious
+     - The mismatch rows ran their seeds at tt alone.
+     - The lock names tt, slow and fast for reconstruction_corners and
+       no_saturation.
+     - CI run: «recon_corners_result».

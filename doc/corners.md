@@ -87,7 +87,20 @@ The limits are the specification's. The 3% reconstruction limit and the 2 nW pow
 | ff_mos_wcs_passives | recon | error_pct, saturated | 1.11%, 0 | 5%, 0 | yes |
 | ss_mos_bcs_passives | recon | error_pct, saturated | 0.44%, 0 | 5%, 0 | yes |
 
-Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest against the supply (the note on reconstruction at fast and 1.08 V). The pixel is not mended yet, so both cases are still open.
+Both misses are at ff, 85 C and 1.08 V, where the post-reset level sits highest against the supply (the note on reconstruction at fast and 1.08 V).
+
+### Again on the drawn pixel
+
+The column then changed: the global reset device went, the drawn pixel's extraction replaced its schematic, and the row select was widened to 6/1 um after the swing miss above (see the note on the swing and the row select). The short benches were run again at the four crossings on that column, on 2026-12-21, with `signoff sim benches/crossings.toml droop sleep wakeup swing --corner ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives --samples 0 -j 2` (extracted pixel, schematic readout). recon was not run again at the crossings.
+
+| crossing | droop_mv | sleep_na | wake_ns | swing_mv |
+|---|---|---|---|---|
+| ff_hot_low | 11.6 | 2.65 | 40.7 | 578 |
+| ss_hot_low | 0.31 | 0.18 | 52.0 | 493 |
+| ff_mos_wcs_passives | 3.92 | 3.27 | 33.6 | no figure |
+| ss_mos_bcs_passives | 0.65 | 0.06 | 50.5 | 444 |
+
+Every figure meets its limit. At ff_mos_wcs_passives the gain held within 90% to the end of the swing bench's ramp, about 590 mV below the post-reset level, so the bench printed no figure and the swing there is larger than that. Both cases at ff, 85 C and 1.08 V are now project rows of the column's configuration (swing_fast_low_supply and dark_droop_fast_low_supply).
 
 | corner | seed | vth_trim_v (V) | trip_drop_mv | end_drop_mv | select_kick_mv | analysis time (s) |
 |---|---|---|---|---|---|---|
