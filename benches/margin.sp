@@ -64,10 +64,10 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 * select-on of pixel 4 after its decision in the last search run, for the select kick
 .param kick_on={kick_mode*search_last*vdd}
 vkick_bias_on bias_on_line bias_on pwl(0 0 {trim_strobe-0.5u} 0 {trim_strobe-0.5u+1n} {kick_on})
-vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+1n} {kick_on})
-.csparam kick_before={trim_strobe+49n}
-.csparam kick_after={trim_strobe+100n}
-.csparam kick_stop={trim_strobe+105n}
+vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+100n} 0 {trim_strobe+100n+1n} {kick_on})
+.csparam kick_before={trim_strobe+99n}
+.csparam kick_after={trim_strobe+150n}
+.csparam kick_stop={trim_strobe+155n}
 .csparam ramp_before={trim_strobe-52n}
 .csparam edge_mode={edge_run}
 .csparam shift_limit={shift_bound}
@@ -81,7 +81,7 @@ vkick_select4 select4_line select4 pwl(0 0 {trim_strobe+50n} 0 {trim_strobe+50n+
 + v(xcolumn.xpixel1.below) v(xcolumn.xpixel1.above) v(xcolumn.xpixel2.below) v(xcolumn.xpixel2.above)
 + v(xcolumn.xpixel3.below) v(xcolumn.xpixel3.above) v(xcolumn.xpixel4.below) v(xcolumn.xpixel4.above)
 + v(xcolumn.xpixel4.reset_enable_n) v(e1_p4) v(e2_p4) v(e3_p4)
-.tran 5n {trim_strobe+105n} 0 1u uic
+.tran 5n {trim_strobe+155n} 0 1u uic
 
 .control
 * trip points at the corner's own supply and temperature

@@ -35,8 +35,10 @@ vtrim_strobe strobe_line strobe pwl(0 0 {trim_strobe} 0 {trim_strobe+1n} {trim_h
 
 .csparam trim_post_time={trim_release+0.1u}
 .csparam trim_sense_time={trim_strobe-1n}
-.csparam trim_decision_time={trim_strobe+45n}
-.csparam trim_stop={trim_strobe+50n}
+* The decision is read 95 ns after the strobe, as update would take it 100 ns after,
+* because the buffered outputs swing slowly at slow, -20 C and 1.08 V.
+.csparam trim_decision_time={trim_strobe+95n}
+.csparam trim_stop={trim_strobe+100n}
 .csparam corner_supply={vdd}
 .csparam vth_reference={vth_level}
 .csparam vt_target_level={vt_target}

@@ -4,7 +4,7 @@ A chip is trimmed once, at 27 C and 1.2 V, and then runs over the whole supply a
 
 ## Trim in the benches
 
-The recon, drx and margin benches include `benches/trim.spice`, which runs the trim inside the deck before the bench's own runs. It moves the supply to 1.2 V with alterparam, sets the temperature to 27 C after every reset (a reset reloads the corner's own `.temp`), and bisects all pixels at once, each on its own drop. Each trim run is a frame reset from t = 0, a photocurrent from 0.15 us after the release, a wake-up 300 ns before the strobe and one decision, with the sense level read 1 ns before the strobe. The runs end before the frame timing's own frame reset at 1 us, so the trim sources sit in series with the timing's drivers and are 0 V in the main run. The trim then puts back the corner's supply, sets vth and resets, so the bench runs at the corner's own supply and temperature with the trimmed vth. Every bench prints `vth_trim_v` and `vt_target_mv`.
+The recon, drx and margin benches include `benches/trim.spice`, which runs the trim inside the deck before the bench's own runs. It moves the supply to 1.2 V with alterparam, sets the temperature to 27 C after every reset (a reset reloads the corner's own `.temp`), and bisects all pixels at once, each on its own drop. Each trim run is a frame reset from t = 0, a photocurrent from 0.15 us after the release, a wake-up 300 ns before the strobe and one decision, with the sense level read 1 ns before the strobe and the decision 95 ns after it, as update would take it. The runs end before the frame timing's own frame reset at 1 us, so the trim sources sit in series with the timing's drivers and are 0 V in the main run. The trim then puts back the corner's supply, sets vth and resets, so the bench runs at the corner's own supply and temperature with the trimmed vth. Every bench prints `vth_trim_v` and `vt_target_mv`.
 
 The search itself is `benches/trim_search.spice`, a control block that the margin bench includes a second time for its search at the corner. A shared control block has to be an include, because ngspice's `source` command replaces the loaded circuit. A search whose pixel did not decide both ways inside its bracket stops the run, and so does a trim list of one pixel, because ngspice cannot index a vector of length one. drx therefore trims both of its comparators.
 
@@ -53,7 +53,7 @@ The margin bench (`benches/margin.sp`) trims like the other column benches and t
 | select_kick_mv | sense-node step of pixel 4 over 51 ns after its select rises, less the light's own fall over 51 ns before the strobe |
 | end_ratio | (ts(4) - tr(2)) / (t3 - tr(2)) |
 
-The ratio is read from the frame timing's own sources (the second fall of cond_reset, the third rise of strobe and the fall of sample_signal4 in their PWL vectors), so a change of the timing table moves it. It is 2.271. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 50 ns after it. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
+The ratio is read from the frame timing's own sources (the second fall of cond_reset, the third rise of strobe and the fall of sample_signal4 in their PWL vectors), so a change of the timing table moves it. It is 2.271. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 100 ns after it, once the decision has been read. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
 
 The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
 
