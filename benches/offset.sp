@@ -81,17 +81,14 @@ while step < 11
   let decision_n = {$run_plot}.decision_n
   destroy {$run_plot}
 
+  * The buffered outputs swing slowly, so a decision is read from their difference.
   let below = 0
   let above = 0
-  if decision > 0.9 * supply
-    if decision_n < 0.1 * supply
-      let below = 1
-    end
+  if decision - decision_n > 0.5 * supply
+    let below = 1
   end
-  if decision < 0.1 * supply
-    if decision_n > 0.9 * supply
-      let above = 1
-    end
+  if decision_n - decision > 0.5 * supply
+    let above = 1
   end
   if step = 0
     if above = 1
