@@ -42,7 +42,7 @@ First review
        later. Once the mid-node hold of R1 existed the global device had no
        function left, and it was removed with reset_n (R7), so every reset now
        ends on its enable alone.
-     - recon prints post_reset_spread_mv, «spread_tt» mV at tt in the CI run
+     - recon prints post_reset_spread_mv, 0.11 mV at tt in the CI run
        (extracted pixel).
    * - DR2
      - serious
@@ -226,7 +226,7 @@ Third review
        (ts(4) - tr(2)) / (t3 - tr(2)) plus the select kick and a 5 mV bound on
        the check shift.
      - The project row end_drop_margin (300 mV, three seeds at tt, slow and
-       fast) is met in the CI run, worst «margin_worst» mV at «margin_where»
+       fast) is met in the CI run, worst 257 mV at slow, seed 2
        (extracted pixel). ``make margin-edge`` placed pixel 4 1 mV short of
        its trip point at check 3 at slow, and it ended at 237.5 mV (schematic,
        doc/corners.md).
@@ -250,9 +250,9 @@ Third review
      - The layout gives sense one short track with an empty level on each side
        and no latch or control line near it. The shift bench adds a cycle in
        which update clears F and the write flips e1 from 1 to 0.
-     - The extraction writes no capacitor from sense to flag, flag_n, e1 to e3,
-       update or write1 to 3, and 0.002 fF to strobe (``signoff extract``).
-       check_shift on the drawn pixel in signoff/pixel.toml is «shift_pixel» mV
+     - The CI run's extraction writes no capacitor from sense to flag, e1 to
+       e3, update or write1 to 3, 0.005 fF to flag_n and 0.0014 fF to strobe.
+       check_shift on the drawn pixel in signoff/pixel.toml is 1.49 mV
        worst at fast in the CI run.
    * - R9
      - serious
@@ -273,8 +273,8 @@ Third review
      - Column runs for every row, the model and co-simulation would take CI
        past 30 minutes.
      - recon itself is to be driven by the RTL through d_cosim.
-     - Not built yet (sequencer and co-simulation). The present CI run took
-       «ci_minutes» minutes.
+     - Not built yet (sequencer and co-simulation). The CI run of 2026-12-21 took
+       25 minutes.
    * - R11
      - serious
      - d_cosim's bit order, dac_bridge's default high level and Icarus's
@@ -307,11 +307,13 @@ Third review
        transient fallback.
      - A 1 GOhm bleed on the held outputs and nodesets on the latches, and the
        bench prints its operating levels.
-     - noise at every corner in the CI run, with no fallback note. Sense sits
-       at «noise_sense» V in the chain run.
+     - noise at every corner in the CI run, with no fallback note. The bench
+       prints the reset operating point, sense at 1.000 V and the column at
+       0.47 to 0.58 V from slow to fast.
    * - R16
      - serious
      - The mismatch rows ran their seeds at tt alone.
      - The lock names tt, slow and fast for reconstruction_corners and
        no_saturation.
-     - CI run: «recon_corners_result».
+     - The CI run meets both rows at every corner with seeds 1 to 3, worst
+       1.55% at fast, seed 2, and no saturated pixel (extracted pixel).

@@ -3,77 +3,95 @@
 tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machine-vision sensor on IHP SG13G2. Every pixel integrates for the same 64 us exposure, checks its own sense node against a threshold at T/2, 3T/4 and 7T/8, and resets itself at a check when it would otherwise saturate before the end. The number of resets is a three-bit thermometer exponent, and the delta-reset mantissa scaled by its integration time gives back the photocurrent.
 
 ```
-            vrst  vth                           controls (reset_n, cond_reset, sleep, strobe,
-              |    |                            update, write1..3, row_reset[p], select[p])
-   +----------+----+--------------------------------------------+
-   | pixel p (x4)                                               |
-   |  photodiode --- sense --+-- reset pair (global, own) -- vrst
-   |                         +-- follower --- row select ----------+---- column
-   |                         +-- StrongARM comparator (vs vth)  |  |
-   |                                  |                         |  |
-   |                     F, e1, e2, e3 latch --> reset enable   |  |
-   +------------------------------------------------------------+  |
-                                                                   |
-   column_bias: 1 uA sink while bias_on  --------------------------+
-   sample_hold: signal and reset holds per pixel, clear, read[p] --+--> vsig, vrst_out
+               vrst  vth                         controls (cond_reset, sleep, strobe, update,
+                 |    |                          write1..3, row_reset[p], select[p])
+   +-------------+----+------------------------------------------+
+   | pixel p (x4, drawn)                                          |
+   |  photodiode --- sense --+-- own reset PMOS -- mid -- vrst    |
+   |                         |      (mid held at vrst while the   |
+   |                         |       enable is on)                |
+   |                         +-- follower --- row select ------------+---- column
+   |                         +-- StrongARM comparator (vs vth)    |  |
+   |                                  |                           |  |
+   |                     F, e1, e2, e3 latch --> reset enable     |  |
+   +--------------------------------------------------------------+  |
+                                                                     |
+   column_bias: 1 uA sink while bias_on  ----------------------------+
+   sample_hold: signal and reset holds per pixel, clear, read[p] ----+--> vsig, vrst_out
 ```
 
-The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The frame timing is a table (`benches/frame_timing.toml`) that `benches/frame_timing.py` turns into the PWL sources of the benches. The reconstruction that the benches use is `model/reconstruction.py`.
+The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel is drawn by `layout/pixel.py`, a short klayout.db script that places the kit's PCells, and every column bench simulates its extraction. column_bias and sample_hold stay schematics. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
+
+A chip is trimmed once. At 27 C and 1.2 V the four comparators' trip points are found against their own post-reset levels, and vth is set so that the pixel with the largest trip-point drop sits at V_t = 100 mV. The recon, drx and margin benches run that trim inside the deck for each corner's process and mismatch sample and then hold vth at the corner's own supply and temperature (doc/corners.md). The frame timing is a table (`benches/frame_timing.toml`) that `benches/frame_timing.py` turns into the PWL sources of the benches. The reconstruction that the benches use is `model/reconstruction.py`.
 
 ## Results
 
-All figures are from the schematic view, in the CI run of `signoff run signoff/tidal_snap.toml` on 2026-12-20 unless the text says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which calls `signoff run` on `signoff/tidal_snap.toml` and `signoff/pixel.toml`) unless the text says otherwise. "Extracted" means the drawn pixel's capacitance extraction with column_bias and sample_hold as schematics.
 
-| row | limit | result | where | bench, analysis time |
-|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.84% | tt | recon, 150 s |
-| the same with mismatch (three fixed seeds) | 5% at most | 1.40% worst | tt | recon |
-| saturated pixels | 0 | 0 in every run | tt and its samples | recon |
-| average power per pixel | 2 nW at most | 0.48 nW | tt | recon |
-| dynamic-range extension | 17 dB at least | 18.35 dB worst | fast (18.35 at tt, 18.36 at slow) | drx, 182 s for its nine runs |
-| sense-node swing followed linearly | 300 mV at least | 487 mV worst | slow (559 mV at fast) | swing, 21 s |
-| dark droop over one exposure | 15 mV at most | 4.2 mV | fast | droop, 7 s |
-| wake-up to a correct decision | 200 ns at most | 25.2 ns worst | slow | wakeup, 27 s |
-| net shift of a check cycle | 5 mV at most | 1.46 mV worst | fast | shift, 20 s |
-| sleep current per pixel | 5 nA at most | 3.47 nA | fast | sleep, 8 s |
-| reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 3.71% | fast, 1.08 V | recon |
-| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.78, 0.86, 0.94 mV | slow, tt, fast | noise, 50 s |
-| comparator offset sigma before trim (stretch) | 5 mV at most | 8.1 mV, missed | tt, 30 seeds | offset, 19 s a seed |
-| model agreement, sequencer bench and flow | | not built yet | | |
+| row | limit | result | where | view | bench, longest analysis time in CI |
+|---|---|---|---|---|---|
+| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.99% | tt | extracted | recon, 310 s |
+| the same with mismatch, three fixed seeds at each corner | 5% at most | 1.55% worst | fast, seed 2 (0.53 to 1.55% over the nine runs) | extracted | recon |
+| saturated pixels, the same runs | 0 | 0 in every run | tt, slow, fast with their seeds | extracted | recon |
+| average power per pixel | 2 nW at most | 0.58 nW | tt | extracted | recon |
+| dynamic-range extension | 17 dB at least | 18.33 dB worst | fast (up to 18.34 dB) | extracted | drx, 627 s |
+| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 36 s |
+| dark droop over one exposure | 15 mV at most | 3.93 mV | fast | extracted | droop, 17 s |
+| wake-up to a correct decision | 200 ns at most | 50.5 ns worst | slow | extracted | wakeup, 69 s |
+| net shift of a check cycle (column configuration) | 5 mV at most | 1.49 mV worst | fast | extracted | shift, 100 s |
+| net shift of a check cycle (signoff/pixel.toml, drawn pixel alone) | 5 mV at most | 1.49 mV worst | fast | extracted | shift |
+| sleep current per pixel | 5 nA at most | 3.27 nA | fast | extracted | sleep, 21 s |
+| end drop of a pixel at its own trip point at check 3 (project row) | 300 mV at most | 257 mV worst | slow, seed 2 (229 mV at best) | extracted | margin, 176 s |
+| reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 2.85% | fast, 1.08 V | extracted | recon |
+| swing at fast, 85 C and 1.08 V (project row) | 300 mV at least | 578 mV | fast, 1.08 V | extracted | swing |
+| dark droop at fast, 85 C and 1.08 V (project row) | 15 mV at most | 11.6 mV | fast, 1.08 V | extracted | droop |
+| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
+| comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
+| pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
+| model agreement, sequencer bench, slack and routing | | not built yet | | | |
 
-The recon bench also prints post_reset_spread_mv (0.15 mV) and select_kick_mv (3.7 mV) at tt. The comparator's trip point sits 68 mV above vth on average over the 30 seeds of the CI run (72 mV without mismatch, in a `signoff sim` offset run at tt), so vth = 0.875 V puts it about 92 mV below the post-reset level at tt. The recon rows with mismatch run at tt alone in signoff. We ran recon once at slow and once at fast outside CI (`signoff sim` of this configuration, `recon --corner slow`, then fast, without mismatch, just before the KLU solver was selected), with 0.58% at slow and 1.16% at fast and no saturated pixel, using the same vth.
+The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone.
 
-The analysis time is the time ngspice reports for its analyses, summed over the analyses of one run and taken in the CI run with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 5.5 minutes on 8 cores. The noise bench (50 s at slow) is above the 30 s we aim for a one-pixel bench, because its operating point falls back to a transient one there.
+The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 25 minutes on 8 cores.
+
+CI runs seeds 1 to 3 at each corner, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner. On the schematic with estimated wire loads (doc/recon_seeds_schematic.md) 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, and the record of the drawn pixel's extraction is doc/recon_seeds_extracted.md. The stops are on the pending list as 'simulation'.
 
 ![recon at tt](doc/recon.png)
 
-The plot is made from the CI run's recon folder by `python3 benches/plot_recon.py build/signoff/tidal_snap/spec/recon/tt`. It shows the four sense nodes of frame 1, with their conditional resets, and the error of every reconstructed current with its exponent.
+The plot is made from the CI run's recon folder at tt by `python3 benches/plot_recon.py build/signoff/tidal_snap/spec/recon/tt`. It shows the four sense nodes of frame 1, with their conditional resets, and the error of every reconstructed current with its exponent.
 
-The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+## The drawn pixel
+
+![pixel layout](doc/pixel_layout.png)
+
+The pixel is 2899 um2 (41.8 by 69.3 um), with 148 devices in nine rows. It passes the kit's KLayout DRC and signoff's LVS, and its extraction adds 2.64 fF of wiring to the sense node (1.59 fF of it to vss, 0.48 fF to vdd and 0.39 fF to vth, in the extracted netlist of the CI run). The sense node runs on one short track with an empty level on each side, so the extraction writes no capacitor from it to flag, e1 to e3, update or write1 to 3, 0.005 fF to flag_n and 0.0014 fF to strobe. The whole pixel carries 349 fF of wiring. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. `make layout` builds build/layout/pixel.gds, and `make layout-plot` redraws the plot above.
 
 ## Using it
 
-Two commands cover a fresh machine with the tools below installed:
-
 | command | what it does |
 |---|---|
-| `make recon` | runs the whole column for two frames at the typical corner and prints its figures (about 2.5 CPU-minutes) |
-| `make test` | runs the unit tests and then `signoff run` on every configuration in `signoff/`, as CI does |
+| `make test` | builds the layout, runs the unit tests and then `signoff run` on every configuration in `signoff/`, as CI does |
+| `make recon` | runs the whole column for two frames at one corner (`CORNER=tt` by default) and prints its figures |
+| `make bench BENCH=offset CORNER=fast` | runs any one bench at one corner |
+| `make layout`, `make layout-plot` | draws the pixel into build/layout/pixel.gds, and plots it into doc/pixel_layout.png |
+| `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
+| `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
+| `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
+| `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and benches/frame_timing.spice from its table |
 
-`make bench BENCH=offset CORNER=fast` runs any one bench at one corner, `make leakage-sweep` redoes the off-current sweep in `doc/leakage_sweep.md`, and `make timing` regenerates `benches/frame_timing.spice` from its table.
-
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | pixel, column_bias, sample_hold and the column that joins them |
-| `benches/` | one ngspice deck per bench, the photodiode bench model, the timing table and its generator, the recon post script |
+| `layout/` | the pixel's klayout.db script and its plot script |
+| `benches/` | one ngspice deck per bench, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
 | `model/` | the reconstruction (exponent, integration time, two-point fit) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest, with hand-written inputs in `tests/cases/` |
-| `doc/` | design review table, off-current sweep, notes on each design failure |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tests/` | pytest, with hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review table, corners and trim, seed records, off-current sweep, notes on each design failure |
 
 ## Photodiode bench model
 
@@ -81,4 +99,4 @@ The photodiode is a bench model, not part of the IP. It is the area and perimete
 
 ## Simulator options
 
-Every bench runs with gmin = 1e-15 (the default 1e-12 across the photodiode discharges the sense node by several mV an exposure), gear integration, reltol = 1e-4, abstol = 1e-14 (the sense node carries pA) and the KLU solver, which ran through the latch edges where Sparse 1.3 stopped. The noise bench alone goes back to Sparse, because KLU breaks .noise.
+Every bench runs with gmin = 1e-15 (the default 1e-12 across the photodiode discharges the sense node by several mV an exposure), gear integration, reltol = 1e-4, abstol = 1e-14 (the sense node carries pA) and the KLU solver. The noise bench alone goes back to Sparse, because KLU breaks .noise. Some recon seeds still stop with 'timestep too small'. The cause is a Newton iterate that runs away on a stack node outside the rails, where the MOS model has no voltage limiting (`doc/failures/pixel-timestep.md`), and the seed records list every stop.

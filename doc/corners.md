@@ -58,6 +58,18 @@ The ratio is read from the frame timing's own sources (the second fall of cond_r
 The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
 
 
+### In the CI run on the drawn pixel
+
+In the CI run of 2026-12-21 the column benches simulated the drawn pixel's extraction, with the global reset device gone, the 6/1 um row select and the decision read 95 ns after the strobe. There the margin row gave the figures below (three seeds at each corner), and recon met its rows with vth_trim_v from 0.887 to 0.895 V.
+
+| corner | trip_drop_mv | end_drop_mv | select_kick_mv | longest analysis time (s) |
+|---|---|---|---|---|
+| tt | 100.5 to 100.8 | 237.1 to 237.5 | 3.1 to 3.7 | |
+| slow | 110.3 to 110.7 | 256.1 to 256.6 | 0.2 to 0.5 | 176 |
+| fast | 96.9 to 97.2 | 229.1 to 229.5 | 3.7 to 4.0 | |
+
+The largest trip-point drop moved from its 100 mV target at the trim point to about 110 mV at slow and 97 mV at fast. drx gave 18.33 dB at tt, 18.34 dB at slow and 18.33 dB at fast.
+
 ## Crossings
 
 The specification asks for each block's shortest bench to be run once at the crossings of its ranges beyond the three corners. `benches/crossings.toml` includes the locked limits and adds four corners named for what they are: ff_hot_low (ff, 85 C, 1.08 V, passives bcs), ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_mos_wcs_passives (ff MOS, 85 C, 1.32 V, resistors and capacitors wcs) and ss_mos_bcs_passives (ss MOS, -20 C, 1.08 V, resistors and capacitors bcs). Slow and cold is the slow corner itself. The pixel is covered by droop, sleep and wakeup, column_bias and sample_hold by swing, and the column by recon with the trim. `make crossings` runs them (schematic). The table below is from one such run on 2026-12-21, started as `signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives --samples 0 -j 1` so that it shared the machine with one other run. Its recon runs used the trim as it was before the light was kept on through the decision.
