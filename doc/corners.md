@@ -62,13 +62,13 @@ The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with th
 
 In the CI run of 2026-12-21 the column benches simulated the drawn pixel's extraction, with the global reset device gone, the 6/1 um row select and the decision read 95 ns after the strobe. There the margin row gave the figures below (three seeds at each corner), and recon met its rows with vth_trim_v from 0.887 to 0.895 V.
 
-| corner | trip_drop_mv | end_drop_mv | select_kick_mv | longest analysis time (s) |
-|---|---|---|---|---|
-| tt | 100.5 to 100.8 | 237.1 to 237.5 | 3.1 to 3.7 | |
-| slow | 110.3 to 110.7 | 256.1 to 256.6 | 0.2 to 0.5 | 176 |
-| fast | 96.9 to 97.2 | 229.1 to 229.5 | 3.7 to 4.0 | |
+| corner | trip_drop_mv | end_drop_mv | select_kick_mv |
+|---|---|---|---|
+| tt | 100.5 to 100.8 | 237.1 to 237.5 | 3.1 to 3.7 |
+| slow | 110.3 to 110.7 | 256.1 to 256.6 | 0.2 to 0.5 |
+| fast | 96.9 to 97.2 | 229.1 to 229.5 | 3.7 to 4.0 |
 
-The largest trip-point drop moved from its 100 mV target at the trim point to about 110 mV at slow and 97 mV at fast. drx gave 18.33 dB at tt, 18.34 dB at slow and 18.33 dB at fast.
+The longest margin run took 176 s of analysis (slow, seed 3). The largest trip-point drop moved from its 100 mV target at the trim point to about 110 mV at slow and 97 mV at fast. drx gave 18.33 dB at tt, 18.34 dB at slow and 18.33 dB at fast.
 
 ## Crossings
 
