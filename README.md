@@ -64,7 +64,7 @@ The plot is made from the CI run's recon folder at tt by `python3 benches/plot_r
 
 ![pixel layout](doc/pixel_layout.png)
 
-The pixel is 2899 um2 (41.8 by 69.3 um), with 148 devices in nine rows. It passes the kit's KLayout DRC and signoff's LVS, and its extraction adds 2.64 fF of wiring to the sense node (1.59 fF of it to vss, 0.48 fF to vdd and 0.39 fF to vth, in the extracted netlist of the CI run). The sense node runs on one short track with an empty level on each side, so the extraction writes no capacitor from it to flag, e1 to e3, update or write1 to 3, 0.005 fF to flag_n and 0.0014 fF to strobe. The whole pixel carries 349 fF of wiring. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. `make layout` builds build/layout/pixel.gds, and `make layout-plot` redraws the plot above.
+The pixel is 2899 um2 (41.8 by 69.3 um), with 148 transistors in nine rows, counting the input pair's fingers and dummies. It passes the kit's KLayout DRC and signoff's LVS, and its extraction adds 2.64 fF of wiring to the sense node (1.59 fF of it to vss, 0.48 fF to vdd and 0.39 fF to vth, in the extracted netlist of the CI run). The sense node runs on one short track with an empty level on each side, so the extraction writes no capacitor from it to flag, e1 to e3, update or write1 to 3, 0.005 fF to flag_n and 0.0014 fF to strobe. The whole pixel carries 349 fF of wiring. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. `make layout` builds build/layout/pixel.gds, and `make layout-plot` redraws the plot above.
 
 ## Using it
 
