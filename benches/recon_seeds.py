@@ -17,6 +17,7 @@ STOP = re.compile(r"Timestep too small; time = ([-+.\deE]+).*?: (trouble with .*
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([-+.\deE]+)")
 FIGURE = re.compile(r"^(\w+) = ([-+.\deE]+)\s*$")
 SEED_FOLDER = re.compile(r"_sample_(\d+)$")
+FAILURE = re.compile(r"^(trip search: .*|trim: .*)$", re.M)
 
 
 def command(corner, out, jobs=1):
@@ -27,11 +28,15 @@ def command(corner, out, jobs=1):
 def read_run(folder):
     """One run folder: its figures, or the time and message of its stop."""
     log = (folder / "run.log").read_text(errors="replace")
-    run = {"stop_us": None, "message": None, "analysis_s": None}
+    run = {"stop_us": None, "message": None, "analysis_s": None, "failed": None}
     stop = STOP.search(log)
     if stop:
         run["stop_us"] = float(stop.group(1)) * 1e6
         run["message"] = stop.group(2).strip()
+        return run
+    failure = FAILURE.search(log)
+    if failure:
+        run["failed"] = failure.group(1).strip()
         return run
     analysis = ANALYSIS.search(log)
     if not analysis:
@@ -68,6 +73,8 @@ def table(runs):
             lines.append(f"| {seed} | | | | | not run |")
         elif run["stop_us"] is not None:
             lines.append(f"| {seed} | | | | | {run['stop_us']:.4f} us, {run['message']} |")
+        elif run.get("failed"):
+            lines.append(f"| {seed} | | | | | no figure: {run['failed']} |")
         else:
             lines.append(f"| {seed} | {run['error_pct']:.3f} | {run['saturated']:.0f} "
                          f"| {run['pixel_power_nw']:.3f} | {run['analysis_s']:.0f} | |")
@@ -75,7 +82,7 @@ def table(runs):
 
 
 def totals(runs):
-    stops = sum(1 for run in runs.values() if run["stop_us"] is not None)
+    stops = sum(1 for run in runs.values() if run["stop_us"] is not None or run.get("failed"))
     return len(runs) - stops, stops, SEEDS - len(runs)
 
 
@@ -89,7 +96,7 @@ def record(out, netlist, date, note="", jobs=1):
                   "Those loads stay only until the extracted pixel replaces the schematic."]
     lines += ["", "A stop is ngspice's 'timestep too small', with its time and the element it named. "
               "A seed marked not run had not finished when the run was stopped.",
-              "", "| corner | ran through | stopped | not run |", "|---|---|---|---|"]
+              "", "| corner | ran through | stopped or failed | not run |", "|---|---|---|---|"]
     if note:
         lines[-2:-2] = [note, ""]
     runs = {corner: read_corner(out / corner, corner) for corner in CORNERS}

@@ -266,7 +266,9 @@ Third review
        pixel's extraction now replaces the wire-load estimates.
      - ``make recon-seeds`` records: doc/recon_seeds_schematic.md (wire-loaded
        schematic, 2 of 30 seeds stopped at tt and at slow) and
-       doc/recon_seeds_extracted.md («seeds_extracted»). The analysis is in
+       doc/recon_seeds_extracted.md (drawn pixel, 49 of
+       90 seeds run before the record was stopped, none stopped, two gave no
+       figure because the trim's bracket missed a pixel). The analysis is in
        the failure note on pixel time-step stops.
    * - R10
      - serious

@@ -24,6 +24,16 @@ def test_stop():
     assert "error_pct" not in run
 
 
+def test_failed_trim_counts_against_the_seed(tmp_path):
+    run = read_run(CASES / "recon_seeds_trim_failed")
+    assert run["failed"].startswith("trip search: pixel 0 decided 5 times above")
+    assert run["stop_us"] is None and "error_pct" not in run
+    folder = tmp_path / "tt" / "spec" / "recon"
+    for seed, case in ((1, "recon_seeds_normal"), (2, "recon_seeds_trim_failed")):
+        shutil.copytree(CASES / case, folder / f"tt_sample_{seed}")
+    assert totals(read_corner(tmp_path / "tt", "tt")) == (1, 1, 28)
+
+
 @pytest.mark.parametrize("case, error", [
     ("recon_seeds_garbled", ValueError),
     ("recon_seeds_short_post", ValueError),

@@ -54,7 +54,7 @@ The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2
 
 The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 25 minutes on 8 cores.
 
-CI runs seeds 1 to 3 at each corner, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner. On the schematic with estimated wire loads (doc/recon_seeds_schematic.md) 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, and the record of the drawn pixel's extraction is doc/recon_seeds_extracted.md. The stops are on the pending list as 'simulation'.
+CI runs seeds 1 to 3 at each corner, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner. On the schematic with estimated wire loads (doc/recon_seeds_schematic.md) 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, With the drawn pixel's extraction (doc/recon_seeds_extracted.md, stopped after 49 of the 90 seeds) none stopped, the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel, and seed 10 gave no figure at tt and fast because the trim's bracket missed one of its pixels. The stops and the bracket are on the pending list.
 
 ![recon at tt](doc/recon.png)
 
