@@ -29,7 +29,7 @@ xhold vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_signal4
 xvth_decoupling vth vss cap_cmim w=18u l=18u
 
 * estimated wire loads
-* Four drawn pixels of 41.8 x 65.3 um make a column of about 270 um with the readout
+* Four drawn pixels of 41.8 x 69.3 um make a column of about 280 um with the readout
 * below it. At about 0.15 fF/um, lines that run the whole column carry 40 fF and row
 * lines, which cross one pixel, 6 fF. The sense nodes' own wiring is in the drawn pixel.
 cwire_column column vss 40f
