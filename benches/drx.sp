@@ -29,7 +29,7 @@ xhold_checked vdd 0 column_checked sample_signal1 sample_signal2 sample_signal3 
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear
 + vsig_checked vrst_out_checked sample_hold
 xdiode_checked sense_checked 0 photodiode iph1={(1-trim_mode)*current_checked} iph2={(1-trim_mode)*current_checked} tstep=1
-cwire_checked column_checked 0 25f
+cwire_checked column_checked 0 40f
 
 * the same with its conditional reset held off
 rno_checks no_checks 0 2k
@@ -40,7 +40,7 @@ xhold_plain vdd 0 column_plain sample_signal1 sample_signal2 sample_signal3 samp
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear
 + vsig_plain vrst_out_plain sample_hold
 xdiode_plain sense_plain 0 photodiode iph1={(1-trim_mode)*current_plain} iph2={(1-trim_mode)*current_plain} tstep=1
-cwire_plain column_plain 0 25f
+cwire_plain column_plain 0 40f
 
 * trim light
 * Both comparators share vth, so both are trimmed.

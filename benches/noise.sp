@@ -53,7 +53,7 @@ rsense sense_drive sense 1e12 noisy=0
 * readout
 xbias vdd 0 on column column_bias
 xhold vdd 0 column on low low low low low low low low low low low low vsig vrst_out sample_hold
-cwire_column column 0 25f
+cwire_column column 0 40f
 cload_signal vsig 0 50f
 cload_reset vrst_out 0 50f
 

@@ -52,9 +52,12 @@ if $#trim_pixels < 2
 end
 let supply_at_corner = corner_supply
 let vth_start = vth_reference
-let search_low = 0.055
-let search_high = 0.151
-let search_steps = 5
+* The bracket is in drop asked of the light at 22.6 fF, which runs above the drop the
+* sense node shows. 40 to 232 mV in six steps keeps a 3 mV step and holds a pixel
+* whose trip point lay above the earlier 151 mV top (seed 10 at tt and fast).
+let search_low = 0.040
+let search_high = 0.232
+let search_steps = 6
 let search_stop = trim_stop
 let search_last_stop = trim_stop
 alterparam vdd = 1.2
