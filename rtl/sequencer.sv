@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
-// Frame sequencer of the tidal-snap column. A start seen while idle runs one frame
-// of 735 clocks (73.5 us at 10 MHz), from the frame reset 1 us before the exposure
-// to the last output slot, and then the column sleeps again. One frame counter
-// feeds a decoder of clock windows, and every output is the decoder's value for the
-// counter's next state, taken through a register, so no line can glitch as the
-// counter steps.
+// Frame sequencer of the tidal-snap column. A start seen at a clock edge while idle
+// is registered, and the frame begins one clock later with the rise of the frame reset
+// (t = -1.0 us). A frame runs 735 clocks (73.5 us at 10 MHz) to the end of the last
+// output slot, and then the column sleeps again. One frame counter feeds a decoder of
+// clock windows, and every output is the decoder's value for the counter's next state,
+// taken through a register, so no line can glitch as the counter steps. A start during
+// a frame is ignored and not remembered.
 module sequencer #(
     parameter int CHECKS = 3
 ) (
@@ -38,17 +39,24 @@ module sequencer #(
     $error("sequencer: CHECKS must be 1 to 5, the last check must end before the readout");
   end
 
+  logic        launch;
   logic        running;
   logic [9:0]  count;
   logic        running_next;
   logic [9:0]  count_next;
+
+  // start register
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) launch <= 1'b0;
+    else launch <= start && !running && !launch;
+  end
 
   // frame counter
   always_comb begin
     running_next = running;
     count_next = count;
     if (!running) begin
-      if (start) begin
+      if (launch) begin
         running_next = 1'b1;
         count_next = '0;
       end
@@ -80,6 +88,13 @@ module sequencer #(
     return EXPOSURE + PERIOD - (PERIOD >> k);
   endfunction
 
+  // A conditional reset lasts 600 ns, but the fifth check's would end on the clock edge
+  // that turns the column bias on. We end that one a clock early, because a reset of
+  // 500 ns is still longer than the 400 ns delta reset.
+  function automatic int reset_end(input int k);
+    return (check_time(k) + 10 < READOUT) ? check_time(k) + 10 : READOUT - 1;
+  endfunction
+
   logic              sleep_d, strobe_d, update_d, cond_reset_d, bias_on_d, clear_d, valid_d;
   logic [CHECKS:1]   write_d;
   logic [4:1]        row_reset_d, select_d, sample_signal_d, sample_reset_d, read_d;
@@ -108,7 +123,7 @@ module sequencer #(
         if (in_window(count_next, check_time(k), check_time(k) + 4)) strobe_d = 1'b1;
         if (in_window(count_next, check_time(k) + 1, check_time(k) + 2)) update_d = 1'b1;
         if (in_window(count_next, check_time(k) + 2, check_time(k) + 3)) write_d[k] = 1'b1;
-        if (in_window(count_next, check_time(k) + 4, check_time(k) + 10)) cond_reset_d = 1'b1;
+        if (in_window(count_next, check_time(k) + 4, reset_end(k))) cond_reset_d = 1'b1;
       end
 
       // readout bias
