@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds
+.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow
 
 # the tests that CI runs
 test: layout
@@ -27,6 +27,14 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
+
+# sequencer testbench at CHECKS 1 to 5, against the timing table
+sequencer:
+	bash tb/run.sh
+
+# sequencer through the stock ORFS flow into build/flow, with its slack and violations
+flow:
+	bash flow/run.sh
 
 # recon over 30 mismatch seeds at tt, slow and fast, with the drawn pixel's extraction
 SEED_JOBS ?= 1
