@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
-// Frame sequencer of the tidal-snap column. A start seen at a clock edge while idle
-// is registered, and the frame begins one clock later with the rise of the frame reset
-// (t = -1.0 us). A frame runs 735 clocks (73.5 us at 10 MHz) to the end of the last
-// output slot, and then the column sleeps again. One frame counter feeds a decoder of
-// clock windows, and every output is the decoder's value for the counter's next state,
-// taken through a register, so no line can glitch as the counter steps. A start during
-// a frame is ignored and not remembered.
+// Frame sequencer of the tidal-snap column. A start seen at a clock edge while idle, and
+// never during a frame, is registered, and the next edge raises the frame reset
+// (t = -1.0 us) and begins a frame of 735 clocks (73.5 us at 10 MHz) that ends with the
+// last output slot. One frame counter feeds a decoder of clock windows, and every output
+// is the decoder's value for the counter's next state, taken through a register, so no
+// line can glitch as the counter steps.
 module sequencer #(
     parameter int CHECKS = 3
 ) (

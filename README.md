@@ -48,7 +48,9 @@ The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which
 | read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
 | comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
-| model agreement, sequencer bench, slack and routing | | not built yet | | | |
+| model agreement | | not built yet | | | |
+
+The sequencer's figures are not from the CI run, and are given in its own section below.
 
 The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone.
 
@@ -66,6 +68,29 @@ The plot is made from the CI run's recon folder at tt by `python3 benches/plot_r
 
 The pixel is 2899 um2 (41.8 by 69.3 um), with 148 transistors in nine rows, counting the input pair's fingers and dummies. It passes the kit's KLayout DRC and signoff's LVS, and its extraction adds 2.64 fF of wiring to the sense node (1.59 fF of it to vss, 0.48 fF to vdd and 0.39 fF to vth, in the extracted netlist of the CI run). The sense node runs on one short track with an empty level on each side, so the extraction writes no capacitor from it to flag, e1 to e3, update or write1 to 3, 0.005 fF to flag_n and 0.0014 fF to strobe. The whole pixel carries 349 fF of wiring. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. `make layout` builds build/layout/pixel.gds, and `make layout-plot` redraws the plot above.
 
+## The sequencer
+
+`rtl/sequencer.sv` makes every control line of the column from clk (10 MHz), rst_n and start. A start seen at a clock edge while idle is registered, and the next edge raises the frame reset, which is t = -1.0 us of the timing table. A start during a frame is ignored. One frame counter drives a decoder of clock windows, and every output, valid included, comes from its own register. CHECKS (1 to 5, 3 by default) sets the number of checks, at T (1 - 2^-k) with T = 64 us. With five checks the fifth conditional reset is cut to 500 ns, so that it ends before bias_on rises at 63.0 us.
+
+| port | dir | function |
+|---|---|---|
+| clk, rst_n, start | in | 10 MHz clock, asynchronous reset (low), frame start |
+| sleep, strobe, update, write[CHECKS:1], cond_reset | out | checks, all pixels |
+| row_reset[4:1], select[4:1] | out | frame and delta resets, row selects |
+| bias_on, sample_signal[4:1], sample_reset[4:1], clear, read[4:1], valid | out | readout |
+
+After reset every output is at its idle level (sleep high, every other line low).
+
+The testbench (`tb/sequencer_tb.sv`) takes its reference from the timing table through `tb/frame_reference.py`, which writes an include file for each CHECKS into the run folder, extending the table's check pattern to four and five checks. The bench compares every output with the table after every clock edge, so an edge one clock off, a missing pulse and an extra one each count as a failure. It also checks that the outputs move only on clock edges, that read[p] rises exactly 100 ns after clear falls, that valid is the OR of the read lines, the check times and the end of the last conditional reset. It runs four frames: one with a second start in its middle and another in its last clock, one from a start held for three clocks, one reset inside check 1 while strobe and write1 are high (every output must be known and idle at once and stay idle), and one after that reset. `make sequencer` runs it at CHECKS 1 to 5 and also checks that CHECKS 0 and 6 stop at elaboration.
+
+`make flow` (`flow/run.sh`) runs the stock ORFS ihp-sg13g2 platform on the RTL in build/flow. It repairs at the slow and fast corners, with a 100 ns clock, a 5% derate, start and rst_n arriving up to 50 ns after the clock and every output settled within 5 ns into 50 fF. It then times the routed result with each corner loaded alone, checks that every output port is driven from a register through buffers or inverters at most, and adds the router's violations to the markers of the kit's DRC deck. The deck runs without its global density rules, as a block's sign-off DRC does, because they are met by the fill of the chip.
+
+| row | limit | result | run |
+|---|---|---|---|
+| sequencer bench failures, CHECKS 1 to 5 | 0 | 0 | `signoff sim signoff/tidal_snap.toml sequencer -j 1`, 7 s |
+| worst setup and hold slack at slow and fast | 0 ns at least | 0.102 ns, hold at fast (setup 3.46 ns at slow) | `signoff sim signoff/tidal_snap.toml flow -j 1` |
+| routing violations and DRC markers | 0 | 0 | the same run |
+
 ## Using it
 
 | command | what it does |
@@ -77,9 +102,10 @@ The pixel is 2899 um2 (41.8 by 69.3 um), with 148 transistors in nine rows, coun
 | `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
 | `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
+| `make sequencer`, `make flow` | the sequencer's testbench at CHECKS 1 to 5, and its stock ORFS flow with slack and violations |
 | `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and benches/frame_timing.spice from its table |
 
-The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+The project needs ngspice, KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
@@ -87,6 +113,8 @@ The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit un
 |---|---|
 | `cells/` | pixel, column_bias, sample_hold and the column that joins them |
 | `layout/` | the pixel's klayout.db script and its plot script |
+| `rtl/`, `tb/` | the sequencer, its testbench and the generator of its reference |
+| `flow/` | the sequencer's ORFS configuration, constraints and timing script |
 | `benches/` | one ngspice deck per bench, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
 | `model/` | the reconstruction (exponent, integration time, two-point fit) |
 | `signoff/` | the configurations, the locked limits and the pending list |
