@@ -33,5 +33,5 @@ export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Decap cells as fill broke the rules, the plain fillers are clean.
+# Decap cells as fill can break M1.b, so only the plain fillers are used.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
