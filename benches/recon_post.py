@@ -11,11 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.reconstruction import (load_timing, reconstruction_error_pct,  # noqa: E402
+from model.reconstruction import (FULL_SCALE_V, load_timing, reconstruction_error_pct,  # noqa: E402
                                   reset_count, scaled_mantissa)
 
 FRAME_PERIOD_S = 33e-3
-FULL_SCALE_V = 0.300
 # Post-reset levels are read this long after each release. The delta reset leaves
 # only 100 ns before its pixel is reselected, and the select-on kick must stay out.
 SETTLE_S = 80e-9

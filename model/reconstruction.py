@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 
 EXPOSURE_US = 64.0
+# a signal sample further than this below the post-reset level counts as saturated
+FULL_SCALE_V = 0.300
 TIMING_TABLE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml"
 
 
