@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds
+.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds model-params model-records
 
 # the tests that CI runs
 test: layout
@@ -55,3 +55,12 @@ crossings: layout
 # once, outside CI: pixel 4 placed 1 mV short of its own trip point at check 3
 margin-edge: layout
 	signoff sim $(CONFIG) margin --corner slow --samples 0 --at edge_run=1 -j 1
+
+# once, outside CI: the model's block runs at tt, slow and fast, into model/params/
+model-params: layout
+	signoff sim $(CONFIG) model_params --corner tt,slow,fast --samples 0 -j 2 --out build/model_params
+	$(PYTHON) benches/model_records.py --collect build/model_params/spec/model_params
+
+# the model's records in doc/model_records.md, from model/params/
+model-records:
+	$(PYTHON) benches/model_records.py

@@ -1,0 +1,64 @@
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from model.parameters import load_parameters
+from model.pixel import PixelModel
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_records  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def linear_model(**changes):
+    parameters = dataclasses.replace(load_parameters(CASES / "model_params_linear.json"), **changes)
+    return PixelModel(parameters)
+
+
+def test_trim_resolution_from_the_trim_deck():
+    # 55 to 151 mV in five steps
+    assert model_records.trim_resolution() == pytest.approx(0.096 / 32)
+
+
+def test_trim_without_spread_puts_pixel_4_at_its_end_drop():
+    model = linear_model(offset_sigma_v=0.0)
+    worst = model_records.trim_draws(model, draws=50)
+    # 100 mV at check 3 ends at 100 mV 15.9 / 7.0 on pixel 4, less the trim's reading error
+    end = 0.1 * 15.9 / 7.0
+    assert worst["untrimmed"] == pytest.approx(np.full(50, end))
+    resolution = model_records.trim_resolution()
+    assert np.all(np.abs(worst["trimmed"] - end) <= 0.5 * resolution * 15.9 / 7.0 + 1e-12)
+
+
+def test_trim_keeps_wide_spread_within_full_scale():
+    model = linear_model(offset_sigma_v=0.030)
+    worst = model_records.trim_draws(model, draws=400)
+    # untrimmed, pixel 4 about one sigma high already passes its 132 mV ceiling
+    assert np.mean(worst["untrimmed"] > 0.300) > 0.2
+    assert np.mean(worst["trimmed"] > 0.300) == 0.0
+
+
+def test_trim_draws_repeat_with_their_seed():
+    model = linear_model(offset_sigma_v=0.009)
+    first, second = model_records.trim_draws(model, draws=20), model_records.trim_draws(model, draws=20)
+    assert np.array_equal(first["trimmed"], second["trimmed"])
+
+
+def test_trim_without_a_spread_fails():
+    model = linear_model(offset_sigma_v=None)
+    with pytest.raises(model_records.RecordError):
+        model_records.trim_draws(model, draws=10)
+
+
+def test_reconstruction_sweep_of_a_linear_pixel_is_exact():
+    currents, errors, resets, limit = model_records.reconstruction_sweep(linear_model())
+    assert len(currents) >= 50
+    assert currents[0] == pytest.approx(9.4e-12)
+    assert limit == pytest.approx(0.300 * 25e-15 / 7.9e-6)
+    assert np.max(np.abs(errors)) < 1e-9
+    assert list(np.unique(resets)) == [0, 1, 2, 3]
