@@ -296,7 +296,11 @@ Third review
      - A model with 20 fF in place of 22.6 fF puts its exponent boundaries 11%
        off.
      - The sense-node capacitance is a model parameter from a block run.
-     - Not built yet (model).
+     - The model takes a discharge table from its pixel run, 25.0 fF at the
+       post-reset level at tt and rising as the node falls. All eight recon
+       exponents agree with the transistors and model_agreement is 0.63% at tt
+       (``signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2``,
+       extracted), doc/model.md.
    * - R14
      - minor
      - An unregistered decoder output can glitch while the frame counter

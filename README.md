@@ -48,7 +48,8 @@ The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which
 | read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
 | comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
-| model agreement, sequencer bench, slack and routing | | not built yet | | | |
+| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | extracted | model, 26 s of block runs and 230 s of recon (`signoff sim`, not yet in a CI run) |
+| sequencer bench, slack and routing | | not built yet | | | |
 
 The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone.
 
@@ -77,6 +78,7 @@ The pixel is 2899 um2 (41.8 by 69.3 um), with 148 transistors in nine rows, coun
 | `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
 | `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
+| `make model-params`, `make model-records` | the model's block runs at tt, slow and fast into `model/params/`, and the model's records in doc/model_records.md from them |
 | `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and benches/frame_timing.spice from its table |
 
 The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
@@ -87,8 +89,8 @@ The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit un
 |---|---|
 | `cells/` | pixel, column_bias, sample_hold and the column that joins them |
 | `layout/` | the pixel's klayout.db script and its plot script |
-| `benches/` | one ngspice deck per bench, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
-| `model/` | the reconstruction (exponent, integration time, two-point fit) |
+| `benches/` | one ngspice deck per bench, the model bench and its block decks, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
+| `model/` | the reconstruction (exponent, integration time, two-point fit), the error and noise model, its parameter files (doc/model.md) |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest, with hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table, corners and trim, seed records, off-current sweep, notes on each design failure |
