@@ -1,6 +1,6 @@
 # Model read a settling drift as leakage
 
-**Symptom.** The first pixel run of the model took the leakage as the sense node's slope over 10 us in the dark and found -1.3 pA at tt, a current into the node of 1.4% of full scale. A constant current of that size would have moved the model's mantissas of the dark recon pixels by several percent.
+**Symptom.** The first pixel run of the model took the leakage as the sense node's slope over 10 us in the dark and found -1.3 pA at tt, a current into the node of 1.4% of full scale, which would lift a dark node by 3.3 mV over a 64 us exposure.
 
 **Cause.** After a release the sense node does not droop at a steady rate. At tt it rises by 0.18 mV in the first microsecond, 0.52 mV by 10 us and 0.63 mV by 20 us, slowing like a logarithm, so the slope over the first 10 us says little about the rest of a 64 us exposure.
 
