@@ -17,8 +17,8 @@ tidal-snap model: one pixel's post-reset level, leakage, sense capacitance and r
 * events, in s
 .param release1=1u light_on1=21u light_off1=31u reset2=31u release2=31.8u bias_off=50.8u
 .param select_on=32.1u reset_sample_on=32.2u reset_sample_off=32.4u light_on2=32.45u
-.param sample_start=32.6u sample_period=300n sample_width=200n sample_count=60
-.param signal_sample_on={sample_start+12*sample_period} signal_sample_off={signal_sample_on+sample_width}
+.param sample_start=32.6u sample_period=300n sample_width=200n sample_count=60 skip_slot=12
+.param signal_sample_on={sample_start+skip_slot*sample_period} signal_sample_off={signal_sample_on+sample_width}
 .param clear_on=50.9u clear_off=51u read_on=51.1u read_off=51.9u stop=52u
 
 * supply and references
@@ -38,7 +38,11 @@ vbias_on bias_on_drive 0 pwl(0 0 {reset2} 0 {reset2+1n} {vdd} {bias_off} {vdd} {
 rbias_on bias_on_drive bias_on 2k
 vsleep sleep_drive 0 {vdd}
 rsleep sleep_drive sleep 2k
-vsample_signal1 sample_signal1_drive 0 pulse(0 {vdd} {sample_start} 1n 1n {sample_width-1n} {sample_period} {sample_count})
+* The train skips one slot, which pair 2 takes for its signal sample, because a second
+* hold on the column in the same window slowed that sample and broke the gain at slow.
+vsample_signal1_early sample_signal1_early 0 pulse(0 {vdd} {sample_start} 1n 1n {sample_width-1n} {sample_period} {skip_slot})
+vsample_signal1_late sample_signal1_drive sample_signal1_early pulse(0 {vdd} {signal_sample_on+sample_period} 1n 1n
++ {sample_width-1n} {sample_period} {sample_count-skip_slot-1})
 rsample_signal1 sample_signal1_drive sample_signal1 2k
 vsample_signal2 sample_signal2_drive 0 pwl(0 0 {signal_sample_on} 0 {signal_sample_on+1n} {vdd} {signal_sample_off} {vdd} {signal_sample_off+1n} 0)
 rsample_signal2 sample_signal2_drive sample_signal2 2k
@@ -85,6 +89,7 @@ cload_reset vrst_out 0 50f
 .csparam value_sample_period={sample_period}
 .csparam value_sample_width={sample_width}
 .csparam value_sample_count={sample_count}
+.csparam value_skip_slot={skip_slot}
 .csparam value_signal_sample_off={signal_sample_off}
 .csparam value_clear_on={clear_on}
 .csparam value_read_off={read_off}
@@ -109,6 +114,7 @@ echo "sample_start $&value_sample_start" >> model_pixel_values.txt
 echo "sample_period $&value_sample_period" >> model_pixel_values.txt
 echo "sample_width $&value_sample_width" >> model_pixel_values.txt
 echo "sample_count $&value_sample_count" >> model_pixel_values.txt
+echo "skip_slot $&value_skip_slot" >> model_pixel_values.txt
 echo "signal_sample_off $&value_signal_sample_off" >> model_pixel_values.txt
 echo "clear_on $&value_clear_on" >> model_pixel_values.txt
 echo "read_off $&value_read_off" >> model_pixel_values.txt

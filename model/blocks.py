@@ -66,7 +66,7 @@ class Waves:
 def pixel_parameters(values, waves):
     """Post-reset level, leakage, discharge table, readout transfer, gain, swing and select kick."""
     need = ("light_capacitance", "light_readout", "release1", "light_on1", "light_off1", "release2",
-            "select_on", "reset_sample_off", "sample_start", "sample_period", "sample_count",
+            "select_on", "reset_sample_off", "sample_start", "sample_period", "sample_width", "sample_count", "skip_slot",
             "signal_sample_off", "clear_on", "read_off")
     missing = [name for name in need if name not in values]
     if missing:
@@ -103,7 +103,8 @@ def pixel_parameters(values, waves):
     kick = abs(after - before - (before - earlier))
 
     # held transfer from the repeated signal samples
-    closes = v["sample_start"] + np.arange(int(v["sample_count"])) * v["sample_period"] + values.get("sample_width", 200e-9)
+    slots = [k for k in range(int(v["sample_count"])) if k != int(v["skip_slot"])]
+    closes = v["sample_start"] + np.array(slots) * v["sample_period"] + v["sample_width"]
     sense_at = waves.at("sense", closes)
     held_at = waves.at("xhold.signal1", closes + HELD_DELAY_S)
     gains = np.diff(held_at) / np.diff(sense_at)

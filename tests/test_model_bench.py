@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 # event times of the synthetic pixel run, in s, as benches/model_pixel.sp writes them
 EVENTS = dict(light_capacitance=1.2e-9, light_readout=0.9e-9, release1=1e-6, light_on1=21e-6, light_off1=31e-6,
               release2=31.8e-6, select_on=32.1e-6, reset_sample_off=32.4e-6, light_on2=32.45e-6,
-              sample_start=32.6e-6, sample_period=300e-9, sample_width=200e-9, sample_count=60,
+              sample_start=32.6e-6, sample_period=300e-9, sample_width=200e-9, sample_count=60, skip_slot=12,
               signal_sample_off=36.4e-6, clear_on=50.9e-6, read_off=51.9e-6)
 CAPACITANCE = 25e-15
 POST_RESET = 1.03
@@ -46,6 +46,8 @@ def synthetic_run():
 
     held1 = np.zeros_like(time)
     for k in range(e["sample_count"]):
+        if k == e["skip_slot"]:
+            continue
         close = e["sample_start"] + k * e["sample_period"] + e["sample_width"]
         held1[time >= close] = transfer(np.interp(close, time, sense))
     reset2 = np.where(time >= e["reset_sample_off"], transfer(np.interp(e["reset_sample_off"], time, sense)), 0.0)
