@@ -25,7 +25,7 @@ SWEEP_POINTS = 60
 SNR_POINTS = 400
 TRIM_DRAWS = 1000
 TRIM_SEED = 1
-COLLECT_COMMAND = "signoff sim signoff/tidal_snap.toml model_params --corner tt,slow,fast --samples 0 -j 2"
+COLLECT_COMMAND = "signoff sim signoff/tidal_snap.toml model_params --corner tt,slow,fast --samples 0 --out build/model_params"
 
 
 class RecordError(Exception):

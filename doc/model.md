@@ -12,7 +12,7 @@ The sense node falls from its post-reset level V_0 along the discharge table of 
 
 where Q is the inverse of L and d(t) is the dark drift after a release. Because the table is measured, the junction's capacitance rises as the node falls, as it does in the column.
 
-At check k a pixel that was reset at every check before is reset again when its drop since its last release, V_0 - V(I, tk - tr(k-1)), is larger than its trip-point drop V_t. The count n of resets is the exponent. The trimmed V_t is the trim's own target (`vt_target` in `benches/trim.spice`, 100 mV) at every corner, so the model leaves out the drift of the trip point from the trim point, which the margin bench measures.
+At check k a pixel that was reset at every check before is reset again when its drop since its last release, V_0 - V(I, tk - tr(k-1)), is larger than its trip-point drop V_t. The count n of resets is the exponent. The trimmed V_t is the trim's own target (`vt_target` in `benches/trim.spice`, 100 mV) at every corner, so the model leaves out the drift of the trip point from the trim point, which the margin bench measures. It also leaves out the net shift of each check cycle (the shift bench's figure, up to 1.5 mV a check), which lands on a pixel that is not reset.
 
 The reset sample holds V(I, dt(p)) and the signal sample V(I, ts(p) - tr(n)). The held transfer H, measured on the column's own sampling switch and hold, and the read ratio r, the share of the held difference that reaches the converter input after the clear, give the mantissa
 
@@ -44,7 +44,7 @@ Every parameter comes from a block run at the corner, and the model bench writes
 | v_reset, v_chain | noise | the noise bench, `benches/noise.sp`, by reference |
 | V_t, full scale | design inputs | `vt_target` of `benches/trim.spice` and `full_scale` of `benches/recon.sp` |
 
-The pixel run (`benches/model_pixel.sp`) simulates one drawn pixel with column_bias and sample_hold, loaded as in the column. The offset run (`benches/model_offset.sp`) and the noise bench are part of `make model-params` only, because the model bench has two CPU-minutes for its block runs and the offset run alone takes about three.
+The parameter files of tt, slow and fast are in `model/params/`, and doc/model_records.md lists their values. The pixel run (`benches/model_pixel.sp`) simulates one drawn pixel with column_bias and sample_hold, loaded as in the column. The offset run (`benches/model_offset.sp`) and the noise bench are part of `make model-params` only, because the model bench has two CPU-minutes for its block runs and the offset run alone takes about three.
 
 ## Model bench
 
