@@ -38,9 +38,10 @@ class PixelModel:
         """Dark drift of the sense node since a release, continued past the dark run by its fit."""
         p = self.parameters
         seconds = np.asarray(seconds, dtype=float)
-        a, b, c = p.drift_fit
+        _, logarithmic, linear = p.drift_fit
         end = p.dark_time_s[-1]
-        continued = p.dark_drift_v[-1] + b * np.log(np.maximum(seconds, end) / end) + c * (seconds - end)
+        continued = (p.dark_drift_v[-1] + logarithmic * np.log(np.maximum(seconds, end) / end)
+                     + linear * (seconds - end))
         return np.where(seconds <= end, np.interp(seconds, p.dark_time_s, p.dark_drift_v), continued)
 
     def level_after(self, current, seconds):
