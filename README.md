@@ -48,7 +48,7 @@ The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which
 | read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
 | comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
-| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | extracted | model, 26 s of block runs and 230 s of recon (`signoff sim`, not yet in a CI run) |
+| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | extracted | model, 32 s of block runs and up to 270 s of recon (`signoff sim`, not yet in a CI run) |
 | sequencer bench, slack and routing | | not built yet | | | |
 
 The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone.

@@ -52,4 +52,4 @@ The `model` bench of `signoff/tidal_snap.toml` runs `benches/model_bench.py`. It
 
 The recon run follows `benches/recon.sp` and `benches/recon_post.py` as they are. The bench reads recon.sp at run time, replaces its title line with the title and the two includes, drops any include of a library cell and expands `$ROOT`. It then runs recon_post.py in the recon folder as signoff would, and reads only what the post script prints: the table under `frame pixel current_pa exponent mantissa_mv drop_mv scaled_mv` and the `error_pct = ...` line. recon.sp must therefore keep writing `recon_values.txt` and `recon_waves.txt` for the post script, and the post script must keep that table. Nothing else of the recon bench is read.
 
-At tt the pixel run took 26 s of CPU and the recon run 230 s of analysis (`signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2`, drawn pixel extracted, column_bias and sample_hold schematic). The model and the transistors gave the same exponent for all eight currents, and agreement_pct = 0.63%, against 2%. The largest difference was on the 409 pA pixel of frame 1, whose transistors read 1.0% high.
+At tt the pixel run took 32 s of CPU and the recon run 230 to 270 s of analysis in two runs (`signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2`, drawn pixel extracted, column_bias and sample_hold schematic). The model and the transistors gave the same exponent for all eight currents, and agreement_pct = 0.63%, against 2%. The largest difference was on the 409 pA pixel of frame 1, whose transistors read 1.0% high.
