@@ -26,7 +26,7 @@ The noise at the sense node, in electrons, is
 
     N^2 = (I + I_d) t_int / q + 2 (C v_reset / q)^2 + 2 (C v_chain / q)^2
 
-with the shot noise of the signal and the dark current I_d, the two resets' noise (the one that starts the integration and the delta reset) and the readout chain's noise of two samples. v_reset and v_chain come from the noise bench. Where it was not run, v_reset is kT/C of the measured C and v_chain is left out. The SNR is 20 log10(I t_int / (q N)), so it drops where t_int does, at each reset boundary, by up to the ratio of the two integration times.
+with the shot noise of the signal and the dark current I_d, the two resets' noise (the one that starts the integration and the delta reset) and the readout chain's noise of two samples. v_reset and v_chain come from the noise bench. Where it was not run, v_reset is kT/C of the measured C and v_chain is left out. The SNR is 20 log10(I t_int / (q N)), so it drops where t_int does, at each reset boundary. With R the ratio of the two integration times the dip lies between 10 log10 R, where shot noise dominates, and 20 log10 R, where the reset and chain noise do.
 
 ## Parameters
 
