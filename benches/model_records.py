@@ -162,43 +162,47 @@ def main():
     write_record(lines, doc / "model_records.md")
 
 
+def source(line):
+    return f"{line['corner']}, model/params/{line['corner']}.json"
+
+
 def write_record(lines, path):
     out = []
-    out.append("| corner | parameter file | sense capacitance | readout gain | swing | offset spread | "
+    out.append("| corner, parameter file | sense capacitance | readout gain | swing | offset spread | "
                "post-reset level | dark drift over 64 us | reset noise | chain noise |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|")
+    out.append("|---|---|---|---|---|---|---|---|---|")
     for line in lines:
         p = line["p"]
-        out.append(f"| {line['corner']} | model/params/{line['corner']}.json | {p.sense_capacitance_f * 1e15:.2f} fF | "
+        out.append(f"| {source(line)} | {p.sense_capacitance_f * 1e15:.2f} fF | "
                    f"{p.readout_gain:.3f} | {p.swing_v * 1e3:.0f} mV | {p.offset_sigma_v * 1e3:.2f} mV | "
                    f"{p.post_reset_v:.4f} V | {1e3 * float(PixelModel(p).drift(64e-6)):+.2f} mV | "
                    f"{p.reset_noise_v * 1e3:.3f} mV | {p.chain_noise_v * 1e3:.3f} mV |")
     parameters_table = "\n".join(out)
 
-    out = ["| corner | currents | largest error | error at 0.1 FS | extension limit | extension by the model |",
+    out = ["| corner, parameter file | currents | largest error | error at 0.1 FS | extension limit | extension by the model |",
            "|---|---|---|---|---|---|"]
     for line in lines:
-        out.append(f"| {line['corner']} | {SWEEP_POINTS}, 0.1 FS to the limit | "
+        out.append(f"| {source(line)} | {SWEEP_POINTS}, 0.1 FS to the limit | "
                    f"{np.max(np.abs(line['errors'])):.2f}% | {line['errors'][0]:+.2f}% | "
                    f"{line['limit'] * 1e12:.0f} pA | {line['extension']:.2f} dB |")
     reconstruction_table = "\n".join(out)
 
-    out = ["| corner | SNR at 0.1 FS | SNR at 1 FS | SNR at the extension limit | largest dip at a reset |",
+    out = ["| corner, parameter file | SNR at 0.1 FS | SNR at 1 FS | SNR at the extension limit | largest dip at a reset |",
            "|---|---|---|---|---|"]
     for line in lines:
         full_scale = line["p"].full_scale_a
         currents, snr = line["snr_currents"], line["snr"]
         dips = -np.diff(snr)
-        out.append(f"| {line['corner']} | {np.interp(0.1 * full_scale, currents, snr):.1f} dB | "
+        out.append(f"| {source(line)} | {np.interp(0.1 * full_scale, currents, snr):.1f} dB | "
                    f"{np.interp(full_scale, currents, snr):.1f} dB | {snr[-1]:.1f} dB | {dips.max():.1f} dB |")
     snr_table = "\n".join(out)
 
-    out = ["| corner | ceiling | margin to V_t | trimmed, worst end drop (median, largest) | trimmed over 300 mV | "
+    out = ["| corner, parameter file | ceiling | margin to V_t | trimmed, worst end drop (median, largest) | trimmed over 300 mV | "
            "untrimmed, worst end drop (median, largest) | untrimmed over 300 mV |",
            "|---|---|---|---|---|---|---|"]
     for line in lines:
         trimmed, untrimmed = line["worst"]["trimmed"], line["worst"]["untrimmed"]
-        out.append(f"| {line['corner']} | {line['rule']['ceiling_v'] * 1e3:.1f} mV | "
+        out.append(f"| {source(line)} | {line['rule']['ceiling_v'] * 1e3:.1f} mV | "
                    f"{line['rule']['margin_v'] * 1e3:.1f} mV | "
                    f"{np.median(trimmed) * 1e3:.0f}, {trimmed.max() * 1e3:.0f} mV | "
                    f"{100 * np.mean(trimmed > FULL_SCALE_V):.1f}% | "
@@ -220,7 +224,7 @@ These records come from the Python model in `model/`, fed with the parameter fil
 
 {parameters}
 
-The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The noise figures are the noise bench's estimate from .noise.
+The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 9.3 mV sigma over 30 seeds at tt in the CI run. The noise figures are the noise bench's estimate from .noise.
 
 ## Reconstruction
 

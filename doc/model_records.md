@@ -4,23 +4,23 @@ These records come from the Python model in `model/`, fed with the parameter fil
 
 ## Parameters
 
-| corner | parameter file | sense capacitance | readout gain | swing | offset spread | post-reset level | dark drift over 64 us | reset noise | chain noise |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | model/params/tt.json | 25.02 fF | 0.696 | 524 mV | 7.83 mV | 1.0307 V | +0.86 mV | 0.535 mV | 0.216 mV |
-| slow | model/params/slow.json | 24.50 fF | 0.712 | 475 mV | 7.77 mV | 1.0258 V | +0.73 mV | 0.497 mV | 0.190 mV |
-| fast | model/params/fast.json | 25.46 fF | 0.680 | 551 mV | 7.38 mV | 1.0361 V | +1.89 mV | 0.579 mV | 0.245 mV |
+| corner, parameter file | sense capacitance | readout gain | swing | offset spread | post-reset level | dark drift over 64 us | reset noise | chain noise |
+|---|---|---|---|---|---|---|---|---|
+| tt, model/params/tt.json | 25.02 fF | 0.696 | 524 mV | 7.83 mV | 1.0307 V | +0.86 mV | 0.535 mV | 0.216 mV |
+| slow, model/params/slow.json | 24.50 fF | 0.712 | 475 mV | 7.77 mV | 1.0258 V | +0.73 mV | 0.497 mV | 0.190 mV |
+| fast, model/params/fast.json | 25.46 fF | 0.680 | 551 mV | 7.38 mV | 1.0361 V | +1.89 mV | 0.579 mV | 0.245 mV |
 
-The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The noise figures are the noise bench's estimate from .noise.
+The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 9.3 mV sigma over 30 seeds at tt in the CI run. The noise figures are the noise bench's estimate from .noise.
 
 ## Reconstruction
 
 The model reconstructs 60 currents on pixel 4 (read last), from 0.1 full scale to the largest current that stays within 300 mV with three resets, with the two-point fit at 0.25 and 7 full scale that the recon bench uses.
 
-| corner | currents | largest error | error at 0.1 FS | extension limit | extension by the model |
+| corner, parameter file | currents | largest error | error at 0.1 FS | extension limit | extension by the model |
 |---|---|---|---|---|---|
-| tt | 60, 0.1 FS to the limit | 1.66% | -1.66% | 971 pA | 18.27 dB |
-| slow | 60, 0.1 FS to the limit | 1.50% | -1.50% | 950 pA | 18.27 dB |
-| fast | 60, 0.1 FS to the limit | 1.87% | -1.87% | 991 pA | 18.24 dB |
+| tt, model/params/tt.json | 60, 0.1 FS to the limit | 1.66% | -1.66% | 971 pA | 18.27 dB |
+| slow, model/params/slow.json | 60, 0.1 FS to the limit | 1.50% | -1.50% | 950 pA | 18.27 dB |
+| fast, model/params/fast.json | 60, 0.1 FS to the limit | 1.87% | -1.87% | 991 pA | 18.24 dB |
 
 ![reconstruction error](model_reconstruction.png)
 
@@ -28,11 +28,11 @@ The model reconstructs 60 currents on pixel 4 (read last), from 0.1 full scale t
 
 Shot noise of the signal and the dark drift, the two resets' noise and the readout chain's noise of two samples, on pixel 4.
 
-| corner | SNR at 0.1 FS | SNR at 1 FS | SNR at the extension limit | largest dip at a reset |
+| corner, parameter file | SNR at 0.1 FS | SNR at 1 FS | SNR at the extension limit | largest dip at a reset |
 |---|---|---|---|---|
-| tt | 28.5 dB | 39.9 dB | 45.2 dB | 4.3 dB |
-| slow | 29.2 dB | 40.3 dB | 45.3 dB | 4.2 dB |
-| fast | 27.8 dB | 39.5 dB | 45.1 dB | 4.4 dB |
+| tt, model/params/tt.json | 28.5 dB | 39.9 dB | 45.2 dB | 4.3 dB |
+| slow, model/params/slow.json | 29.2 dB | 40.3 dB | 45.3 dB | 4.2 dB |
+| fast, model/params/fast.json | 27.8 dB | 39.5 dB | 45.1 dB | 4.4 dB |
 
 ![SNR against photocurrent](model_snr.png)
 
@@ -40,8 +40,8 @@ Shot noise of the signal and the dark drift, the two resets' noise and the reado
 
 1000 columns of four pixels, numpy seed 1. Each pixel's trip-point drop differs by a normal draw of the corner's offset spread, and the trim reads each pixel with a uniform error over its last bracket (3.0 mV). The trim sets the largest reading to V_t, and each pixel's end drop then follows from the timing table and the discharge table, with the select kick. The untrimmed columns hold vth where a pixel without offset sits at V_t. The drift of the trip point from the trim point (27 C and 1.2 V) to the slow and fast corners is not in these draws, because the margin bench measures it on transistors.
 
-| corner | ceiling | margin to V_t | trimmed, worst end drop (median, largest) | trimmed over 300 mV | untrimmed, worst end drop (median, largest) | untrimmed over 300 mV |
+| corner, parameter file | ceiling | margin to V_t | trimmed, worst end drop (median, largest) | trimmed over 300 mV | untrimmed, worst end drop (median, largest) | untrimmed over 300 mV |
 |---|---|---|---|---|---|---|
-| tt | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 285 mV | 0.0% |
-| slow | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 284 mV | 0.0% |
-| fast | 132.8 mV | 32.8 mV | 222, 231 mV | 0.0% | 238, 281 mV | 0.0% |
+| tt, model/params/tt.json | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 285 mV | 0.0% |
+| slow, model/params/slow.json | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 284 mV | 0.0% |
+| fast, model/params/fast.json | 132.8 mV | 32.8 mV | 222, 231 mV | 0.0% | 238, 281 mV | 0.0% |
