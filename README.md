@@ -48,7 +48,7 @@ The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which
 | read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
 | comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
-| model agreement | | not built yet | | | |
+| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | extracted | model, 32 s of block runs and up to 270 s of recon (`signoff sim`, not yet in a CI run) |
 
 The sequencer's figures are not from the CI run, and are given in its own section below.
 
@@ -103,6 +103,7 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from the timing table t
 | `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
 | `make sequencer`, `make flow` | the sequencer's testbench at CHECKS 1 to 5, and its stock ORFS flow with slack and violations |
+| `make model-params`, `make model-records` | the model's block runs at tt, slow and fast into `model/params/`, and the model's records in doc/model_records.md from them |
 | `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and benches/frame_timing.spice from its table |
 
 The project needs ngspice, KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
@@ -115,8 +116,8 @@ The project needs ngspice, KLayout with its Python module, Icarus Verilog, OpenR
 | `layout/` | the pixel's klayout.db script and its plot script |
 | `rtl/`, `tb/` | the sequencer, its testbench and the generator of its reference |
 | `flow/` | the sequencer's ORFS configuration, constraints and timing script |
-| `benches/` | one ngspice deck per bench, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
-| `model/` | the reconstruction (exponent, integration time, two-point fit) |
+| `benches/` | one ngspice deck per bench, the model bench and its block decks, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
+| `model/` | the reconstruction (exponent, integration time, two-point fit), the error and noise model, its parameter files (doc/model.md) |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest, with hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table, corners and trim, seed records, off-current sweep, notes on each design failure |
