@@ -173,8 +173,10 @@ Second review
      - clear fell on the edge where read[p] rose, so 1 ns of skew joins a
        pixel's two holds.
      - Output slot of clear 100 ns, a 100 ns gap, then read[p] for 800 ns.
-     - ``tests/test_timing_rules.py`` checks the gap. The sequencer's own bench
-       must check it again, and the sequencer is not built yet.
+     - ``tests/test_timing_rules.py`` checks the gap in the timing table, and
+       the sequencer bench checks that read[p] rises exactly 100 ns after clear
+       falls in every slot of the RTL (``signoff sim signoff/tidal_snap.toml
+       sequencer``, 0 failures at CHECKS 1 to 5).
    * - R3
      - serious
      - Trimming vth at every corner hides drift over supply and temperature.
@@ -306,7 +308,11 @@ Third review
      - An unregistered decoder output can glitch while the frame counter
        steps.
      - Every sequencer output comes from a register.
-     - Not built yet (sequencer).
+     - rtl/sequencer.sv registers the decoder's value for the counter's next
+       state. The sequencer bench fails on an output that moves between clock
+       edges, and the flow's check fails on any output port that is not driven
+       from a register through buffers or inverters alone (``signoff sim
+       signoff/tidal_snap.toml flow``, met).
    * - R15
      - minor
      - The noise bench's operating point at slow converged only by the
