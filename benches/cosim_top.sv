@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+// Sequencer for the co-simulated column benches, with its 10 MHz clock made here.
+module cosim_top (
+    // {rst_n, start}, listed in this order in the d_cosim instance
+    input  logic [1:0]  controls,
+    // The concatenation below, left to right, in the order of the d_cosim instance.
+    // d_cosim gives the first node of a vector port its leftmost bit.
+    output logic [29:0] lines
+);
+
+  localparam int PERIOD_NS = 100;
+
+  // The d_cosim instance holds every output change for 60 ns, one maximum time step and
+  // a margin, so that no change arrives in the past of a step and cuts it short. The
+  // clock therefore rises 60 ns before each mark of the timing table.
+  localparam int OUTPUT_DELAY_NS = 60;
+
+  logic clk;
+  logic sleep, strobe, update, cond_reset, bias_on, clear, valid;
+  logic [3:1] write;
+  logic [4:1] row_reset, select, sample_signal, sample_reset, read;
+
+  initial begin
+    clk = 1'b0;
+    #(PERIOD_NS - OUTPUT_DELAY_NS);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2);
+      clk = 1'b0;
+      #(PERIOD_NS / 2);
+    end
+  end
+
+  sequencer #(.CHECKS(3)) sequencer (
+      .clk,
+      .rst_n(controls[1]),
+      .start(controls[0]),
+      .sleep,
+      .strobe,
+      .update,
+      .write,
+      .cond_reset,
+      .row_reset,
+      .select,
+      .bias_on,
+      .sample_signal,
+      .sample_reset,
+      .clear,
+      .read,
+      .valid
+  );
+
+  assign lines = {sleep, strobe, update, write[1], write[2], write[3], cond_reset,
+                  row_reset[1], row_reset[2], row_reset[3], row_reset[4],
+                  select[1], select[2], select[3], select[4], bias_on,
+                  sample_signal[1], sample_signal[2], sample_signal[3], sample_signal[4],
+                  sample_reset[1], sample_reset[2], sample_reset[3], sample_reset[4],
+                  clear, read[1], read[2], read[3], read[4], valid};
+
+endmodule
