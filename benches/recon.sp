@@ -2,7 +2,7 @@
 
 .include cells/column.spice
 .include benches/photodiode.spice
-.include benches/frame_timing.spice
+.include benches/sequencer_cosim.spice
 
 .param full_scale=94p
 .param vrst_level=1.0
@@ -69,6 +69,9 @@ cexponent12 e3_p4 0 5f
 .control
 set trim_pixels = ( xcolumn.xpixel1 xcolumn.xpixel2 xcolumn.xpixel3 xcolumn.xpixel4 )
 set trim_senses = ( sense1 sense2 sense3 sense4 )
+
+* sequencer for d_cosim, built in the run's own folder
+shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
 .endc
 
 .include benches/trim.spice
@@ -92,6 +95,10 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 + v(sample_reset1_drive) i(vsample_reset1) v(sample_reset2_drive) i(vsample_reset2)
 + v(sample_reset3_drive) i(vsample_reset3) v(sample_reset4_drive) i(vsample_reset4)
 + v(read1_drive) i(vread1) v(read2_drive) i(vread2) v(read3_drive) i(vread3) v(read4_drive) i(vread4)
++ v(cond_reset) v(sleep) v(strobe) v(update) v(write1) v(write2) v(write3)
++ v(row_reset1) v(row_reset2) v(row_reset3) v(row_reset4) v(select1) v(select2) v(select3) v(select4)
++ v(bias_on) v(clear) v(sample_signal1) v(sample_signal2) v(sample_signal3) v(sample_signal4)
++ v(sample_reset1) v(sample_reset2) v(sample_reset3) v(sample_reset4) v(read1) v(read2) v(read3) v(read4)
 
 .csparam iph_p1_f1={iph_h} iph_p2_f1={iph_a} iph_p3_f1={iph_g} iph_p4_f1={iph_b}
 .csparam iph_p1_f2={iph_e} iph_p2_f2={iph_c} iph_p3_f2={iph_d} iph_p4_f2={iph_f}
@@ -99,6 +106,8 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 .csparam frame_length={frame_period}
 .csparam idle_begin={timing_end}
 .csparam idle_end={timing_end+1u}
+.csparam line_settle={sequencer_reset_end+0.1u}
+.csparam line_half={vdd/2}
 * Start from rest, because the operating point of sixteen undecided latches at
 * gmin 1e-15 is often not found. The frame reset sets every pixel at 1 us.
 .tran 5n {timing_end+1u} 0 50n uic
@@ -127,6 +136,26 @@ echo "photocurrent 1 2 $&iph_p1_f2" >> recon_values.txt
 echo "photocurrent 2 2 $&iph_p2_f2" >> recon_values.txt
 echo "photocurrent 3 2 $&iph_p3_f2" >> recon_values.txt
 echo "photocurrent 4 2 $&iph_p4_f2" >> recon_values.txt
+
+* first edge, idle level and high level of every control line
+* The high level is read 80 ns after a rising first edge, or 20 ns before the first
+* edge of a line that idles high. Each result is cleared first, because a failed
+* measure keeps the value of the line before.
+echo "line idle_v edge_s high_v" > cosim_lines.txt
+foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
+  let idle = -1
+  let edge = -1
+  let high = -1
+  meas tran idle find v({$line}_drive) at=$&line_settle
+  meas tran edge when v({$line}_drive)=$&line_half td=$&line_settle cross=1
+  if idle > line_half
+    let high_at = edge - 20e-9
+  else
+    let high_at = edge + 80e-9
+  end
+  meas tran high find v({$line}) at=$&high_at
+  echo "$line $&idle $&edge $&high" >> cosim_lines.txt
+end
 
 * waveforms for the post script
 linearize v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
