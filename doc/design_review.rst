@@ -274,16 +274,22 @@ Third review
      - serious
      - Column runs for every row, the model and co-simulation would take CI
        past 30 minutes.
-     - recon itself is to be driven by the RTL through d_cosim.
-     - Not built yet (sequencer and co-simulation). The CI run of 2026-12-21 took
-       25 minutes.
+     - recon itself is driven by the RTL through d_cosim.
+     - Built. One co-simulated recon run costs 2.8 times the PWL run at tt
+       (709 s against 256 s of analysis, ``signoff sim ... recon --corner tt
+       --samples 0``, extracted), which the CI time has not yet been measured
+       with. The CI run of 2026-12-21, before co-simulation, took 25 minutes.
    * - R11
      - serious
      - d_cosim's bit order, dac_bridge's default high level and Icarus's
        default timescale would each break the column run.
      - Scalar ports or a stated bit order, out_high at vdd, an explicit
        timescale.
-     - Not built yet (co-simulation).
+     - recon prints cosim_edge_ns and cosim_high_error_mv, held by the project
+       rows cosim_first_edges and cosim_high_levels. Without mismatch every
+       first edge was 0.5 ns after its mark (the middle of the 1 ns edge) and
+       every high level within 0.03 mV of vdd at tt and slow (``signoff sim``,
+       extracted).
    * - R12
      - minor
      - The ceiling on the trip-point drop is about 130 mV once the real

@@ -96,6 +96,7 @@ def test_line_without_edge_or_level_fails():
 
 
 def test_run_file():
+    # the deck's table from a co-simulated recon run at tt without mismatch
     rows = read_lines(CASES / "cosim_lines_run.txt")
     figures, _, _ = line_figures(rows, TABLE, OFFSET, VDD)
     assert len(rows) == 29

@@ -22,7 +22,7 @@ tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machin
 
 The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel is drawn by `layout/pixel.py`, a short klayout.db script that places the kit's PCells, and every column bench simulates its extraction. column_bias and sample_hold stay schematics. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
 
-A chip is trimmed once. At 27 C and 1.2 V the four comparators' trip points are found against their own post-reset levels, and vth is set so that the pixel with the largest trip-point drop sits at V_t = 100 mV. The recon, drx and margin benches run that trim inside the deck for each corner's process and mismatch sample and then hold vth at the corner's own supply and temperature (doc/corners.md). The frame timing is a table (`benches/frame_timing.toml`) that `benches/frame_timing.py` turns into the PWL sources of the benches. The reconstruction that the benches use is `model/reconstruction.py`.
+A chip is trimmed once. At 27 C and 1.2 V the four comparators' trip points are found against their own post-reset levels, and vth is set so that the pixel with the largest trip-point drop sits at V_t = 100 mV. The recon, drx and margin benches run that trim inside the deck for each corner's process and mismatch sample and then hold vth at the corner's own supply and temperature (doc/corners.md). The frame timing is a table (`benches/frame_timing.toml`) that `benches/frame_timing.py` turns into the PWL sources of the other benches. The recon bench drives the column from the sequencer RTL (`rtl/sequencer.sv`) through ngspice's d_cosim and Icarus Verilog instead, and checks every control line against the table (see Sequencer co-simulation below). The reconstruction that the benches use is `model/reconstruction.py`.
 
 ## Results
 
@@ -79,7 +79,7 @@ The pixel is 2899 um2 (41.8 by 69.3 um), with 148 transistors in nine rows, coun
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
 | `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and benches/frame_timing.spice from its table |
 
-The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+The project needs ngspice with its Icarus Verilog bridge (`ivlng.so` and `ivlng.vpi`), Icarus Verilog, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
@@ -87,7 +87,7 @@ The project needs ngspice, KLayout with its Python module, the IHP SG13G2 kit un
 |---|---|
 | `cells/` | pixel, column_bias, sample_hold and the column that joins them |
 | `layout/` | the pixel's klayout.db script and its plot script |
-| `benches/` | one ngspice deck per bench, the trim, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
+| `benches/` | one ngspice deck per bench, the trim, the co-simulation top and its ngspice side, the photodiode bench model, the timing table and its generator, the recon post script, the seed record, the crossing configuration |
 | `model/` | the reconstruction (exponent, integration time, two-point fit) |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest, with hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
@@ -100,3 +100,20 @@ The photodiode is a bench model, not part of the IP. It is the area and perimete
 ## Simulator options
 
 Every bench runs with gmin = 1e-15 (the default 1e-12 across the photodiode discharges the sense node by several mV an exposure), gear integration, reltol = 1e-4, abstol = 1e-14 (the sense node carries pA) and the KLU solver. The noise bench alone goes back to Sparse, because KLU breaks .noise. Some recon seeds still stop with 'timestep too small'. The cause is a Newton iterate that runs away on a stack node outside the rails, where the MOS model has no voltage limiting (`doc/failures/pixel-timestep.md`), and the seed records list every stop.
+
+## Sequencer co-simulation
+
+The recon bench drives the column from `rtl/sequencer.sv` through ngspice's d_cosim model and Icarus Verilog. `benches/cosim_top.sv` wraps the sequencer with one input and one output vector and makes its 10 MHz clock, and the deck compiles it with iverilog into its own run folder before the first run. d_cosim gives the first node that a vector port lists its leftmost bit, so the top builds each vector as a concatenation in the order of the instance.
+
+| port | bits | nodes in the d_cosim instance, first to last |
+|---|---|---|
+| controls (in) | 2 | rst_n, start |
+| lines (out) | 30 | sleep, strobe, update, write1 to write3, cond_reset, row_reset1 to row_reset4, select1 to select4, bias_on, sample_signal1 to sample_signal4, sample_reset1 to sample_reset4, clear, read1 to read4, valid |
+
+Each column line has its own dac_bridge (0 to the corner's vdd, 1 ns edges), a zero-volt source whose current the power figure counts, and 2 kOhm into the column, as the PWL sources of the other benches have. valid stays digital. rst_n is released at 0.5 us, and start is high across one clock edge before each frame. d_cosim holds every output change for 60 ns, longer than the run's largest time step, because a shorter delay cut steps short and left ngspice behind the Verilog time, which the Icarus shim reports as an error. The clock rises 60 ns before each 100 ns mark, so the lines still move on the marks of the table. The table's own PWL sources sit in the deck, tied to nothing, so that every table edge is a breakpoint as in the other benches (`doc/failures/cosim-time-reversal.md`).
+
+Icarus can run one simulation in a process, so d_cosim is placed in the final run alone. The trim's short runs end before the first frame reset, where the sequencer idles, and get its idle levels from plain sources (sleep at vdd, every other line at 0).
+
+The run prints each line's first-edge difference from the table and reads each line's high level at the column, and `benches/cosim_lines.py` turns them into three figures. cosim_edge_ns is the largest difference of a first edge from the table, cosim_high_v the lowest high level, and cosim_high_error_mv the largest difference of a high level from vdd. The project rows cosim_first_edges (5 ns at most) and cosim_high_levels (5 mV at most) hold them.
+
+A co-simulated recon run costs more than its PWL twin: 709 s of analysis against 256 s at tt and 398 s against 262 s at slow, both without mismatch (`signoff sim signoff/tidal_snap.toml recon --corner tt --samples 0 --at vdd=1.2 -j 1`, extracted, against the PWL recon bench before co-simulation at tt and the slow deck with the table's PWL sources put back, run by ngspice alone). Up to eight runs shared the machine, so the times are upper bounds. The clock costs nothing, because it runs inside Icarus and puts no breakpoint into the analog run. Most of the cost is Newton iterations. Between 1.05 and 3 us at tt (ngspice on the tt deck with vth held at its trimmed 0.890 V), with 105 and 103 time points, the co-simulated run needed 808 iterations where the PWL run needed 347. The bridges alone into resistors, or the PWL sources on the bridges' nets with the co-simulation running, cost almost nothing, so the iterations come from the bridges driving the column. Without the zero-volt probes the first 3 us took 1405 iterations instead of 1911 (the PWL run 1031), but the power figure then has to take each line's current from its resistor. ngspice also holds trtol at 1 when XSPICE devices are present, where the other benches run at 7, which gives about half again as many time points.
