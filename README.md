@@ -116,4 +116,4 @@ Icarus can run one simulation in a process, so d_cosim is placed in the final ru
 
 The run prints each line's first-edge difference from the table and reads each line's high level at the column, and `benches/cosim_lines.py` turns them into three figures. cosim_edge_ns is the largest difference of a first edge from the table, cosim_high_v the lowest high level, and cosim_high_error_mv the largest difference of a high level from vdd. The project rows cosim_first_edges (5 ns at most) and cosim_high_levels (5 mV at most) hold them.
 
-A co-simulated recon run costs more than its PWL twin: 709 s of analysis against 256 s at tt and 398 s against 262 s at slow, both without mismatch (`signoff sim signoff/tidal_snap.toml recon --corner tt --samples 0 --at vdd=1.2 -j 1`, extracted, against the PWL recon bench before co-simulation at tt and the slow deck with the table's PWL sources put back, run by ngspice alone). Up to eight runs shared the machine, so the times are upper bounds. The clock costs nothing, because it runs inside Icarus and puts no breakpoint into the analog run. Most of the cost is Newton iterations. Between 1.05 and 3 us at tt (ngspice on the tt deck with vth held at its trimmed 0.890 V), with 105 and 103 time points, the co-simulated run needed 808 iterations where the PWL run needed 347. The bridges alone into resistors, or the PWL sources on the bridges' nets with the co-simulation running, cost almost nothing, so the iterations come from the bridges driving the column. Without the zero-volt probes the first 3 us took 1405 iterations instead of 1911 (the PWL run 1031), but the power figure then has to take each line's current from its resistor. ngspice also holds trtol at 1 when XSPICE devices are present, where the other benches run at 7, which gives about half again as many time points.
+A co-simulated recon run costs more than its PWL twin: 709 s of analysis against 256 s at tt and 398 s against 262 s at slow, both without mismatch (`signoff sim signoff/tidal_snap.toml recon --corner tt --samples 0 --at vdd=1.2 -j 1`, extracted, against the PWL recon bench before co-simulation at tt and the slow deck with the table's PWL sources put back, run by ngspice alone). Up to eight runs shared the machine, so the times are upper bounds. The clock costs nothing, because it runs inside Icarus and puts no breakpoint into the analog run. Most of the cost is Newton iterations. Between 1.05 and 3 us at tt (ngspice on the tt deck with vth held at its trimmed 0.890 V), with 105 and 103 time points, the co-simulated run needed 808 iterations where the PWL run needed 347. The bridges alone into resistors, or the PWL sources on the bridges' nets with the co-simulation running, cost almost nothing, so the iterations come from the bridges driving the column. Without the zero-volt probes the first 3 us took 1405 iterations instead of 1911 (the PWL run 1031), but the power figure then has to take each line's current from its resistor. ngspice also holds trtol at 1 when XSPICE devices are present, where the other benches run at 7, which gives about half again as many time points. At fast the co-simulated run did not finish within the bench's 20 minutes (`--corner fast --at vdd=1.32`), so it has no figures yet.
