@@ -181,20 +181,25 @@ def main():
     values = read_values(run / "recon_values.txt")
     waves = Waves(read_waves(run / "recon_waves.txt"))
     readings, figures = measure(waves, values, timing, table, offset, period, vdd)
-    line_results, line_notes, edge_errors = line_figures(read_lines(run / "cosim_lines.txt"),
-                                                         table, offset, vdd)
 
     print("frame pixel current_pa exponent mantissa_mv drop_mv scaled_mv")
     for r in readings:
         print(f"{r['frame']} {r['pixel']} {r['current'] * 1e12:.2f} {''.join(map(str, r['bits']))} "
               f"{r['mantissa'] * 1e3:.2f} {r['drop'] * 1e3:.1f} {r['scaled'] * 1e3:.1f}")
-    print("line first_edge_ns")
-    for name, error in edge_errors.items():
-        print(f"{name} {error:+.2f}")
-    print(f"worst edge {line_notes['worst_edge']}, lowest high level {line_notes['lowest_high']}, "
-          f"worst high level {line_notes['worst_high']}")
-    for name, value in {**figures, **line_results}.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # control lines of a co-simulated run against the timing table
+    if "--cosim" in sys.argv[1:]:
+        line_results, line_notes, edge_errors = line_figures(read_lines(run / "cosim_lines.txt"),
+                                                             table, offset, vdd)
+        print("line first_edge_ns")
+        for name, error in edge_errors.items():
+            print(f"{name} {error:+.2f}")
+        print(f"worst edge {line_notes['worst_edge']}, lowest high level {line_notes['lowest_high']}, "
+              f"worst high level {line_notes['worst_high']}")
+        for name, value in line_results.items():
+            print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

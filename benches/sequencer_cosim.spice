@@ -1,16 +1,18 @@
 * Column control lines from the RTL sequencer through d_cosim
 
 * frames of the timing table
-* The sequencer's outputs move 60 ns after its clock edges (cosim_top.sv), so start is
-* taken at the edge 60 ns before each frame reset. The run checks every line's first
-* edge against the table.
+* The sequencer's outputs move 60 ns after its clock edges (cosim_top.sv), and it raises
+* the frame reset one clock after the edge that takes start. start is therefore taken at
+* the edge 160 ns before each frame reset. The run checks every line's first edge against
+* the table.
 .param frame_period=76u
 .param frame1_start=2u frame2_start={frame1_start+frame_period}
 .param timing_end={frame2_start+73.5u}
 .param sequencer_output_delay=60n
 .param sequencer_reset_end={frame1_start-1.5u}
-.param start1={frame1_start-1u-sequencer_output_delay}
-.param start2={frame2_start-1u-sequencer_output_delay}
+.param sequencer_clock=100n
+.param start1={frame1_start-1u-sequencer_clock-sequencer_output_delay}
+.param start2={frame2_start-1u-sequencer_clock-sequencer_output_delay}
 
 * Icarus can run one simulation in a process, so the d_cosim instance is placed in
 * the final run alone. The trim's runs end before the first frame reset, where the
@@ -47,128 +49,100 @@ xtiming_breakpoints timing_breakpoints
 
 * one bridge a line, swinging rail to rail with 1 ns edges
 .model line_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-abridge_sleep [sleep_bit] [sleep_bridge] line_bridge
-abridge_strobe [strobe_bit] [strobe_bridge] line_bridge
-abridge_update [update_bit] [update_bridge] line_bridge
-abridge_write1 [write1_bit] [write1_bridge] line_bridge
-abridge_write2 [write2_bit] [write2_bridge] line_bridge
-abridge_write3 [write3_bit] [write3_bridge] line_bridge
-abridge_cond_reset [cond_reset_bit] [cond_reset_bridge] line_bridge
-abridge_row_reset1 [row_reset1_bit] [row_reset1_bridge] line_bridge
-abridge_row_reset2 [row_reset2_bit] [row_reset2_bridge] line_bridge
-abridge_row_reset3 [row_reset3_bit] [row_reset3_bridge] line_bridge
-abridge_row_reset4 [row_reset4_bit] [row_reset4_bridge] line_bridge
-abridge_select1 [select1_bit] [select1_bridge] line_bridge
-abridge_select2 [select2_bit] [select2_bridge] line_bridge
-abridge_select3 [select3_bit] [select3_bridge] line_bridge
-abridge_select4 [select4_bit] [select4_bridge] line_bridge
-abridge_bias_on [bias_on_bit] [bias_on_bridge] line_bridge
-abridge_sample_signal1 [sample_signal1_bit] [sample_signal1_bridge] line_bridge
-abridge_sample_signal2 [sample_signal2_bit] [sample_signal2_bridge] line_bridge
-abridge_sample_signal3 [sample_signal3_bit] [sample_signal3_bridge] line_bridge
-abridge_sample_signal4 [sample_signal4_bit] [sample_signal4_bridge] line_bridge
-abridge_sample_reset1 [sample_reset1_bit] [sample_reset1_bridge] line_bridge
-abridge_sample_reset2 [sample_reset2_bit] [sample_reset2_bridge] line_bridge
-abridge_sample_reset3 [sample_reset3_bit] [sample_reset3_bridge] line_bridge
-abridge_sample_reset4 [sample_reset4_bit] [sample_reset4_bridge] line_bridge
-abridge_clear [clear_bit] [clear_bridge] line_bridge
-abridge_read1 [read1_bit] [read1_bridge] line_bridge
-abridge_read2 [read2_bit] [read2_bridge] line_bridge
-abridge_read3 [read3_bit] [read3_bridge] line_bridge
-abridge_read4 [read4_bit] [read4_bridge] line_bridge
+abridge_sleep [sleep_bit] [sleep_drive] line_bridge
+abridge_strobe [strobe_bit] [strobe_drive] line_bridge
+abridge_update [update_bit] [update_drive] line_bridge
+abridge_write1 [write1_bit] [write1_drive] line_bridge
+abridge_write2 [write2_bit] [write2_drive] line_bridge
+abridge_write3 [write3_bit] [write3_drive] line_bridge
+abridge_cond_reset [cond_reset_bit] [cond_reset_drive] line_bridge
+abridge_row_reset1 [row_reset1_bit] [row_reset1_drive] line_bridge
+abridge_row_reset2 [row_reset2_bit] [row_reset2_drive] line_bridge
+abridge_row_reset3 [row_reset3_bit] [row_reset3_drive] line_bridge
+abridge_row_reset4 [row_reset4_bit] [row_reset4_drive] line_bridge
+abridge_select1 [select1_bit] [select1_drive] line_bridge
+abridge_select2 [select2_bit] [select2_drive] line_bridge
+abridge_select3 [select3_bit] [select3_drive] line_bridge
+abridge_select4 [select4_bit] [select4_drive] line_bridge
+abridge_bias_on [bias_on_bit] [bias_on_drive] line_bridge
+abridge_sample_signal1 [sample_signal1_bit] [sample_signal1_drive] line_bridge
+abridge_sample_signal2 [sample_signal2_bit] [sample_signal2_drive] line_bridge
+abridge_sample_signal3 [sample_signal3_bit] [sample_signal3_drive] line_bridge
+abridge_sample_signal4 [sample_signal4_bit] [sample_signal4_drive] line_bridge
+abridge_sample_reset1 [sample_reset1_bit] [sample_reset1_drive] line_bridge
+abridge_sample_reset2 [sample_reset2_bit] [sample_reset2_drive] line_bridge
+abridge_sample_reset3 [sample_reset3_bit] [sample_reset3_drive] line_bridge
+abridge_sample_reset4 [sample_reset4_bit] [sample_reset4_drive] line_bridge
+abridge_clear [clear_bit] [clear_drive] line_bridge
+abridge_read1 [read1_bit] [read1_drive] line_bridge
+abridge_read2 [read2_bit] [read2_drive] line_bridge
+abridge_read3 [read3_bit] [read3_drive] line_bridge
+abridge_read4 [read4_bit] [read4_drive] line_bridge
 
 .else
 
 * idle levels for the trim
-vidle_sleep sleep_bridge 0 {vdd}
-vidle_strobe strobe_bridge 0 0
-vidle_update update_bridge 0 0
-vidle_write1 write1_bridge 0 0
-vidle_write2 write2_bridge 0 0
-vidle_write3 write3_bridge 0 0
-vidle_cond_reset cond_reset_bridge 0 0
-vidle_row_reset1 row_reset1_bridge 0 0
-vidle_row_reset2 row_reset2_bridge 0 0
-vidle_row_reset3 row_reset3_bridge 0 0
-vidle_row_reset4 row_reset4_bridge 0 0
-vidle_select1 select1_bridge 0 0
-vidle_select2 select2_bridge 0 0
-vidle_select3 select3_bridge 0 0
-vidle_select4 select4_bridge 0 0
-vidle_bias_on bias_on_bridge 0 0
-vidle_sample_signal1 sample_signal1_bridge 0 0
-vidle_sample_signal2 sample_signal2_bridge 0 0
-vidle_sample_signal3 sample_signal3_bridge 0 0
-vidle_sample_signal4 sample_signal4_bridge 0 0
-vidle_sample_reset1 sample_reset1_bridge 0 0
-vidle_sample_reset2 sample_reset2_bridge 0 0
-vidle_sample_reset3 sample_reset3_bridge 0 0
-vidle_sample_reset4 sample_reset4_bridge 0 0
-vidle_clear clear_bridge 0 0
-vidle_read1 read1_bridge 0 0
-vidle_read2 read2_bridge 0 0
-vidle_read3 read3_bridge 0 0
-vidle_read4 read4_bridge 0 0
+vidle_sleep sleep_drive 0 {vdd}
+vidle_strobe strobe_drive 0 0
+vidle_update update_drive 0 0
+vidle_write1 write1_drive 0 0
+vidle_write2 write2_drive 0 0
+vidle_write3 write3_drive 0 0
+vidle_cond_reset cond_reset_drive 0 0
+vidle_row_reset1 row_reset1_drive 0 0
+vidle_row_reset2 row_reset2_drive 0 0
+vidle_row_reset3 row_reset3_drive 0 0
+vidle_row_reset4 row_reset4_drive 0 0
+vidle_select1 select1_drive 0 0
+vidle_select2 select2_drive 0 0
+vidle_select3 select3_drive 0 0
+vidle_select4 select4_drive 0 0
+vidle_bias_on bias_on_drive 0 0
+vidle_sample_signal1 sample_signal1_drive 0 0
+vidle_sample_signal2 sample_signal2_drive 0 0
+vidle_sample_signal3 sample_signal3_drive 0 0
+vidle_sample_signal4 sample_signal4_drive 0 0
+vidle_sample_reset1 sample_reset1_drive 0 0
+vidle_sample_reset2 sample_reset2_drive 0 0
+vidle_sample_reset3 sample_reset3_drive 0 0
+vidle_sample_reset4 sample_reset4_drive 0 0
+vidle_clear clear_drive 0 0
+vidle_read1 read1_drive 0 0
+vidle_read2 read2_drive 0 0
+vidle_read3 read3_drive 0 0
+vidle_read4 read4_drive 0 0
 
 .endif
 
-* current probes and 2 kOhm into the column
-* Each probe's current is the line's own, so the power sum counts every line.
-vsleep sleep_drive sleep_bridge 0
+* 2 kOhm into the column
+* recon takes each line's current from this resistor. A zero-volt probe between a bridge
+* and its resistor took about 18 times the Newton iterations of the PWL run at fast.
 rsleep sleep_drive sleep 2k
-vstrobe strobe_drive strobe_bridge 0
 rstrobe strobe_drive strobe 2k
-vupdate update_drive update_bridge 0
 rupdate update_drive update 2k
-vwrite1 write1_drive write1_bridge 0
 rwrite1 write1_drive write1 2k
-vwrite2 write2_drive write2_bridge 0
 rwrite2 write2_drive write2 2k
-vwrite3 write3_drive write3_bridge 0
 rwrite3 write3_drive write3 2k
-vcond_reset cond_reset_drive cond_reset_bridge 0
 rcond_reset cond_reset_drive cond_reset 2k
-vrow_reset1 row_reset1_drive row_reset1_bridge 0
 rrow_reset1 row_reset1_drive row_reset1 2k
-vrow_reset2 row_reset2_drive row_reset2_bridge 0
 rrow_reset2 row_reset2_drive row_reset2 2k
-vrow_reset3 row_reset3_drive row_reset3_bridge 0
 rrow_reset3 row_reset3_drive row_reset3 2k
-vrow_reset4 row_reset4_drive row_reset4_bridge 0
 rrow_reset4 row_reset4_drive row_reset4 2k
-vselect1 select1_drive select1_bridge 0
 rselect1 select1_drive select1 2k
-vselect2 select2_drive select2_bridge 0
 rselect2 select2_drive select2 2k
-vselect3 select3_drive select3_bridge 0
 rselect3 select3_drive select3 2k
-vselect4 select4_drive select4_bridge 0
 rselect4 select4_drive select4 2k
-vbias_on bias_on_drive bias_on_bridge 0
 rbias_on bias_on_drive bias_on 2k
-vsample_signal1 sample_signal1_drive sample_signal1_bridge 0
 rsample_signal1 sample_signal1_drive sample_signal1 2k
-vsample_signal2 sample_signal2_drive sample_signal2_bridge 0
 rsample_signal2 sample_signal2_drive sample_signal2 2k
-vsample_signal3 sample_signal3_drive sample_signal3_bridge 0
 rsample_signal3 sample_signal3_drive sample_signal3 2k
-vsample_signal4 sample_signal4_drive sample_signal4_bridge 0
 rsample_signal4 sample_signal4_drive sample_signal4 2k
-vsample_reset1 sample_reset1_drive sample_reset1_bridge 0
 rsample_reset1 sample_reset1_drive sample_reset1 2k
-vsample_reset2 sample_reset2_drive sample_reset2_bridge 0
 rsample_reset2 sample_reset2_drive sample_reset2 2k
-vsample_reset3 sample_reset3_drive sample_reset3_bridge 0
 rsample_reset3 sample_reset3_drive sample_reset3 2k
-vsample_reset4 sample_reset4_drive sample_reset4_bridge 0
 rsample_reset4 sample_reset4_drive sample_reset4 2k
-vclear clear_drive clear_bridge 0
 rclear clear_drive clear 2k
-vread1 read1_drive read1_bridge 0
 rread1 read1_drive read1 2k
-vread2 read2_drive read2_bridge 0
 rread2 read2_drive read2 2k
-vread3 read3_drive read3_bridge 0
 rread3 read3_drive read3 2k
-vread4 read4_drive read4_bridge 0
 rread4 read4_drive read4 2k

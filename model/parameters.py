@@ -8,7 +8,7 @@ from dataclasses import MISSING, asdict, dataclass, field
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_DECK = ROOT / "benches" / "trim.spice"
-RECON_DECK = ROOT / "benches" / "recon.sp"
+RECON_COLUMN = ROOT / "benches" / "recon_column.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 FORMAT = "tidal-snap model parameters 1"
 
@@ -40,7 +40,7 @@ def spice_param(path, name):
 
 def design_inputs():
     return {"vt_target_v": spice_param(TRIM_DECK, "vt_target"),
-            "full_scale_a": spice_param(RECON_DECK, "full_scale")}
+            "full_scale_a": spice_param(RECON_COLUMN, "full_scale")}
 
 
 @dataclass

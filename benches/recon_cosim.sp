@@ -1,0 +1,41 @@
+* tidal-snap recon_cosim: the recon column driven by the sequencer RTL through d_cosim
+
+.include benches/sequencer_cosim.spice
+
+* sequencer for d_cosim, built in the run's own folder
+* ngspice holds trtol at 1 once XSPICE devices are present. xtrtol gives back the default of 7.
+.control
+shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
+set xtrtol=7
+.endc
+
+.include benches/recon_column.spice
+
+.csparam line_settle={sequencer_reset_end+0.1u}
+.csparam line_half={vdd/2}
+
+.control
+* first edge, idle level and high level of every control line
+* The high level is read 80 ns after a rising first edge, or 20 ns before the first
+* edge of a line that idles high. Each result is cleared first, because a failed
+* measure keeps the value of the line before.
+* the main run's plot, because the recon measures leave a linearized one current
+setplot $recon_plot
+echo "line idle_v edge_s high_v" > cosim_lines.txt
+foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
+  let idle = -1
+  let edge = -1
+  let high = -1
+  meas tran idle find v({$line}_drive) at=$&line_settle
+  meas tran edge when v({$line}_drive)=$&line_half td=$&line_settle cross=1
+  if idle > line_half
+    let high_at = edge - 20e-9
+  else
+    let high_at = edge + 80e-9
+  end
+  meas tran high find v({$line}) at=$&high_at
+  echo "$line $&idle $&edge $&high" >> cosim_lines.txt
+end
+.endc
+
+.end
