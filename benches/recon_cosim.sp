@@ -3,10 +3,10 @@
 .include benches/sequencer_cosim.spice
 
 * sequencer for d_cosim, built in the run's own folder
-* ngspice holds trtol at 1 once XSPICE devices are present. xtrtol gives back the default of 7.
+* ngspice holds trtol at 1 for XSPICE devices. We keep it there, because with xtrtol at 7
+* the slow run stopped with 'timestep too small' just after a conditional reset.
 .control
 shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
-set xtrtol=7
 .endc
 
 .include benches/recon_column.spice
