@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
+.PHONY: test recon recon-cosim bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
 
 # the tests that CI runs
 test: layout
@@ -15,6 +15,10 @@ test: layout
 # whole column at one corner, figures on the terminal
 recon: layout
 	signoff sim $(CONFIG) recon --corner $(CORNER) --samples 0
+
+# the same column driven by the sequencer RTL through d_cosim
+recon-cosim: layout
+	signoff sim $(CONFIG) recon_cosim --corner $(CORNER) --samples 0
 
 # any one bench: make bench BENCH=offset CORNER=fast
 bench: layout

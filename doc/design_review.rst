@@ -276,21 +276,24 @@ Third review
      - serious
      - Column runs for every row, the model and co-simulation would take CI
        past 30 minutes.
-     - recon itself is driven by the RTL through d_cosim.
-     - Built. One co-simulated recon run costs 2.8 times the PWL run at tt
-       (709 s against 256 s of analysis, ``signoff sim ... recon --corner tt
-       --samples 0``, extracted), which the CI time has not yet been measured
-       with. The CI run of 2026-12-21, before co-simulation, took 25 minutes.
+     - recon itself is to be driven by the RTL through d_cosim.
+     - Partly built. recon_cosim drives the recon column from the RTL at tt,
+       slow and fast without mismatch, at about 1.6 times the PWL run's
+       analysis once the bridges' current probes were dropped (the failure
+       note on the bridge probes). The locked reconstruction rows still read
+       the PWL recon with its seeds, so CI holds both sets of column runs,
+       and the co-simulated seeds are not run yet (pending).
    * - R11
      - serious
      - d_cosim's bit order, dac_bridge's default high level and Icarus's
        default timescale would each break the column run.
      - Scalar ports or a stated bit order, out_high at vdd, an explicit
        timescale.
-     - recon prints cosim_edge_ns and cosim_high_error_mv, held by the project
-       rows cosim_first_edges and cosim_high_levels. Without mismatch every
-       first edge was 0.5 ns after its mark (the middle of the 1 ns edge) and
-       every high level within 0.03 mV of vdd at tt and slow (``signoff sim``,
+     - recon_cosim prints cosim_edge_ns and cosim_high_error_mv, held by the
+       project rows cosim_first_edges and cosim_high_levels at tt, slow and
+       fast. Every first edge was 0.5 ns after its mark (the middle of the
+       1 ns edge) and every high level within 0.04 mV of vdd (``signoff sim
+       signoff/tidal_snap.toml recon_cosim --corner slow,tt,fast --samples 0``,
        extracted).
    * - R12
      - minor

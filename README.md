@@ -132,17 +132,17 @@ Every bench runs with gmin = 1e-15 (the default 1e-12 across the photodiode disc
 
 ## Sequencer co-simulation
 
-The recon bench drives the column from `rtl/sequencer.sv` through ngspice's d_cosim model and Icarus Verilog. `benches/cosim_top.sv` wraps the sequencer with one input and one output vector and makes its 10 MHz clock, and the deck compiles it with iverilog into its own run folder before the first run. d_cosim gives the first node that a vector port lists its leftmost bit, so the top builds each vector as a concatenation in the order of the instance.
+The recon_cosim bench runs the recon column with its control lines from `rtl/sequencer.sv`, through ngspice's d_cosim model and Icarus Verilog. Both recon decks include the same column, light, trim and measures (`benches/recon_column.spice`) and differ only in their drivers: recon takes the PWL table, and recon_cosim takes `benches/sequencer_cosim.spice`. `benches/cosim_top.sv` wraps the sequencer with one input and one output vector and makes its 10 MHz clock, and the deck compiles it with iverilog into its own run folder before the first run. d_cosim gives the first node that a vector port lists its leftmost bit, so the top builds each vector as a concatenation in the order of the instance.
 
 | port | bits | nodes in the d_cosim instance, first to last |
 |---|---|---|
 | controls (in) | 2 | rst_n, start |
 | lines (out) | 30 | sleep, strobe, update, write1 to write3, cond_reset, row_reset1 to row_reset4, select1 to select4, bias_on, sample_signal1 to sample_signal4, sample_reset1 to sample_reset4, clear, read1 to read4, valid |
 
-Each column line has its own dac_bridge (0 to the corner's vdd, 1 ns edges), a zero-volt source whose current the power figure counts, and 2 kOhm into the column, as the PWL sources of the other benches have. valid stays digital. rst_n is released at 0.5 us, and start is high across one clock edge before each frame. d_cosim holds every output change for 60 ns, longer than the run's largest time step, because a shorter delay cut steps short and left ngspice behind the Verilog time, which the Icarus shim reports as an error. The clock rises 60 ns before each 100 ns mark, so the lines still move on the marks of the table. The table's own PWL sources sit in the deck, tied to nothing, so that every table edge is a breakpoint as in the other benches (`doc/failures/cosim-time-reversal.md`).
+Each column line has its own dac_bridge (0 to the corner's vdd, 1 ns edges) and 2 kOhm into the column, as the PWL sources of the other benches have, and the power figure takes each line's current from its resistor. valid stays digital. rst_n is released at 0.5 us, and start is high across the clock edge one clock before each frame reset. d_cosim holds every output change for 60 ns, longer than the run's largest time step, because a shorter delay cut steps short and left ngspice behind the Verilog time, which the Icarus shim reports as an error. The clock rises 60 ns before each 100 ns mark, so the lines still move on the marks of the table. The table's own PWL sources sit in the deck, tied to nothing, so that every table edge is a breakpoint as in the other benches (`doc/failures/cosim-time-reversal.md`).
 
 Icarus can run one simulation in a process, so d_cosim is placed in the final run alone. The trim's short runs end before the first frame reset, where the sequencer idles, and get its idle levels from plain sources (sleep at vdd, every other line at 0).
 
-The run prints each line's first-edge difference from the table and reads each line's high level at the column, and `benches/cosim_lines.py` turns them into three figures. cosim_edge_ns is the largest difference of a first edge from the table, cosim_high_v the lowest high level, and cosim_high_error_mv the largest difference of a high level from vdd. The project rows cosim_first_edges (5 ns at most) and cosim_high_levels (5 mV at most) hold them.
+The run prints each line's first-edge difference from the table and reads each line's high level at the column, and `benches/cosim_lines.py` turns them into three figures. cosim_edge_ns is the largest difference of a first edge from the table, cosim_high_v the lowest high level, and cosim_high_error_mv the largest difference of a high level from vdd. The project rows reconstruction_cosim (3% at most), no_saturation_cosim, cosim_first_edges (5 ns at most) and cosim_high_levels (5 mV at most) hold them at tt, slow and fast.
 
-A co-simulated recon run costs more than its PWL twin: 709 s of analysis against 256 s at tt and 398 s against 262 s at slow, both without mismatch (`signoff sim signoff/tidal_snap.toml recon --corner tt --samples 0 --at vdd=1.2 -j 1`, extracted, against the PWL recon bench before co-simulation at tt and the slow deck with the table's PWL sources put back, run by ngspice alone). Up to eight runs shared the machine, so the times are upper bounds. The clock costs nothing, because it runs inside Icarus and puts no breakpoint into the analog run. Most of the cost is Newton iterations. Between 1.05 and 3 us at tt (ngspice on the tt deck with vth held at its trimmed 0.890 V), with 105 and 103 time points, the co-simulated run needed 808 iterations where the PWL run needed 347. The bridges alone into resistors, or the PWL sources on the bridges' nets with the co-simulation running, cost almost nothing, so the iterations come from the bridges driving the column. Without the zero-volt probes the first 3 us took 1405 iterations instead of 1911 (the PWL run 1031), but the power figure then has to take each line's current from its resistor. ngspice also holds trtol at 1 when XSPICE devices are present, where the other benches run at 7, which gives about half again as many time points. At fast the co-simulated run did not finish within the bench's 20 minutes (`--corner fast --at vdd=1.32`), so it has no figures yet.
+A co-simulated run first cost 2.7 times the PWL run at tt and did not finish at fast. The cause was a zero-volt current probe after each bridge, which made Newton take about 30 iterations a time point (`doc/failures/cosim-run-time.md`). Without the probes a co-simulated run takes about 1.6 times the PWL run, because ngspice holds trtol at 1 once XSPICE devices are present. The locked reconstruction rows still read the PWL recon, with its mismatch seeds, and recon_cosim runs each corner without mismatch, which the pending list records.
