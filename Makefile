@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon recon-cosim bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
+.PHONY: test recon recon-cosim datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
 
 # the tests that CI runs
 test: layout
@@ -76,3 +76,10 @@ model-params: layout
 # the model's records in doc/model_records.md, from model/params/
 model-records:
 	$(PYTHON) benches/model_records.py
+
+# the datasheet's figure table from the last whole signoff run (make test)
+RUN ?= the last whole signoff run of this checkout
+datasheet:
+	$(PYTHON) benches/datasheet_figures.py --run "$(RUN)" \
+		--config signoff/tidal_snap.toml=build/signoff/tidal_snap/spec/values.csv \
+		--config signoff/pixel.toml=build/signoff/pixel/spec/values.csv

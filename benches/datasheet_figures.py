@@ -51,14 +51,18 @@ def read_values(path):
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise FigureError(f"{path}: header is {reader.fieldnames}, not row,where,value,unit,netlist")
         for number, record in enumerate(reader, 2):
-            match = re.fullmatch(r"(\w+)((?: \w+=\S+)*)(?: sample (\d+))?((?: \w+=\S+)*)", record["where"])
+            where = record["where"]
+            match = re.fullmatch(r"(\w+)((?: \w+=\S+)*)(?: sample (\d+))?((?: \w+=\S+)*)", where)
+            statistic = re.fullmatch(r"(\w+), ([\w ]+)", where)
+            if statistic:
+                match = re.fullmatch(r"(\w+)()()(, [\w ]+)", where)
             if not match:
-                raise FigureError(f"{path}:{number}: cannot read where {record['where']!r}")
+                raise FigureError(f"{path}:{number}: cannot read where {where!r}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise FigureError(f"{path}:{number}: value {record['value']!r} is not a number") from None
-            conditions = " ".join((match.group(2) + match.group(4)).split())
+            conditions = " ".join((match.group(2) + match.group(4)).split()).lstrip(", ")
             sample = int(match.group(3)) if match.group(3) else None
             values.setdefault(record["row"], []).append(
                 (match.group(1), conditions, sample, value, record["unit"], record["netlist"]))
@@ -89,6 +93,8 @@ def worst(row, numbers):
 
 
 def view(row, netlist):
+    # Every analog bench simulates the drawn pixel's extraction, which signoff's values
+    # call schematic or configured because column_bias and sample_hold stay schematics.
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model against the extracted column"
@@ -96,7 +102,9 @@ def view(row, netlist):
         return "RTL"
     if bench == "flow":
         return "routed netlist"
-    return netlist
+    if netlist not in ("schematic", "configured", "extracted", "layout"):
+        raise FigureError(f"row {row['name']}: unknown netlist {netlist!r}")
+    return "extracted pixel"
 
 
 def figure_lines(rows, values, pending, prefix):

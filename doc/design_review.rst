@@ -328,9 +328,12 @@ Third review
        transient fallback.
      - A 1 GOhm bleed on the held outputs and nodesets on the latches, and the
        bench prints its operating levels.
-     - noise at every corner in the CI run, with no fallback note. The bench
-       prints the reset operating point, sense at 1.000 V and the column at
-       0.47 to 0.58 V from slow to fast.
+     - Partly met. The reset run's operating point converges at every
+       corner, and the bench prints it, sense at 1.000 V and the column at
+       0.47 to 0.58 V from slow to fast. At slow the chain run's operating
+       point (sense driven, reset path open) is still found only by the
+       transient fallback in the CI run of 2026-12-21 on the drawn pixel,
+       which signoff notes (pending).
    * - R16
      - serious
      - The mismatch rows ran their seeds at tt alone.

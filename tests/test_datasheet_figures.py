@@ -71,3 +71,13 @@ def test_section_is_replaced_once():
 def test_page_without_markers_fails():
     with pytest.raises(figures.FigureError):
         figures.replace_section("# Datasheet\n", ["| a |"], "a test run")
+
+
+def test_statistic_row_keeps_its_words():
+    line = line_of(table(), "| comparator_offset | 5 mV at most | tt, sigma of 30 samples |")
+    assert "| 9.3 mV |" in line and line.endswith("| missed (stretch) |")
+
+
+def test_view_of_an_analog_row():
+    line = line_of(table(), "| swing | 300 mV at least | slow |")
+    assert "| extracted pixel |" in line

@@ -21,3 +21,11 @@ name = "model_agreement"
 figure = "model.agreement_pct"
 max = 2
 unit = "%"
+
+[[spec]]
+name = "comparator_offset"
+figure = "offset.offset_mv"
+max = 5
+unit = "mV"
+statistic = "sigma"
+stretch = true

@@ -22,39 +22,45 @@ tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machin
 
 The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel is drawn by `layout/pixel.py`, a short klayout.db script that places the kit's PCells, and every column bench simulates its extraction. column_bias and sample_hold stay schematics. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
 
+The control lines come from `rtl/sequencer.sv`, a synthesisable SystemVerilog sequencer on a 10 MHz clock with every output registered. It passes its Icarus testbench against the timing table and the stock ORFS flow on ihp-sg13g2, and the recon_cosim bench drives the column from it through d_cosim. The Python model in `model/` predicts the exponent, mantissa, reconstruction, threshold rule and SNR of any photocurrent from block runs at the same corner (doc/model.md, doc/model_records.md).
+
 A chip is trimmed once. At 27 C and 1.2 V the four comparators' trip points are found against their own post-reset levels, and vth is set so that the pixel with the largest trip-point drop sits at V_t = 100 mV. The recon, drx and margin benches run that trim inside the deck for each corner's process and mismatch sample and then hold vth at the corner's own supply and temperature (doc/corners.md). The frame timing is a table (`benches/frame_timing.toml`) that `benches/frame_timing.py` turns into the PWL sources of the other benches. The recon bench drives the column from the sequencer RTL (`rtl/sequencer.sv`) through ngspice's d_cosim and Icarus Verilog instead, and checks every control line against the table (see Sequencer co-simulation below). The reconstruction that the benches use is `model/reconstruction.py`.
 
 ## Results
 
-The figures are from the CI run of 2026-12-21 (`.ci/run` in a fresh clone, which calls `signoff run` on `signoff/tidal_snap.toml` and `signoff/pixel.toml`) unless the text says otherwise. "Extracted" means the drawn pixel's capacitance extraction with column_bias and sample_hold as schematics.
+The figures are from the CI run of 2026-12-21 on commit efabc01 (`.ci/run` in a fresh clone, which calls `signoff run` on `signoff/tidal_snap.toml` and `signoff/pixel.toml`; both ended in SIGNOFF PASS). "Extracted" means the drawn pixel's capacitance extraction with column_bias and sample_hold as schematics. The datasheet (doc/datasheet.md) lists every row at every corner.
 
 | row | limit | result | where | view | bench, longest analysis time in CI |
 |---|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.99% | tt | extracted | recon, 310 s |
+| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.99% | tt | extracted | recon, 318 s |
 | the same with mismatch, three fixed seeds at each corner | 5% at most | 1.55% worst | fast, seed 2 (0.53 to 1.55% over the nine runs) | extracted | recon |
 | saturated pixels, the same runs | 0 | 0 in every run | tt, slow, fast with their seeds | extracted | recon |
 | average power per pixel | 2 nW at most | 0.58 nW | tt | extracted | recon |
-| dynamic-range extension | 17 dB at least | 18.33 dB worst | fast (up to 18.34 dB) | extracted | drx, 627 s |
-| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 36 s |
+| dynamic-range extension | 17 dB at least | 18.33 dB worst | fast (up to 18.34 dB) | extracted | drx, 630 s |
+| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 33 s |
 | dark droop over one exposure | 15 mV at most | 3.93 mV | fast | extracted | droop, 17 s |
-| wake-up to a correct decision | 200 ns at most | 50.5 ns worst | slow | extracted | wakeup, 69 s |
-| net shift of a check cycle (column configuration) | 5 mV at most | 1.49 mV worst | fast | extracted | shift, 100 s |
+| wake-up to a correct decision | 200 ns at most | 50.5 ns worst | slow | extracted | wakeup, 59 s |
+| net shift of a check cycle (column configuration) | 5 mV at most | 1.49 mV worst | fast | extracted | shift, 92 s |
 | net shift of a check cycle (signoff/pixel.toml, drawn pixel alone) | 5 mV at most | 1.49 mV worst | fast | extracted | shift |
-| sleep current per pixel | 5 nA at most | 3.27 nA | fast | extracted | sleep, 21 s |
-| end drop of a pixel at its own trip point at check 3 (project row) | 300 mV at most | 257 mV worst | slow, seed 2 (229 mV at best) | extracted | margin, 176 s |
+| sleep current per pixel | 5 nA at most | 3.27 nA | fast | extracted | sleep, 22 s |
+| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | model, extracted | model, 32 s of block runs and one recon run |
+| sequencer testbench failures, CHECKS 1 to 5 | 0 | 0 | | RTL | sequencer |
+| worst setup and hold slack at slow and fast, 5% derate | 0 ns at least | 0.102 ns (hold at fast) | | routed | flow |
+| routing violations and DRC markers | 0 | 0 | | routed | flow |
+| end drop of a pixel at its own trip point at check 3 (project row) | 300 mV at most | 257 mV worst | slow, seed 2 (229 mV at best) | extracted | margin, 213 s |
 | reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 2.85% | fast, 1.08 V | extracted | recon |
 | swing at fast, 85 C and 1.08 V (project row) | 300 mV at least | 578 mV | fast, 1.08 V | extracted | swing |
 | dark droop at fast, 85 C and 1.08 V (project row) | 15 mV at most | 11.6 mV | fast, 1.08 V | extracted | droop |
-| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 57 s |
-| comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 45 s a seed |
-| pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff, about 2.5 minutes in CI |
-| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.63% | tt | extracted | model, 32 s of block runs and up to 270 s of recon (`signoff sim`, not yet in a CI run) |
+| reconstruction with the sequencer RTL in the loop (project row) | 3% at most | 0.91, 0.52, 1.25% | tt, slow, fast | extracted | recon_cosim, 452 s |
+| saturated pixels, the same runs (project row) | 0 | 0 | tt, slow, fast | extracted | recon_cosim |
+| control lines' first edges against the table, and high levels (project rows) | 5 ns, 5 mV at most | 0.5 ns, 0.04 mV worst | tt, slow, fast | extracted | recon_cosim |
+| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.75, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 60 s |
+| comparator offset sigma before trim (stretch) | 5 mV at most | 9.3 mV, missed | tt, 30 seeds | extracted | offset, 44 s a seed |
+| pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff |
 
-The sequencer's figures are not from the CI run, and are given in its own section below.
+The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone. The faults check replayed three planted faults, each caught by its row: the column bias resistor drawn short (swing), pixel 2's reset hold drawn a tenth as wide (reconstruction_typical) and each exponent write decoded two clocks late (sequencer_bench). signoff/pixel.toml replayed the fourth, the input pair's dummies tied to the tail (LVS).
 
-The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone.
-
-The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 25 minutes on 8 cores.
+The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 34 minutes on 8 cores, over the 30 minutes aimed for.
 
 CI runs seeds 1 to 3 at each corner, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner. On the schematic with estimated wire loads (doc/recon_seeds_schematic.md) 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, With the drawn pixel's extraction (doc/recon_seeds_extracted.md, stopped after 49 of the 90 seeds) none stopped, the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel, and seed 10 gave no figure at tt and fast because the trim's bracket missed one of its pixels. The stops and the bracket are on the pending list.
 
@@ -97,6 +103,8 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from the timing table t
 |---|---|
 | `make test` | builds the layout, runs the unit tests and then `signoff run` on every configuration in `signoff/`, as CI does |
 | `make recon` | runs the whole column for two frames at one corner (`CORNER=tt` by default) and prints its figures |
+| `make recon-cosim` | the same column driven by the sequencer RTL through d_cosim, at one corner |
+| `make datasheet` | the datasheet's figure table from the values of the last `make test` (`RUN="..."` names the run) |
 | `make bench BENCH=offset CORNER=fast` | runs any one bench at one corner |
 | `make layout`, `make layout-plot` | draws the pixel into build/layout/pixel.gds, and plots it into doc/pixel_layout.png |
 | `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
