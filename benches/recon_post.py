@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.cosim_lines import LineError, line_figures, read_lines  # noqa: E402
+from model import waves  # noqa: E402
 from model.reconstruction import (FULL_SCALE_V, load_timing, reconstruction_error_pct,  # noqa: E402
                                   reset_count, scaled_mantissa)
 
@@ -77,31 +78,11 @@ def read_values(path):
 
 
 def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}") from None
-    if not names or names[0] != "time" or data.shape[1] != len(names) or len(data) < 2:
-        raise MeasureError(f"{path}: not a waveform table with a time column")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return waves.read_waves(path, MeasureError)
 
 
-class Waves:
-    def __init__(self, columns):
-        self.columns = columns
-        self.time = columns["time"]
-
-    def at(self, node, time):
-        key = f"v({node})"
-        if key not in self.columns:
-            raise MeasureError(f"no waveform of {node}")
-        if not self.time[0] <= time <= self.time[-1]:
-            raise MeasureError(f"{node} at {time * 1e6:.3f} us is outside the run")
-        return float(np.interp(time, self.time, self.columns[key]))
+class Waves(waves.Waves):
+    error = MeasureError
 
 
 def pulse_ends(timing_table, name):

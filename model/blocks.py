@@ -4,6 +4,7 @@ import pathlib
 
 import numpy as np
 
+from model import waves
 from model.parameters import ParameterError, spice_number
 from model.reconstruction import EXPOSURE_US
 
@@ -35,32 +36,11 @@ def read_values(path):
 
 
 def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ParameterError(f"{path}: {error}") from None
-    if not names or names[0] != "time" or data.shape[1] != len(names) or len(data) < 2:
-        raise ParameterError(f"{path}: not a waveform table with a time column")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ParameterError(f"{path}: time does not rise")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return waves.read_waves(path, ParameterError)
 
 
-class Waves:
-    def __init__(self, columns):
-        self.columns = columns
-        self.time = columns["time"]
-
-    def at(self, node, time):
-        key = f"v({node})"
-        if key not in self.columns:
-            raise ParameterError(f"no waveform of {node}")
-        time = np.asarray(time, dtype=float)
-        if np.any(time < self.time[0]) or np.any(time > self.time[-1]):
-            raise ParameterError(f"{node} is asked for outside the run")
-        return np.interp(time, self.time, self.columns[key])
+class Waves(waves.Waves):
+    error = ParameterError
 
 
 def pixel_parameters(values, waves):
