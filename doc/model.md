@@ -42,7 +42,7 @@ Every parameter comes from a block run at the corner, and the model bench writes
 | select kick | pixel | sense step at select-on, 300 ns after a release, slope taken off |
 | offset spread | offset | trip-point drop against the post-reset level of eight pixels, each with its own mismatch draw (kit mismatch sections of the corner, seed 11), bisected by `benches/trim_search.spice` in six runs from 30 to 190 mV; the spread is their standard deviation |
 | v_reset, v_chain | noise | the noise bench, `benches/noise.sp`, by reference |
-| V_t, full scale | design inputs | `vt_target` of `benches/trim.spice` and `full_scale` of `benches/recon.sp` |
+| V_t, full scale | design inputs | `vt_target` of `benches/trim.spice` and `full_scale` of `benches/recon_column.spice` |
 
 The parameter files of tt, slow and fast are in `model/params/`, and doc/model_records.md lists their values. The pixel run (`benches/model_pixel.sp`) simulates one drawn pixel with column_bias and sample_hold, loaded as in the column. The offset run (`benches/model_offset.sp`) and the noise bench are part of `make model-params` only, because the model bench has two CPU-minutes for its block runs and the offset run alone takes about three.
 
@@ -52,4 +52,4 @@ The `model` bench of `signoff/tidal_snap.toml` runs `benches/model_bench.py`. It
 
 The recon run follows `benches/recon.sp` and `benches/recon_post.py` as they are. The bench reads recon.sp at run time, replaces its title line with the title and the two includes, drops any include of a library cell and expands `$ROOT`. It then runs recon_post.py in the recon folder as signoff would, and reads only what the post script prints: the table under `frame pixel current_pa exponent mantissa_mv drop_mv scaled_mv` and the `error_pct = ...` line. recon.sp must therefore keep writing `recon_values.txt` and `recon_waves.txt` for the post script, and the post script must keep that table. Nothing else of the recon bench is read.
 
-At tt the pixel run took 32 s of CPU and the recon run 230 to 270 s of analysis in two runs (`signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2`, drawn pixel extracted, column_bias and sample_hold schematic). The model and the transistors gave the same exponent for all eight currents, and agreement_pct = 0.63%, against 2%. The largest difference was on the 409 pA pixel of frame 1, whose transistors read 1.0% high.
+At tt the pixel run took 32 s of CPU and the recon run 230 to 270 s of analysis in two runs (`signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2`, drawn pixel extracted, column_bias and sample_hold schematic). The model and the transistors gave the same exponent for all eight currents, and agreement_pct = 0.63%, against 2%. The CI run of 2026-12-21 on commit efabc01 gave the same 0.6275%. The largest difference was on the 409 pA pixel of frame 1, whose transistors read 1.0% high.
