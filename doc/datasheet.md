@@ -34,11 +34,11 @@ The macro contains the four pixels, the column bias, the sample-and-hold with it
 
 ## Operation
 
-A frame starts when start is seen high at a rising clock edge while the sequencer is idle. All four rows are reset for 1.1 us, and the exposure begins when row_reset falls (t = 0). At each check k the comparators wake 300 ns ahead of their strobe. At the strobe each pixel decides whether its sense node has dropped further than the threshold drop V_t below its post-reset level. update then keeps the eligibility flag F only in pixels that decided so, write[k] copies F into exponent bit ek, and cond_reset resets every pixel whose F is still set. A pixel that was not reset at a check is never reset at a later one, so the exponent e1 e2 e3 is a thermometer code whose count n is the number of resets.
+A frame starts when start is seen high at a rising clock edge while the sequencer is idle, and the frame reset rises one clock later. All four rows are reset for 1.1 us, and the exposure begins when row_reset falls at t = 0.1 us (the timing table counts its times from t = 0, the frame reset's nominal release). At each check k the comparators wake 300 ns ahead of their strobe. At the strobe each pixel decides whether its sense node has dropped further than the threshold drop V_t below its post-reset level. update then keeps the eligibility flag F only in pixels that decided so, write[k] copies F into exponent bit ek, and cond_reset resets every pixel whose F is still set. A pixel that was not reset at a check is never reset at a later one, so the exponent e1 e2 e3 is a thermometer code whose count n is the number of resets.
 
-At the end of the exposure the four signal levels are sampled within 0.9 us onto their own holds, which makes the column a snapshot. Each pixel is then reset once more, and its reset level is sampled onto the second hold. In each output slot the clear switch first shorts vsig and vrst_out for 100 ns, and then read[p] connects pixel p's pair for 800 ns, while valid is high. The converter that follows takes the mantissa m = vrst_out - vsig, and the pixel's exponent bits are stable for the whole slot.
+At the end of the exposure the four signal levels are sampled within 0.9 us onto their own holds, which makes the column a snapshot. Each pixel is then reset once more, and its reset level is sampled onto the second hold. In each output slot the clear switch first shorts vsig and vrst_out for 100 ns, and 100 ns after it opens read[p] connects pixel p's pair for 800 ns, while valid is high. The converter that follows takes the mantissa m = vrst_out - vsig, and the pixel's exponent bits are stable for the whole slot.
 
-The photocurrent is reconstructed as y = g (m - o) T / t_int, with t_int = ts(p) - tr(n) - dt(p). Here ts(p) is the end of pixel p's signal sample, tr(n) the release of its last reset (the enable's falling edge), and dt(p) the time from the delta reset's release to the end of its reset sample. The gain g and offset o are found once from two known currents. The table below gives t_int for the timing of this datasheet.
+The photocurrent is reconstructed as y = g (m - o) T / t_int, with t_int = ts(p) - tr(n) - dt(p). Here ts(p) is the end of pixel p's signal sample, tr(n) the release of its last reset (the enable's falling edge), and dt(p) the time from the delta reset's release to the end of its reset sample. The gain g and offset o are found from two known currents (the benches fit them on the lowest and the highest of their eight). The table below gives t_int for the timing of this datasheet.
 
 | resets n | tr(n) | t_int of pixel 1 | t_int of pixel 4 |
 |---|---|---|---|
@@ -66,7 +66,7 @@ The sequencer's control lines (sleep, strobe, update, write1 to write3, cond_res
 
 ## Frame timing
 
-Times are in us from the release of the frame reset (t = 0), on the 100 ns clock. The timing table benches/frame_timing.toml holds every edge, and the sequencer's testbench checks the RTL against it.
+Times are in us from the frame reset's nominal release (t = 0), on the 100 ns clock. The timing table benches/frame_timing.toml holds every edge, and the sequencer's testbench checks the RTL against it.
 
 | event | time |
 |---|---|
