@@ -60,7 +60,7 @@ The figures are from the CI run of 2026-12-21 on commit efabc01 (`.ci/run` in a 
 
 The recon bench also prints post_reset_spread_mv (0.11 mV) and select_kick_mv (2.9 mV) at tt, and vth_trim_v (from 0.887 to 0.895 V over the corners and seeds of the CI run). Power at fast is printed too (4.9 to 5.6 nW), but the specification binds power at tt alone. The faults check replayed three planted faults, each caught by its row: the column bias resistor drawn short (swing), pixel 2's reset hold drawn a tenth as wide (reconstruction_typical) and each exponent write decoded two clocks late (sequencer_bench). signoff/pixel.toml replayed the fourth, the input pair's dummies tied to the tail (LVS).
 
-The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 34 minutes on 8 cores, over the 30 minutes aimed for.
+The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 34 minutes on 8 cores, over the 30 minutes aimed for. A second CI run, on commit 0ffcd3f after the recon post script and the model's block runs came to share one waveform reader, gave the same values for every row and took 34 minutes again.
 
 CI runs seeds 1 to 3 at each corner, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner. On the schematic with estimated wire loads (doc/recon_seeds_schematic.md) 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, With the drawn pixel's extraction (doc/recon_seeds_extracted.md, stopped after 49 of the 90 seeds) none stopped, the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel, and seed 10 gave no figure at tt and fast because the trim's bracket missed one of its pixels. The stops and the bracket are on the pending list.
 

@@ -149,6 +149,8 @@ Figures of the CI run of 2026-12-21 on commit efabc01 (.ci/run in a fresh clone,
 
 <!-- end of figures -->
 
+A second CI run, on commit 0ffcd3f, gave the same value for every row.
+
 The sequencer's rows come from its Icarus testbench (RTL) and from the stock ORFS flow (routed netlist), which times the slow and fast digital corners itself, so they carry the tt label of a row with no analog corner. The model row compares the Python model, fed from block runs at tt, with the transistors' recon run at tt.
 
 ## Power
