@@ -281,8 +281,10 @@ Third review
        slow and fast without mismatch, at about 1.6 times the PWL run's
        analysis once the bridges' current probes were dropped (the failure
        note on the bridge probes). The locked reconstruction rows still read
-       the PWL recon with its seeds, so CI holds both sets of column runs,
-       and the co-simulated seeds are not run yet (pending).
+       the PWL recon with its seeds, so CI holds both sets of column runs
+       (pending). Outside CI the co-simulated column ran seeds 1 to 3 at
+       every corner, worst error 1.60% at fast, none saturated (``signoff sim
+       signoff/tidal_snap.toml recon_cosim --samples 3``, extracted).
    * - R11
      - serious
      - d_cosim's bit order, dac_bridge's default high level and Icarus's

@@ -153,4 +153,4 @@ Icarus can run one simulation in a process, so d_cosim is placed in the final ru
 
 The run prints each line's first-edge difference from the table and reads each line's high level at the column, and `benches/cosim_lines.py` turns them into three figures. cosim_edge_ns is the largest difference of a first edge from the table, cosim_high_v the lowest high level, and cosim_high_error_mv the largest difference of a high level from vdd. The project rows reconstruction_cosim (3% at most), no_saturation_cosim, cosim_first_edges (5 ns at most) and cosim_high_levels (5 mV at most) hold them at tt, slow and fast.
 
-A co-simulated run first cost 2.7 times the PWL run at tt and did not finish at fast. The cause was a zero-volt current probe after each bridge, which made Newton take about 30 iterations a time point (`doc/failures/cosim-run-time.md`). Without the probes a co-simulated run takes about 1.6 times the PWL run, because ngspice holds trtol at 1 once XSPICE devices are present. The locked reconstruction rows still read the PWL recon, with its mismatch seeds, and recon_cosim runs each corner without mismatch, which the pending list records.
+A co-simulated run first cost 2.7 times the PWL run at tt and did not finish at fast. The cause was a zero-volt current probe after each bridge, which made Newton take about 30 iterations a time point (`doc/failures/cosim-run-time.md`). Without the probes a co-simulated run takes about 1.6 times the PWL run, because ngspice holds trtol at 1 once XSPICE devices are present. The locked reconstruction rows still read the PWL recon, with its mismatch seeds, and recon_cosim runs each corner without mismatch in CI, which the pending list records. Outside CI, `signoff sim signoff/tidal_snap.toml recon_cosim --corner tt,slow,fast --samples 3 -j 8` (extracted pixel, after the second CI run) ran the co-simulated column with seeds 1 to 3 at every corner: all nine runs finished, none saturated, every first edge was 0.5 ns from the table, and the worst error was 1.60% at fast, seed 2 (0.26 to 1.60% over the nine runs, against 0.53 to 1.55% for the PWL recon of the CI run).

@@ -198,7 +198,7 @@ Every binding row of the specification is met at every corner it names in the CI
 
 - Read noise (stretch, 0.8 mV rms) is missed at tt (0.82 mV) and fast (0.89 mV). At fast each reset's kT/C gives 0.58 mV, so the two resets of a delta-reset read give 0.82 mV before the readout chain adds its 0.24 mV a sample. The figure is an estimate from .noise. At slow the chain run's operating point is still found only by ngspice's transient fallback, which the CI run notes, so the slow figure rests on an unsettled point.
 - Comparator offset sigma before trim (stretch, 5 mV) is 9.3 mV over 30 seeds at tt. Three recorded attempts did not reach it without moving the trip point too far between the trim point and slow (doc/failures/pixel-offset.md). The trim measures each comparator, so the offset costs margin, not function.
-- The locked reconstruction rows are judged on the recon bench, whose control lines come from the PWL timing table. The same column driven by the sequencer RTL through d_cosim (recon_cosim) meets its rows at tt, slow and fast without mismatch (0.91, 0.52 and 1.25% error, against 0.99% for the PWL run at tt), but has not run with the mismatch seeds.
+- The locked reconstruction rows are judged on the recon bench, whose control lines come from the PWL timing table. The same column driven by the sequencer RTL through d_cosim (recon_cosim) meets its rows at tt, slow and fast without mismatch in CI (0.91, 0.52 and 1.25% error, against 0.99% for the PWL run at tt). With seeds 1 to 3 at every corner, run outside CI, its worst error was 1.60% at fast with no saturated pixel.
 - Some recon runs of the schematic with estimated wire loads stopped with 'timestep too small' (2 of 30 seeds at tt and at slow). No run of the drawn pixel's extraction has stopped so far, but that seed record was cut short at 49 of 90 seeds (doc/recon_seeds_extracted.md).
 - The whole CI run took 34 minutes on 8 cores, over the 30 minutes aimed for.
 - Power at fast and 85 C is 4.9 to 5.6 nW a pixel. The specification binds power at tt alone.
