@@ -27,29 +27,35 @@ def printed(stdout, name):
     return float(lines[0].split(" = ")[1])
 
 
-def test_clean_run():
-    slacks, routing, drc = figures.figures(CASES / "flow_normal")
+def copy(tmp_path, case="flow_normal"):
+    # The KLayout marker database is kept as drc_markers.xml and placed where the flow
+    # writes it, so that no report database of a layout is committed.
+    work = tmp_path / "work"
+    shutil.copytree(CASES / case, work, ignore=shutil.ignore_patterns("drc_markers.xml"))
+    shutil.copy(CASES / case / "drc_markers.xml", work / "reports" / DESIGN / "6_drc.lyrdb")
+    return work
+
+
+def test_clean_run(tmp_path):
+    work = copy(tmp_path)
+    slacks, routing, drc = figures.figures(work)
     assert slacks == {"slow": (3.4619, 0.53), "fast": (4.245, 0.102)}
     assert (routing, drc) == (0, 0)
-    code, stdout, _ = run(CASES / "flow_normal")
+    code, stdout, _ = run(work)
     assert code == 0
     # the worst is a hold slack at fast here
     assert printed(stdout, "worst_slack_ns") == pytest.approx(0.102)
     assert printed(stdout, "violations") == 0
 
 
-def test_run_with_violations():
-    code, stdout, _ = run(CASES / "flow_violations")
+def test_run_with_violations(tmp_path):
+    code, stdout, _ = run(copy(tmp_path, "flow_violations"))
     assert code == 0
     # and a negative hold slack at slow here
     assert printed(stdout, "worst_slack_ns") == pytest.approx(-0.05)
     assert printed(stdout, "violations") == 5
 
 
-def copy(tmp_path, case="flow_normal"):
-    work = tmp_path / "work"
-    shutil.copytree(CASES / case, work)
-    return work
 
 
 @pytest.mark.parametrize("missing", [
