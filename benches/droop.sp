@@ -14,7 +14,7 @@ rthreshold vth_source vth 1k
 
 * pixel 1, dark
 xpixel vdd 0 vrst vth sense column row_reset1 cond_reset sleep strobe update
-+ write1 write2 write3 select1 e1 e2 e3 pixel
++ write1 write2 write3 write4 write5 select1 e1 e2 e3 e4 e5 pixel
 xphotodiode sense 0 photodiode iph1=0 iph2=0
 
 * column load

@@ -23,7 +23,7 @@ xvth_decoupling vth 0 cap_cmim w=18u l=18u
 
 * pixel 4 with its checks, on its own column path
 xchecked vdd 0 vrst vth sense_checked column_checked row_reset4_line cond_reset sleep_line strobe_line update
-+ write1 write2 write3 select4 e1_checked e2_checked e3_checked pixel
++ write1 write2 write3 write4 write5 select4 e1_checked e2_checked e3_checked e4_checked e5_checked pixel
 xbias_checked vdd 0 bias_on column_checked column_bias
 xhold_checked vdd 0 column_checked sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear
@@ -34,7 +34,7 @@ cwire_checked column_checked 0 40f
 * the same with its conditional reset held off
 rno_checks no_checks 0 2k
 xplain vdd 0 vrst vth sense_plain column_plain row_reset4_line no_checks sleep_line strobe_line update
-+ write1 write2 write3 select4 e1_plain e2_plain e3_plain pixel
++ write1 write2 write3 write4 write5 select4 e1_plain e2_plain e3_plain e4_plain e5_plain pixel
 xbias_plain vdd 0 bias_on column_plain column_bias
 xhold_plain vdd 0 column_plain sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 clear

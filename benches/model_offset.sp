@@ -35,35 +35,35 @@ rstrobe strobe_drive strobe 2k
 vlow low 0 0
 
 * pixels, each with its own mismatch draw, photodiode and light
-xpixel1 vdd 0 vrst vth sense1 column row_reset low sleep strobe low low low low low e1_1 e2_1 e3_1 pixel
+xpixel1 vdd 0 vrst vth sense1 column row_reset low sleep strobe low low low low low low low e1_1 e2_1 e3_1 e4_1 e5_1 pixel
 xphotodiode1 sense1 0 photodiode iph1=0 iph2=0 tstep=1
 ilight1 sense1 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop1*light_capacitance/trim_exposure} {trim_light_off} {trim_drop1*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce1 e1_1 0 5f
-xpixel2 vdd 0 vrst vth sense2 column row_reset low sleep strobe low low low low low e1_2 e2_2 e3_2 pixel
+xpixel2 vdd 0 vrst vth sense2 column row_reset low sleep strobe low low low low low low low e1_2 e2_2 e3_2 e4_2 e5_2 pixel
 xphotodiode2 sense2 0 photodiode iph1=0 iph2=0 tstep=1
 ilight2 sense2 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop2*light_capacitance/trim_exposure} {trim_light_off} {trim_drop2*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce2 e1_2 0 5f
-xpixel3 vdd 0 vrst vth sense3 column row_reset low sleep strobe low low low low low e1_3 e2_3 e3_3 pixel
+xpixel3 vdd 0 vrst vth sense3 column row_reset low sleep strobe low low low low low low low e1_3 e2_3 e3_3 e4_3 e5_3 pixel
 xphotodiode3 sense3 0 photodiode iph1=0 iph2=0 tstep=1
 ilight3 sense3 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop3*light_capacitance/trim_exposure} {trim_light_off} {trim_drop3*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce3 e1_3 0 5f
-xpixel4 vdd 0 vrst vth sense4 column row_reset low sleep strobe low low low low low e1_4 e2_4 e3_4 pixel
+xpixel4 vdd 0 vrst vth sense4 column row_reset low sleep strobe low low low low low low low e1_4 e2_4 e3_4 e4_4 e5_4 pixel
 xphotodiode4 sense4 0 photodiode iph1=0 iph2=0 tstep=1
 ilight4 sense4 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop4*light_capacitance/trim_exposure} {trim_light_off} {trim_drop4*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce4 e1_4 0 5f
-xpixel5 vdd 0 vrst vth sense5 column row_reset low sleep strobe low low low low low e1_5 e2_5 e3_5 pixel
+xpixel5 vdd 0 vrst vth sense5 column row_reset low sleep strobe low low low low low low low e1_5 e2_5 e3_5 e4_5 e5_5 pixel
 xphotodiode5 sense5 0 photodiode iph1=0 iph2=0 tstep=1
 ilight5 sense5 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop5*light_capacitance/trim_exposure} {trim_light_off} {trim_drop5*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce5 e1_5 0 5f
-xpixel6 vdd 0 vrst vth sense6 column row_reset low sleep strobe low low low low low e1_6 e2_6 e3_6 pixel
+xpixel6 vdd 0 vrst vth sense6 column row_reset low sleep strobe low low low low low low low e1_6 e2_6 e3_6 e4_6 e5_6 pixel
 xphotodiode6 sense6 0 photodiode iph1=0 iph2=0 tstep=1
 ilight6 sense6 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop6*light_capacitance/trim_exposure} {trim_light_off} {trim_drop6*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce6 e1_6 0 5f
-xpixel7 vdd 0 vrst vth sense7 column row_reset low sleep strobe low low low low low e1_7 e2_7 e3_7 pixel
+xpixel7 vdd 0 vrst vth sense7 column row_reset low sleep strobe low low low low low low low e1_7 e2_7 e3_7 e4_7 e5_7 pixel
 xphotodiode7 sense7 0 photodiode iph1=0 iph2=0 tstep=1
 ilight7 sense7 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop7*light_capacitance/trim_exposure} {trim_light_off} {trim_drop7*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce7 e1_7 0 5f
-xpixel8 vdd 0 vrst vth sense8 column row_reset low sleep strobe low low low low low e1_8 e2_8 e3_8 pixel
+xpixel8 vdd 0 vrst vth sense8 column row_reset low sleep strobe low low low low low low low e1_8 e2_8 e3_8 e4_8 e5_8 pixel
 xphotodiode8 sense8 0 photodiode iph1=0 iph2=0 tstep=1
 ilight8 sense8 0 pwl(0 0 {trim_light_on} 0 {trim_light_on+1n} {trim_drop8*light_capacitance/trim_exposure} {trim_light_off} {trim_drop8*light_capacitance/trim_exposure} {trim_light_off+1n} 0)
 ce8 e1_8 0 5f

@@ -31,10 +31,12 @@ vlow low 0 0
 
 * pixel
 xphotodiode sense 0 photodiode iph1=0 iph2=0 tstep=1
-xpixel vdd 0 vrst vth sense column row_reset low on low low low low low on e1 e2 e3 pixel
+xpixel vdd 0 vrst vth sense column row_reset low on low low low low low low low on e1 e2 e3 e4 e5 pixel
 ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
+ce4 e4 0 5f
+ce5 e5 0 5f
 
 * settled sense level
 * The kit diode keeps its junction capacitance behind 8 kOhm and more of series

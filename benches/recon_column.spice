@@ -29,12 +29,13 @@ vthreshold vth_source 0 {vth_level}
 rthreshold vth_source vth 1k
 
 xcolumn vdd 0 vrst vth sense1 sense2 sense3 sense4
-+ cond_reset sleep_line strobe_line update write1 write2 write3
++ cond_reset sleep_line strobe_line update write1 write2 write3 write4 write5
 + row_reset1_line row_reset2_line row_reset3_line row_reset4_line select1 select2 select3 select4
 + bias_on sample_signal1 sample_signal2 sample_signal3 sample_signal4
 + sample_reset1 sample_reset2 sample_reset3 sample_reset4
 + read1 read2 read3 read4 clear vsig vrst_out
-+ e1_p1 e2_p1 e3_p1 e1_p2 e2_p2 e3_p2 e1_p3 e2_p3 e3_p3 e1_p4 e2_p4 e3_p4 column
++ e1_p1 e2_p1 e3_p1 e4_p1 e5_p1 e1_p2 e2_p2 e3_p2 e4_p2 e5_p2
++ e1_p3 e2_p3 e3_p3 e4_p3 e5_p3 e1_p4 e2_p4 e3_p4 e4_p4 e5_p4 column
 
 * dark while the trim runs
 .param lit={1-trim_mode}
@@ -55,15 +56,23 @@ cload_reset vrst_out 0 50f
 cexponent1 e1_p1 0 5f
 cexponent2 e2_p1 0 5f
 cexponent3 e3_p1 0 5f
-cexponent4 e1_p2 0 5f
-cexponent5 e2_p2 0 5f
-cexponent6 e3_p2 0 5f
-cexponent7 e1_p3 0 5f
-cexponent8 e2_p3 0 5f
-cexponent9 e3_p3 0 5f
-cexponent10 e1_p4 0 5f
-cexponent11 e2_p4 0 5f
-cexponent12 e3_p4 0 5f
+cexponent4 e4_p1 0 5f
+cexponent5 e5_p1 0 5f
+cexponent6 e1_p2 0 5f
+cexponent7 e2_p2 0 5f
+cexponent8 e3_p2 0 5f
+cexponent9 e4_p2 0 5f
+cexponent10 e5_p2 0 5f
+cexponent11 e1_p3 0 5f
+cexponent12 e2_p3 0 5f
+cexponent13 e3_p3 0 5f
+cexponent14 e4_p3 0 5f
+cexponent15 e5_p3 0 5f
+cexponent16 e1_p4 0 5f
+cexponent17 e2_p4 0 5f
+cexponent18 e3_p4 0 5f
+cexponent19 e4_p4 0 5f
+cexponent20 e5_p4 0 5f
 
 .control
 set trim_pixels = ( xcolumn.xpixel1 xcolumn.xpixel2 xcolumn.xpixel3 xcolumn.xpixel4 )

@@ -38,11 +38,13 @@ rwrite1 write1_source write1 2k
 rcond cond_source cond_reset 2k
 rwrite2 write2 0 2k
 rwrite3 write3 0 2k
+rwrite4 write4 0 2k
+rwrite5 write5 0 2k
 rselect select 0 2k
 
 * pixel, its photodiode (lit only until 1 us to set the level), the column's off sink
 * and the exponent loads
-xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 write4 write5 select e1 e2 e3 e4 e5 pixel
 xphoto sense vss photodiode iph1={drop*22f/0.5u} iph2=0 tstep=1u
 ccolumn column 0 100f
 xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u
@@ -50,6 +52,8 @@ xsink_enable sink_foot vss vss vss sg13_lv_nmos w=2u l=0.13u
 ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
+ce4 e4 0 5f
+ce5 e5 0 5f
 
 .save v(sense) v(vdd) v(xdut.flag) v(e1)
 .control

@@ -29,10 +29,12 @@ vlow low 0 0
 
 * pixel under test
 xphotodiode sense 0 photodiode iph1=0 iph2=0.9n tstep=1.3u
-xpixel vdd 0 vrst vth sense column row_reset low sleep low low low low low select e1 e2 e3 pixel
+xpixel vdd 0 vrst vth sense column row_reset low sleep low low low low low low low select e1 e2 e3 e4 e5 pixel
 ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
+ce4 e4 0 5f
+ce5 e5 0 5f
 
 * readout
 xbias vdd 0 bias_on column column_bias

@@ -30,10 +30,12 @@ rupdate update 0 2k
 rwrite1 write1 0 2k
 rwrite2 write2 0 2k
 rwrite3 write3 0 2k
+rwrite4 write4 0 2k
+rwrite5 write5 0 2k
 rselect select 0 2k
 
 * pixel, its photodiode, the column's off sink and the exponent loads
-xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3 pixel
+xdut vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 write4 write5 select e1 e2 e3 e4 e5 pixel
 xphoto sense vss photodiode iph1=0 iph2={drop*22f/0.55u} tstep=0.45u
 ccolumn column 0 100f
 xsink column vss sink_foot vss sg13_lv_nmos w=8u l=8u
@@ -41,6 +43,8 @@ xsink_enable sink_foot vss vss vss sg13_lv_nmos w=2u l=0.13u
 ce1 e1 0 5f
 ce2 e2 0 5f
 ce3 e3 0 5f
+ce4 e4 0 5f
+ce5 e5 0 5f
 
 .save v(sense) v(vdd) v(vth) v(strobe) v(xdut.below) v(xdut.above)
 .control

@@ -1,5 +1,6 @@
 * tidal-snap pixel
-.subckt pixel vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 select e1 e2 e3
+.subckt pixel vdd vss vrst vth sense column row_reset cond_reset sleep strobe update write1 write2 write3 write4 write5
++ select e1 e2 e3 e4 e5
 
 * reset pair
 * There is no global reset device in series. The hold device ties mid to vrst for as
@@ -82,6 +83,10 @@ xbelow_load vss below vss vss sg13_lv_nmos w=0.3u l=0.13u ; copy of xflag_clear_
 xbit1 e1 flag flag_n write1 vdd vss pixel_exponent_bit
 xbit2 e2 flag flag_n write2 vdd vss pixel_exponent_bit
 xbit3 e3 flag flag_n write3 vdd vss pixel_exponent_bit
+* Bits 4 and 5 serve the five-check mode. In the three-check mode the sequencer writes
+* them 0 after the third check, because a bit keeps its value until its own write.
+xbit4 e4 flag flag_n write4 vdd vss pixel_exponent_bit
+xbit5 e5 flag flag_n write5 vdd vss pixel_exponent_bit
 
 * reset enable
 xenable_row_1 reset_enable_n row_reset enable_row_a vss sg13_lv_nmos w=0.3u l=0.13u ; short NMOS stack leaks least
