@@ -1,11 +1,14 @@
 * vth trim of the column benches at 27 C and 1.2 V
 
 * target trip-point drop
-* The ceiling is (300 mV - select kick - check shift) (t3 - tr(2)) / (ts(4) - tr(2)), about
-* 130 mV. The trim measures every pixel's own trip point, so no offset sigma is taken off.
-* What stays is the drift of the trip point from the trim point to each corner, which
-* the margin bench measures, so we keep 30 mV below the ceiling.
-.param vt_target=0.1
+* One target serves both modes, because vth is an analog input that the host can move
+* inside a five-check frame. The tightest ceiling, (300 mV - select kick - check shift)
+* over (ts(4) - tr(k-1)) / (tk - tr(k-1)), is about 119 mV at checks 4 and 5 of the
+* five-check frame (ratio 2.47) and about 130 mV at check 3 (ratio 2.27). The trim
+* measures every pixel's own trip point, so no offset sigma is taken off. What stays is
+* the drift of the trip point from the trim point to each corner, which the margin bench
+* measures, so we keep 25 mV below the tighter ceiling.
+.param vt_target=0.094
 
 .param trim_mode=0
 .param search_last=0
