@@ -4,6 +4,16 @@
 .include benches/photodiode.spice
 .include benches/frame_timing.spice
 
+* both modes' tables as references for the check ratios, tied to nothing
+.subckt timing_table_three
+.include benches/frame_timing.spice
+.ends timing_table_three
+.subckt timing_table_five
+.include benches/frame_timing_five.spice
+.ends timing_table_five
+xtable_three timing_table_three
+xtable_five timing_table_five
+
 * The sense node moves by fC. With the default chgtol the trim runs stalled the time
 * step at a sense junction at slow, as the offset bench did.
 .option chgtol=1e-15
@@ -109,45 +119,108 @@ setplot const
 let corner_drops = trip_drops
 let corner_failed = search_failed
 
-* release and sample times from the frame timing's own sources
+* check ratios of both modes from the timing tables' own sources
+* A check is a strobe followed by a conditional reset before the next strobe, so the
+* three-check frame's clearing cycle, which resets nothing, is not one. A pixel reset at
+* every check before k whose drop at check k lies just under its own trip point ends
+* with that drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)), with tr(0) the frame reset's
+* release. The worst check of each mode sets its end drop.
 let supply_level = supply_at_corner
-let points = @vcond_reset[pwl]
-let falls = 0
-let release2 = 0
-let index = 1
-while index < length(points)/2
-  if points[2*index-1] > supply_level/2 and points[2*index+1] < supply_level/2
-    let falls = falls + 1
-    if falls = 2
-      let release2 = (points[2*index-2] + points[2*index])/2
+foreach mode three five
+  let points = @v.xtable_{$mode}.vrow_reset4[pwl]
+  let level = vecmax(points)/2
+  let release0 = 0
+  let index = 1
+  while index < length(points)/2
+    if release0 = 0 and points[2*index-1] > level and points[2*index+1] < level
+      let release0 = (points[2*index-2] + points[2*index])/2
     end
+    let index = index + 1
   end
-  let index = index + 1
-end
-let points = @vstrobe[pwl]
-let rises = 0
-let check3 = 0
-let index = 1
-while index < length(points)/2
-  if points[2*index-1] < supply_level/2 and points[2*index+1] > supply_level/2
-    let rises = rises + 1
-    if rises = 3
-      let check3 = (points[2*index-2] + points[2*index])/2
+  let points = @v.xtable_{$mode}.vsample_signal4[pwl]
+  let level = vecmax(points)/2
+  let signal = 0
+  let index = 1
+  while index < length(points)/2
+    if signal = 0 and points[2*index-1] > level and points[2*index+1] < level
+      let signal = (points[2*index-2] + points[2*index])/2
     end
+    let index = index + 1
   end
-  let index = index + 1
-end
-let points = @vsample_signal4[pwl]
-let signal4 = 0
-let index = 1
-while index < length(points)/2
-  if signal4 = 0 and points[2*index-1] > supply_level/2 and points[2*index+1] < supply_level/2
-    let signal4 = (points[2*index-2] + points[2*index])/2
+  let points = @v.xtable_{$mode}.vstrobe[pwl]
+  let level = vecmax(points)/2
+  let rises = vector(16)*0
+  let rise_count = 0
+  let index = 1
+  while index < length(points)/2
+    if points[2*index-1] < level and points[2*index+1] > level and rise_count < 16
+      let rises[rise_count] = (points[2*index-2] + points[2*index])/2
+      let rise_count = rise_count + 1
+    end
+    let index = index + 1
   end
-  let index = index + 1
+  let points = @v.xtable_{$mode}.vcond_reset[pwl]
+  let level = vecmax(points)/2
+  let falls = vector(16)*0
+  let fall_count = 0
+  let index = 1
+  while index < length(points)/2
+    if points[2*index-1] > level and points[2*index+1] < level and fall_count < 16
+      let falls[fall_count] = (points[2*index-2] + points[2*index])/2
+      let fall_count = fall_count + 1
+    end
+    let index = index + 1
+  end
+
+  let check_times = vector(8)*0
+  let releases = vector(8)*0
+  let check_count = 0
+  let previous = release0
+  let worst_ratio = 0
+  let worst_check = 0
+  let index = 0
+  while index < rise_count
+    let rise = rises[index]
+    let next = signal
+    if index < rise_count - 1
+      if rises[index+1] < next
+        let next = rises[index+1]
+      end
+    end
+    let release = 0
+    let fall = 0
+    while fall < fall_count
+      if release = 0 and falls[fall] > rise and falls[fall] < next
+        let release = falls[fall]
+      end
+      let fall = fall + 1
+    end
+    if rise < signal and release > 0 and check_count < 8
+      let ratio = (signal - previous)/(rise - previous)
+      if ratio > worst_ratio
+        let worst_ratio = ratio
+        let worst_check = check_count + 1
+      end
+      let check_times[check_count] = rise
+      let releases[check_count] = release
+      let check_count = check_count + 1
+      let previous = release
+    end
+    let index = index + 1
+  end
+  let end_ratio_{$mode} = worst_ratio
+  let worst_check_{$mode} = worst_check
+  let check_count_{$mode} = check_count
+  let signal_{$mode} = signal
+  let check_times_{$mode} = check_times
+  let releases_{$mode} = releases
+  echo "$mode: $&check_count checks, signal sample $&signal, worst check $&worst_check, ratio $&worst_ratio"
 end
-let end_ratio = (signal4 - release2)/(check3 - release2)
-echo "release2 $&release2 check3 $&check3 signal4 $&signal4 end_ratio $&end_ratio"
+
+* the three-check frame's third check, for the edge run
+let signal4 = signal_three
+let release2 = releases_three[1]
+let check3 = check_times_three[2]
 
 * select kick of pixel 4 in the last search run
 * The light is still on, so the fall over the same time before the strobe is taken off.
@@ -164,16 +237,31 @@ destroy $run_plot
 * The check shift is not simulated here. It is bounded by the check_shift row,
 * 5 mV at every corner, which the shift bench holds. The kick of pixel 4 stands
 * for every pixel's.
-let end_drops = 1000*(corner_drops*end_ratio + shift_limit + kick)
+let end_drops_three = 1000*(corner_drops*end_ratio_three + shift_limit + kick)
+let end_drops_five = 1000*(corner_drops*end_ratio_five + shift_limit + kick)
 let trip_drop_mv = 1000*vecmax(corner_drops)
-let end_drop_mv = vecmax(end_drops)
+let end_drop_three_mv = vecmax(end_drops_three)
+let end_drop_five_mv = vecmax(end_drops_five)
+let end_drop_mv = end_drop_three_mv
+if end_drop_five_mv > end_drop_mv
+  let end_drop_mv = end_drop_five_mv
+end
 let select_kick_mv = 1000*kick
-let end_ratio_value = end_ratio
-if trim_failed = 0 and corner_failed = 0 and falls > 2 and rises > 2 and signal4 > check3
+let end_ratio_three_value = end_ratio_three
+let end_ratio_five_value = end_ratio_five
+let worst_check_three_value = worst_check_three
+let worst_check_five_value = worst_check_five
+let timing_read = check_count_three = 3 and check_count_five = 5 and signal_three > check3
+if trim_failed = 0 and corner_failed = 0 and timing_read
   echo "trip_drop_mv = $&trip_drop_mv"
   echo "end_drop_mv = $&end_drop_mv"
+  echo "end_drop_three_mv = $&end_drop_three_mv"
+  echo "end_drop_five_mv = $&end_drop_five_mv"
   echo "select_kick_mv = $&select_kick_mv"
-  echo "end_ratio = $&end_ratio_value"
+  echo "end_ratio_three = $&end_ratio_three_value"
+  echo "end_ratio_five = $&end_ratio_five_value"
+  echo "worst_check_three = $&worst_check_three_value"
+  echo "worst_check_five = $&worst_check_five_value"
 else
   echo "margin: no figures, a search failed, or the timing was not read"
 end
