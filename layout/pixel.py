@@ -115,7 +115,7 @@ FINGERS = {"xinput_sense": 2, "xinput_vth": 2}
 GDS = "build/layout/pixel.gds"
 
 PORTS = ("vdd vss vrst vth sense column row_reset cond_reset sleep strobe update "
-         "write1 write2 write3 select e1 e2 e3").split()
+         "write1 write2 write3 write4 write5 select e1 e2 e3 e4 e5").split()
 PROBED = ["flag", "above", "below"]
 
 # Sense runs on one short track between the reset row and the pair's gates, with an empty
@@ -124,6 +124,10 @@ PROBED = ["flag", "above", "below"]
 # breaks the 3% reconstruction limit.
 ISOLATED = "sense"
 QUIET = ("vss", "vdd")
+# Nets with permanent steps keep their risers farther from sense and never run a track
+# beside it.
+STEPPING = ["flag", "flag_n"] + [f"e{bit}" for bit in range(1, 6)] + [f"xbit{bit}_q_n" for bit in range(1, 6)]
+STEPPING_KEEP_OUT = 5.0
 
 # rows, bottom to top; patterns pick devices in table order, ~ draws a device mirrored.
 # The comparator's rows are centred on one axis, the midpoint of the two devices named.
@@ -138,19 +142,22 @@ ROWS = [
                                  "xbit3/xlatch/xq*_p*", "xawake_p*"]),
     ("logic_p", "pmos", None, ["xflag/xq_p*", "xflag/xqn_p*", "xenable_*_p*", "tap", "xhold_*_p*",
                                "xtail_hold"]),
-    ("reset", "pmos", None, ["xreset_hold", "xreset_own"]),
+    ("reset", "pmos", None, ["xreset_hold", "xreset_own", "gap", "xbit5/xlatch/xq*_p*"]),
     ("pair", "nmos", ("xinput_sense/1", "xinput_sense/2"),
      ["xfollower", "dummy_left", "xinput_vth/1", "~xinput_sense/1", "xinput_sense/2", "~xinput_vth/2",
-      "dummy_right", "xselect"]),
+      "dummy_right", "xselect", "tap", "xbit5/xlatch/xq*_n*", "xbit5/xset_*", "xbit5/xclear_*"]),
     ("cascode", "nmos", ("xcascode_sense", "xcascode_vth"),
      ["xabove_n", "xtail_cut_dec", "xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth",
-      "~xtail_cut_dec_n", "~xbelow_n"]),
+      "~xtail_cut_dec_n", "~xbelow_n", "tap", "xbit4/xset_*", "xbit4/xclear_*", "xbit4/xlatch/xq*_n*"]),
     ("regen", "pmos", ("xregen_p_sense", "xregen_p_vth"),
      ["xabove_p3", "xabove_p2", "xabove_p1", "xprecharge_drain_sense", "xprecharge_sense",
       "xprecharge_dec", "xregen_p_sense", "~xregen_p_vth", "~xprecharge_dec_n", "~xprecharge_vth",
-      "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3"]),
+      "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3", "tap", "xbit4/xlatch/xq*_p*"]),
 ]
 AXIS = 14.0
+# Bits 4 and 5 sit right of the comparator, and a gap in the reset row starts bit 5's
+# PMOS here, well clear of the sense track.
+GAP_END = 21.0
 
 # the comparator's two sides, whose tracks and risers are drawn mirrored about the axis
 MIRRORED_NETS = [("drain_sense", "drain_vth"), ("regen_sense", "regen_vth"), ("dec", "dec_n")]
@@ -206,7 +213,7 @@ def netlist():
 
     supplies = {"vdd": "vdd", "vss": "vss"}
     devices += expand(LATCH, "xflag", {"q": "flag", "q_n": "flag_n", **supplies})
-    for bit in (1, 2, 3):
+    for bit in (1, 2, 3, 4, 5):
         nets = {"q": f"e{bit}", "flag": "flag", "flag_n": "flag_n", "write": f"write{bit}", **supplies}
         devices += expand(EXPONENT_BIT, f"xbit{bit}", nets)
         latch_nets = {"q": f"e{bit}", "q_n": f"xbit{bit}_q_n", **supplies}
@@ -217,8 +224,8 @@ def netlist():
 def row_order(devices, kind, patterns):
     order = []
     for pattern in patterns:
-        if pattern == "tap":
-            order.append(("tap", False))
+        if pattern in ("tap", "gap"):
+            order.append((pattern, False))
             continue
         mirrored = pattern.startswith("~")
         matches = [name for name, device in devices.items()
@@ -276,7 +283,7 @@ def draw():
     for row_name, kind, axis, patterns in ROWS:
         order = row_order(devices, kind, patterns)
         rows.append((row_name, kind, axis, order))
-    placed = [name for _, _, _, order in rows for name, _ in order if name != "tap"]
+    placed = [name for _, _, _, order in rows for name, _ in order if name not in ("tap", "gap")]
     if len(placed) != len(set(placed)):
         raise LayoutError("a device sits in two rows")
     missing = sorted(set(devices) - set(placed))
@@ -296,6 +303,10 @@ def draw():
         supply = "vdd" if kind == "pmos" else "vss"
         for slot in [("tap", False)] + order + [("tap", False)]:
             name, mirrored = slot
+            if name == "gap":
+                x = max(x, GAP_END)
+                segments.append(None)
+                continue
             if name == "tap":
                 if segments:
                     x += TAP_GAP - DEVICE_GAP
@@ -379,7 +390,8 @@ def draw():
         if not 0.5 <= x <= width:
             return False
         crosses = first <= lower and last >= upper and net not in QUIET
-        if crosses and isolated_span[0] - KEEP_OUT < x < isolated_span[1] + KEEP_OUT:
+        keep_out = STEPPING_KEEP_OUT if net in STEPPING else KEEP_OUT
+        if crosses and isolated_span[0] - keep_out < x < isolated_span[1] + keep_out:
             return False
         return all(abs(x - other) >= RISER_PITCH or last < other_first - 1 or first > other_last + 1
                    for other, other_first, other_last in placed)
@@ -451,9 +463,12 @@ def draw():
             else:
                 closed.update(range(len(levels), len(levels) + 4))
                 levels += [[], [first], [second], []]
+        # a track well clear of both sides may still share their levels
+        mirrored = [extents[net] for net in placed_nets]
         for extent in sorted(extent for net, extent in extents.items() if net not in placed_nets):
+            clear = all(extent[0] - other[1] >= KEEP_OUT or other[0] - extent[1] >= KEEP_OUT for other in mirrored)
             for index, level in enumerate(levels):
-                if index not in closed and fits(level, extent):
+                if (index not in closed or clear) and fits(level, extent):
                     level.append(extent)
                     break
             else:
@@ -488,6 +503,10 @@ def draw():
             y = y + len(sd_half["levels"]) * PITCH + (PITCH if sd_half["levels"] else 0)
 
     track_at = {(net, half): track_y for net, _, _, track_y, half in tracks}
+    for net, left, right, _, half in tracks:
+        beside = isolated_span[0] - STEPPING_KEEP_OUT < right and left < isolated_span[1] + STEPPING_KEEP_OUT
+        if net in STEPPING and half in (lower, upper) and beside:
+            raise LayoutError(f"a track of {net} runs beside {ISOLATED}")
 
     # devices, wells and implants
     for index, (row_name, kind, instances, terminals, height, span, segments) in enumerate(row_items):
