@@ -371,22 +371,33 @@ def draw():
     isolated_x = halves[lower]["nets"].pop(ISOLATED) + halves[upper]["nets"].pop(ISOLATED)
     isolated_span = (min(isolated_x), max(isolated_x))
 
-    # one Metal4 riser for every net with tracks in more than one half
-    spans = {}
+    # One Metal4 riser for every net with tracks in more than one half. A stepping net
+    # that crosses sense gets a second riser, so that its tracks below sense need not
+    # reach the crossing one.
+    entries = {}
     for number, half in enumerate(halves):
         for net, xs in half["nets"].items():
-            span = spans.setdefault(net, [number, number, []])
-            span[0] = min(span[0], number)
-            span[1] = max(span[1], number)
-            span[2] += xs
+            entries.setdefault(net, []).append((number, xs))
+    spans = {}
+    requests = []
+    for net, found in entries.items():
+        numbers = [number for number, _ in found]
+        first, last = min(numbers), max(numbers)
+        spans[net] = (first, last)
+        below = [number for number in numbers if number <= lower]
+        if net in STEPPING and last >= upper and len(below) > 1:
+            top = max(below)
+            requests.append((net, first, top, [x for number, xs in found if number <= top for x in xs]))
+            requests.append((net, top, last, [x for number, xs in found if number > top for x in xs]))
+        elif first != last:
+            requests.append((net, first, last, [x for _, xs in found for x in xs]))
     width = max(item[5][1] for item in row_items)
     leaders = {first: second for first, second in MIRRORED_NETS}
     followers = set(leaders.values())
     placed = []
     risers = {}
 
-    def free(net, x):
-        first, last = spans[net][:2]
+    def free(net, x, first, last):
         if not 0.5 <= x <= width:
             return False
         crosses = first <= lower and last >= upper and net not in QUIET
@@ -396,8 +407,8 @@ def draw():
         return all(abs(x - other) >= RISER_PITCH or last < other_first - 1 or first > other_last + 1
                    for other, other_first, other_last in placed)
 
-    for net, (first, last, xs) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0], reverse=True):
-        if first == last or net in followers:
+    for net, first, last, xs in sorted(requests, key=lambda request: request[2] - request[1], reverse=True):
+        if net in followers:
             continue
         xs = sorted(xs)
         target = xs[len(xs) // 2]
@@ -405,19 +416,19 @@ def draw():
                             key=lambda x: abs(x - target))
         partner = leaders.get(net, net if net in SYMMETRIC else None)
         for x in candidates:
-            if not free(net, x):
+            if not free(net, x, first, last):
                 continue
             if partner is None:
-                risers[net] = [x]
+                risers.setdefault(net, []).append((x, first, last))
                 placed.append((x, first, last))
                 break
             mirror = round(2 * AXIS - x, 3)
-            if abs(mirror - x) >= RISER_PITCH and free(partner, mirror):
+            if abs(mirror - x) >= RISER_PITCH and free(partner, mirror, *spans[partner]):
                 if partner == net:
-                    risers[net] = [x, mirror]
+                    risers[net] = [(x, first, last), (mirror, first, last)]
                 else:
-                    risers[net], risers[partner] = [x], [mirror]
-                placed += [(x, first, last), (mirror, *spans[partner][:2])]
+                    risers[net], risers[partner] = [(x, first, last)], [(mirror, *spans[partner])]
+                placed += [(x, first, last), (mirror, *spans[partner])]
                 break
         else:
             raise LayoutError(f"no free riser place for {net}")
@@ -430,7 +441,7 @@ def draw():
         extents = {}
         for net, xs in half["nets"].items():
             xs = list(xs)
-            xs += risers.get(net, [])
+            xs += [x for x, first, last in risers.get(net, []) if first <= number <= last]
             left, right = min(xs), max(xs)
             if right - left < 0.6:
                 right = left + 0.6
@@ -554,8 +565,8 @@ def draw():
     riser_ends = {}
     for net, left, right, track_y, half in tracks:
         drawing.box("metal3", left - PAD / 2, track_y - PAD / 2, right + PAD / 2, track_y + PAD / 2)
-        for x in risers.get(net, []):
-            if left - 0.01 <= x <= right + 0.01:
+        for x, first, last in risers.get(net, []):
+            if half is not None and first <= half <= last and left - 0.01 <= x <= right + 0.01:
                 drawing.via("via3", x, track_y)
                 ends = riser_ends.setdefault((net, x), [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
