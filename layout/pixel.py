@@ -120,7 +120,7 @@ PROBED = ["flag", "above", "below"]
 
 # Sense runs on one short track between the reset row and the pair's gates, with an empty
 # level on either side, and only the supplies' risers may cross near it. A step on flag,
-# flag_n or e1 to e3 couples into sense for good, and about 0.05 fF of such coupling already
+# flag_n or e1 to e5 couples into sense for good, and about 0.05 fF of such coupling already
 # breaks the 3% reconstruction limit.
 ISOLATED = "sense"
 QUIET = ("vss", "vdd")
@@ -133,7 +133,7 @@ STEPPING_KEEP_OUT = 5.0
 # The comparator's rows are centred on one axis, the midpoint of the two devices named.
 ROWS = [
     ("bits", "nmos", None, ["xbit1/xset_*", "xbit1/xclear_*", "xbit2/xset_*", "tap", "xbit2/xclear_*",
-                            "xbit3/xset_*", "xbit3/xclear_*"]),
+                            "xbit3/xset_*", "xbit3/xclear_*", "xbit5/xclear_*"]),
     ("latches_n", "nmos", None, ["xflag/xq_n*", "xflag/xqn_n*", "xbit1/xlatch/xq*_n*", "tap",
                                  "xbit2/xlatch/xq*_n*", "xbit3/xlatch/xq*_n*"]),
     ("logic_n", "nmos", None, ["xflag_set_*", "xflag_clear_*", "xbelow_load", "xenable_*", "tap",
@@ -142,10 +142,11 @@ ROWS = [
                                  "xbit3/xlatch/xq*_p*", "xawake_p*"]),
     ("logic_p", "pmos", None, ["xflag/xq_p*", "xflag/xqn_p*", "xenable_*_p*", "tap", "xhold_*_p*",
                                "xtail_hold"]),
-    ("reset", "pmos", None, ["xreset_hold", "xreset_own", "gap", "xbit5/xlatch/xq*_p*"]),
+    ("reset", "pmos", None, ["xreset_hold", "xreset_own", "gap", "xbit5/xlatch/xq_p*", "~xbit5/xlatch/xqn_p3",
+                              "~xbit5/xlatch/xqn_p2", "~xbit5/xlatch/xqn_p1"]),
     ("pair", "nmos", ("xinput_sense/1", "xinput_sense/2"),
      ["xfollower", "dummy_left", "xinput_vth/1", "~xinput_sense/1", "xinput_sense/2", "~xinput_vth/2",
-      "dummy_right", "xselect", "tap", "xbit5/xlatch/xq*_n*", "xbit5/xset_*", "xbit5/xclear_*"]),
+      "dummy_right", "xselect", "tap", "xbit5/xlatch/xq*_n*", "xbit5/xset_*"]),
     ("cascode", "nmos", ("xcascode_sense", "xcascode_vth"),
      ["xabove_n", "xtail_cut_dec", "xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth",
       "~xtail_cut_dec_n", "~xbelow_n", "tap", "xbit4/xset_*", "xbit4/xclear_*", "xbit4/xlatch/xq*_n*"]),
@@ -157,7 +158,7 @@ ROWS = [
 AXIS = 14.0
 # Bits 4 and 5 sit right of the comparator, and a gap in the reset row starts bit 5's
 # PMOS here, well clear of the sense track.
-GAP_END = 21.0
+GAP_END = 24.0
 
 # the comparator's two sides, whose tracks and risers are drawn mirrored about the axis
 MIRRORED_NETS = [("drain_sense", "drain_vth"), ("regen_sense", "regen_vth"), ("dec", "dec_n")]
@@ -175,6 +176,8 @@ GATE_DROP = 0.36
 FIRST_TRACK = 0.9
 TRACK_GAP = 0.6
 RISER_PITCH = 0.52
+# the two sides' risers stand far enough apart for their tracks to share one level
+MIRROR_GAP = 2.0
 KEEP_OUT = 2.5
 
 # ntap1 1 um wide for NBL.a, ptap1 large enough for the Activ and pSD areas
@@ -385,17 +388,23 @@ def draw():
         first, last = min(numbers), max(numbers)
         spans[net] = (first, last)
         below = [number for number in numbers if number <= lower]
-        if net in STEPPING and last >= upper and len(below) > 1:
-            top = max(below)
-            requests.append((net, first, top, [x for number, xs in found if number <= top for x in xs]))
-            requests.append((net, top, last, [x for number, xs in found if number > top for x in xs]))
+        if net in STEPPING and last >= upper and first < lower - 1 and len(below) > 1:
+            # the crossing riser joins the half below sense whose track reaches farthest right
+            reach = {number: max(xs) for number, xs in found}
+            top = max(below, key=lambda number: (reach[number], number))
+            joined = {top} | {number for number in numbers if number > max(below)}
+            requests.append((net, first, max(below), [x for number, xs in found if number in below for x in xs], None))
+            requests.append((net, top, last, [x for number, xs in found if number > max(below) for x in xs], joined))
         elif first != last:
-            requests.append((net, first, last, [x for _, xs in found for x in xs]))
+            requests.append((net, first, last, [x for _, xs in found for x in xs], None))
     width = max(item[5][1] for item in row_items)
     leaders = {first: second for first, second in MIRRORED_NETS}
     followers = set(leaders.values())
     placed = []
     risers = {}
+
+    def joins(number, first, last, joined):
+        return number in joined if joined else first <= number <= last
 
     def free(net, x, first, last):
         if not 0.5 <= x <= width:
@@ -407,7 +416,13 @@ def draw():
         return all(abs(x - other) >= RISER_PITCH or last < other_first - 1 or first > other_last + 1
                    for other, other_first, other_last in placed)
 
-    for net, first, last, xs in sorted(requests, key=lambda request: request[2] - request[1], reverse=True):
+    # The comparator's paired risers go first, so that the bits do not push them off the
+    # places that keep their two sides' tracks on shared levels. Longer risers go next.
+    def order(request):
+        paired = request[0] in SYMMETRIC or request[0] in leaders
+        return (not paired, request[1] - request[2])
+
+    for net, first, last, xs, joined in sorted(requests, key=order):
         if net in followers:
             continue
         xs = sorted(xs)
@@ -419,15 +434,15 @@ def draw():
             if not free(net, x, first, last):
                 continue
             if partner is None:
-                risers.setdefault(net, []).append((x, first, last))
+                risers.setdefault(net, []).append((x, first, last, joined))
                 placed.append((x, first, last))
                 break
             mirror = round(2 * AXIS - x, 3)
-            if abs(mirror - x) >= RISER_PITCH and free(partner, mirror, *spans[partner]):
+            if abs(mirror - x) >= (MIRROR_GAP if partner != net else RISER_PITCH) and free(partner, mirror, *spans[partner]):
                 if partner == net:
-                    risers[net] = [(x, first, last), (mirror, first, last)]
+                    risers[net] = [(x, first, last, None), (mirror, first, last, None)]
                 else:
-                    risers[net], risers[partner] = [(x, first, last)], [(mirror, *spans[partner])]
+                    risers[net], risers[partner] = [(x, first, last, None)], [(mirror, *spans[partner], None)]
                 placed += [(x, first, last), (mirror, *spans[partner])]
                 break
         else:
@@ -441,7 +456,7 @@ def draw():
         extents = {}
         for net, xs in half["nets"].items():
             xs = list(xs)
-            xs += [x for x, first, last in risers.get(net, []) if first <= number <= last]
+            xs += [x for x, first, last, joined in risers.get(net, []) if joins(number, first, last, joined)]
             left, right = min(xs), max(xs)
             if right - left < 0.6:
                 right = left + 0.6
@@ -565,8 +580,8 @@ def draw():
     riser_ends = {}
     for net, left, right, track_y, half in tracks:
         drawing.box("metal3", left - PAD / 2, track_y - PAD / 2, right + PAD / 2, track_y + PAD / 2)
-        for x, first, last in risers.get(net, []):
-            if half is not None and first <= half <= last and left - 0.01 <= x <= right + 0.01:
+        for x, first, last, joined in risers.get(net, []):
+            if half is not None and joins(half, first, last, joined) and left - 0.01 <= x <= right + 0.01:
                 drawing.via("via3", x, track_y)
                 ends = riser_ends.setdefault((net, x), [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
