@@ -60,6 +60,11 @@ ce3 e3 0 5f
 ce4 e4 0 5f
 ce5 e5 0 5f
 
+* The exponent latches have no reset, and at slow the operating point left all five
+* at their metastable point, whose resolution stopped the time step at 53 ns. They
+* start at 0 instead, which every kind of run writes over before it is measured.
+.nodeset v(e1)=0 v(e2)=0 v(e3)=0 v(e4)=0 v(e5)=0
+
 .save v(sense) v(vdd) v(xdut.flag) v(e1) v(e4) v(e5)
 .control
 setplot const
