@@ -156,8 +156,8 @@ ROWS = [
       "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3", "tap", "xbit4/xlatch/xq*_p*"]),
 ]
 AXIS = 14.0
-# Bits 4 and 5 sit right of the comparator, and a gap in the reset row starts bit 5's
-# PMOS here, well clear of the sense track.
+# Bit 4 and most of bit 5 sit right of the comparator. A gap in the reset row starts bit
+# 5's PMOS here, well clear of the sense track.
 GAP_END = 24.0
 
 # the comparator's two sides, whose tracks and risers are drawn mirrored about the axis
