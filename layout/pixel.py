@@ -115,21 +115,25 @@ FINGERS = {"xinput_sense": 2, "xinput_vth": 2}
 GDS = "build/layout/pixel.gds"
 
 PORTS = ("vdd vss vrst vth sense column row_reset cond_reset sleep strobe update "
-         "write1 write2 write3 select e1 e2 e3").split()
+         "write1 write2 write3 write4 write5 select e1 e2 e3 e4 e5").split()
 PROBED = ["flag", "above", "below"]
 
 # Sense runs on one short track between the reset row and the pair's gates, with an empty
 # level on either side, and only the supplies' risers may cross near it. A step on flag,
-# flag_n or e1 to e3 couples into sense for good, and about 0.05 fF of such coupling already
+# flag_n or e1 to e5 couples into sense for good, and about 0.05 fF of such coupling already
 # breaks the 3% reconstruction limit.
 ISOLATED = "sense"
 QUIET = ("vss", "vdd")
+# Nets with permanent steps keep their risers farther from sense and never run a track
+# beside it.
+STEPPING = ["flag", "flag_n"] + [f"e{bit}" for bit in range(1, 6)] + [f"xbit{bit}_q_n" for bit in range(1, 6)]
+STEPPING_KEEP_OUT = 5.0
 
 # rows, bottom to top; patterns pick devices in table order, ~ draws a device mirrored.
 # The comparator's rows are centred on one axis, the midpoint of the two devices named.
 ROWS = [
     ("bits", "nmos", None, ["xbit1/xset_*", "xbit1/xclear_*", "xbit2/xset_*", "tap", "xbit2/xclear_*",
-                            "xbit3/xset_*", "xbit3/xclear_*"]),
+                            "xbit3/xset_*", "xbit3/xclear_*", "xbit5/xclear_*"]),
     ("latches_n", "nmos", None, ["xflag/xq_n*", "xflag/xqn_n*", "xbit1/xlatch/xq*_n*", "tap",
                                  "xbit2/xlatch/xq*_n*", "xbit3/xlatch/xq*_n*"]),
     ("logic_n", "nmos", None, ["xflag_set_*", "xflag_clear_*", "xbelow_load", "xenable_*", "tap",
@@ -138,19 +142,23 @@ ROWS = [
                                  "xbit3/xlatch/xq*_p*", "xawake_p*"]),
     ("logic_p", "pmos", None, ["xflag/xq_p*", "xflag/xqn_p*", "xenable_*_p*", "tap", "xhold_*_p*",
                                "xtail_hold"]),
-    ("reset", "pmos", None, ["xreset_hold", "xreset_own"]),
+    ("reset", "pmos", None, ["xreset_hold", "xreset_own", "gap", "xbit5/xlatch/xq_p*", "~xbit5/xlatch/xqn_p3",
+                              "~xbit5/xlatch/xqn_p2", "~xbit5/xlatch/xqn_p1"]),
     ("pair", "nmos", ("xinput_sense/1", "xinput_sense/2"),
      ["xfollower", "dummy_left", "xinput_vth/1", "~xinput_sense/1", "xinput_sense/2", "~xinput_vth/2",
-      "dummy_right", "xselect"]),
+      "dummy_right", "xselect", "tap", "xbit5/xlatch/xq*_n*", "xbit5/xset_*"]),
     ("cascode", "nmos", ("xcascode_sense", "xcascode_vth"),
      ["xabove_n", "xtail_cut_dec", "xregen_n_sense", "xcascode_sense", "~xcascode_vth", "~xregen_n_vth",
-      "~xtail_cut_dec_n", "~xbelow_n"]),
+      "~xtail_cut_dec_n", "~xbelow_n", "tap", "xbit4/xset_*", "xbit4/xclear_*", "xbit4/xlatch/xq*_n*"]),
     ("regen", "pmos", ("xregen_p_sense", "xregen_p_vth"),
      ["xabove_p3", "xabove_p2", "xabove_p1", "xprecharge_drain_sense", "xprecharge_sense",
       "xprecharge_dec", "xregen_p_sense", "~xregen_p_vth", "~xprecharge_dec_n", "~xprecharge_vth",
-      "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3"]),
+      "~xprecharge_drain_vth", "~xbelow_p1", "~xbelow_p2", "~xbelow_p3", "tap", "xbit4/xlatch/xq*_p*"]),
 ]
 AXIS = 14.0
+# Bit 4 and most of bit 5 sit right of the comparator. A gap in the reset row starts bit
+# 5's PMOS here, well clear of the sense track.
+GAP_END = 24.0
 
 # the comparator's two sides, whose tracks and risers are drawn mirrored about the axis
 MIRRORED_NETS = [("drain_sense", "drain_vth"), ("regen_sense", "regen_vth"), ("dec", "dec_n")]
@@ -168,6 +176,8 @@ GATE_DROP = 0.36
 FIRST_TRACK = 0.9
 TRACK_GAP = 0.6
 RISER_PITCH = 0.52
+# the two sides' risers stand far enough apart for their tracks to share one level
+MIRROR_GAP = 2.0
 KEEP_OUT = 2.5
 
 # ntap1 1 um wide for NBL.a, ptap1 large enough for the Activ and pSD areas
@@ -206,7 +216,7 @@ def netlist():
 
     supplies = {"vdd": "vdd", "vss": "vss"}
     devices += expand(LATCH, "xflag", {"q": "flag", "q_n": "flag_n", **supplies})
-    for bit in (1, 2, 3):
+    for bit in (1, 2, 3, 4, 5):
         nets = {"q": f"e{bit}", "flag": "flag", "flag_n": "flag_n", "write": f"write{bit}", **supplies}
         devices += expand(EXPONENT_BIT, f"xbit{bit}", nets)
         latch_nets = {"q": f"e{bit}", "q_n": f"xbit{bit}_q_n", **supplies}
@@ -217,8 +227,8 @@ def netlist():
 def row_order(devices, kind, patterns):
     order = []
     for pattern in patterns:
-        if pattern == "tap":
-            order.append(("tap", False))
+        if pattern in ("tap", "gap"):
+            order.append((pattern, False))
             continue
         mirrored = pattern.startswith("~")
         matches = [name for name, device in devices.items()
@@ -276,7 +286,7 @@ def draw():
     for row_name, kind, axis, patterns in ROWS:
         order = row_order(devices, kind, patterns)
         rows.append((row_name, kind, axis, order))
-    placed = [name for _, _, _, order in rows for name, _ in order if name != "tap"]
+    placed = [name for _, _, _, order in rows for name, _ in order if name not in ("tap", "gap")]
     if len(placed) != len(set(placed)):
         raise LayoutError("a device sits in two rows")
     missing = sorted(set(devices) - set(placed))
@@ -296,6 +306,10 @@ def draw():
         supply = "vdd" if kind == "pmos" else "vss"
         for slot in [("tap", False)] + order + [("tap", False)]:
             name, mirrored = slot
+            if name == "gap":
+                x = max(x, GAP_END)
+                segments.append(None)
+                continue
             if name == "tap":
                 if segments:
                     x += TAP_GAP - DEVICE_GAP
@@ -360,32 +374,56 @@ def draw():
     isolated_x = halves[lower]["nets"].pop(ISOLATED) + halves[upper]["nets"].pop(ISOLATED)
     isolated_span = (min(isolated_x), max(isolated_x))
 
-    # one Metal4 riser for every net with tracks in more than one half
-    spans = {}
+    # One Metal4 riser for every net with tracks in more than one half. A stepping net
+    # that crosses sense gets a second riser, so that its tracks below sense need not
+    # reach the crossing one.
+    entries = {}
     for number, half in enumerate(halves):
         for net, xs in half["nets"].items():
-            span = spans.setdefault(net, [number, number, []])
-            span[0] = min(span[0], number)
-            span[1] = max(span[1], number)
-            span[2] += xs
+            entries.setdefault(net, []).append((number, xs))
+    spans = {}
+    requests = []
+    for net, found in entries.items():
+        numbers = [number for number, _ in found]
+        first, last = min(numbers), max(numbers)
+        spans[net] = (first, last)
+        below = [number for number in numbers if number <= lower]
+        if net in STEPPING and last >= upper and first < lower - 1 and len(below) > 1:
+            # the crossing riser joins the half below sense whose track reaches farthest right
+            reach = {number: max(xs) for number, xs in found}
+            top = max(below, key=lambda number: (reach[number], number))
+            joined = {top} | {number for number in numbers if number > max(below)}
+            requests.append((net, first, max(below), [x for number, xs in found if number in below for x in xs], None))
+            requests.append((net, top, last, [x for number, xs in found if number > max(below) for x in xs], joined))
+        elif first != last:
+            requests.append((net, first, last, [x for _, xs in found for x in xs], None))
     width = max(item[5][1] for item in row_items)
     leaders = {first: second for first, second in MIRRORED_NETS}
     followers = set(leaders.values())
     placed = []
     risers = {}
 
-    def free(net, x):
-        first, last = spans[net][:2]
+    def joins(number, first, last, joined):
+        return number in joined if joined else first <= number <= last
+
+    def free(net, x, first, last):
         if not 0.5 <= x <= width:
             return False
         crosses = first <= lower and last >= upper and net not in QUIET
-        if crosses and isolated_span[0] - KEEP_OUT < x < isolated_span[1] + KEEP_OUT:
+        keep_out = STEPPING_KEEP_OUT if net in STEPPING else KEEP_OUT
+        if crosses and isolated_span[0] - keep_out < x < isolated_span[1] + keep_out:
             return False
         return all(abs(x - other) >= RISER_PITCH or last < other_first - 1 or first > other_last + 1
                    for other, other_first, other_last in placed)
 
-    for net, (first, last, xs) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0], reverse=True):
-        if first == last or net in followers:
+    # The comparator's paired risers go first, so that the bits do not push them off the
+    # places that keep their two sides' tracks on shared levels. Longer risers go next.
+    def order(request):
+        paired = request[0] in SYMMETRIC or request[0] in leaders
+        return (not paired, request[1] - request[2])
+
+    for net, first, last, xs, joined in sorted(requests, key=order):
+        if net in followers:
             continue
         xs = sorted(xs)
         target = xs[len(xs) // 2]
@@ -393,19 +431,19 @@ def draw():
                             key=lambda x: abs(x - target))
         partner = leaders.get(net, net if net in SYMMETRIC else None)
         for x in candidates:
-            if not free(net, x):
+            if not free(net, x, first, last):
                 continue
             if partner is None:
-                risers[net] = [x]
+                risers.setdefault(net, []).append((x, first, last, joined))
                 placed.append((x, first, last))
                 break
             mirror = round(2 * AXIS - x, 3)
-            if abs(mirror - x) >= RISER_PITCH and free(partner, mirror):
+            if abs(mirror - x) >= (MIRROR_GAP if partner != net else RISER_PITCH) and free(partner, mirror, *spans[partner]):
                 if partner == net:
-                    risers[net] = [x, mirror]
+                    risers[net] = [(x, first, last, None), (mirror, first, last, None)]
                 else:
-                    risers[net], risers[partner] = [x], [mirror]
-                placed += [(x, first, last), (mirror, *spans[partner][:2])]
+                    risers[net], risers[partner] = [(x, first, last, None)], [(mirror, *spans[partner], None)]
+                placed += [(x, first, last), (mirror, *spans[partner])]
                 break
         else:
             raise LayoutError(f"no free riser place for {net}")
@@ -418,7 +456,7 @@ def draw():
         extents = {}
         for net, xs in half["nets"].items():
             xs = list(xs)
-            xs += risers.get(net, [])
+            xs += [x for x, first, last, joined in risers.get(net, []) if joins(number, first, last, joined)]
             left, right = min(xs), max(xs)
             if right - left < 0.6:
                 right = left + 0.6
@@ -451,9 +489,12 @@ def draw():
             else:
                 closed.update(range(len(levels), len(levels) + 4))
                 levels += [[], [first], [second], []]
+        # a track well clear of both sides may still share their levels
+        mirrored = [extents[net] for net in placed_nets]
         for extent in sorted(extent for net, extent in extents.items() if net not in placed_nets):
+            clear = all(extent[0] - other[1] >= KEEP_OUT or other[0] - extent[1] >= KEEP_OUT for other in mirrored)
             for index, level in enumerate(levels):
-                if index not in closed and fits(level, extent):
+                if (index not in closed or clear) and fits(level, extent):
                     level.append(extent)
                     break
             else:
@@ -488,6 +529,10 @@ def draw():
             y = y + len(sd_half["levels"]) * PITCH + (PITCH if sd_half["levels"] else 0)
 
     track_at = {(net, half): track_y for net, _, _, track_y, half in tracks}
+    for net, left, right, _, half in tracks:
+        beside = isolated_span[0] - STEPPING_KEEP_OUT < right and left < isolated_span[1] + STEPPING_KEEP_OUT
+        if net in STEPPING and half in (lower, upper) and beside:
+            raise LayoutError(f"a track of {net} runs beside {ISOLATED}")
 
     # devices, wells and implants
     for index, (row_name, kind, instances, terminals, height, span, segments) in enumerate(row_items):
@@ -535,8 +580,8 @@ def draw():
     riser_ends = {}
     for net, left, right, track_y, half in tracks:
         drawing.box("metal3", left - PAD / 2, track_y - PAD / 2, right + PAD / 2, track_y + PAD / 2)
-        for x in risers.get(net, []):
-            if left - 0.01 <= x <= right + 0.01:
+        for x, first, last, joined in risers.get(net, []):
+            if half is not None and joins(half, first, last, joined) and left - 0.01 <= x <= right + 0.01:
                 drawing.via("via3", x, track_y)
                 ends = riser_ends.setdefault((net, x), [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
