@@ -129,7 +129,7 @@ def test_bad_parameter_file_fails(name):
 
 
 def test_design_inputs_are_read_from_their_decks():
-    assert spice_param(pathlib.Path("benches/trim.spice"), "vt_target") == pytest.approx(0.1)
+    assert spice_param(pathlib.Path("benches/trim.spice"), "vt_target") == pytest.approx(0.094)
     assert spice_param(pathlib.Path("benches/recon_column.spice"), "full_scale") == pytest.approx(94e-12)
 
 
