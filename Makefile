@@ -32,7 +32,7 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
 
-# sequencer testbench at CHECKS 1 to 5, against the timing table
+# sequencer testbench in both modes, against their timing tables
 sequencer:
 	bash tb/run.sh
 

@@ -8,7 +8,7 @@ set_clock_transition 0.2 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set inputs [get_ports {start rst_n}]
+set inputs [get_ports {start checks5 rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 

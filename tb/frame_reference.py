@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the sequencer testbench's reference from the frame timing table."""
+"""Write the sequencer testbench's reference from the timing tables of both modes."""
 
 import argparse
 import importlib.util
@@ -14,114 +14,137 @@ frame_timing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(frame_timing)
 
 TimingError = frame_timing.TimingError
-MOST_CHECKS = 5
 CHECK_LINES = ("sleep", "strobe", "update", "cond_reset")
 
+# checks5 level of each mode, with its table and number of checks
+MODES = {0: (frame_timing.TABLE, 3), 1: (frame_timing.TABLE_FIVE, 5)}
 
-def table_checks(marks):
-    """Check times of the table, which must be T (1 - 2^-k) for one exposure T."""
+
+def table_checks(marks, count):
+    """Check times of a table. Checks 1 to 3 must sit at T (1 - 2^-k) for one exposure T,
+    and any later check after the one before it."""
     times = []
     while f"check{len(times) + 1}" in marks:
         times.append(marks[f"check{len(times) + 1}"])
-    if not times:
-        raise TimingError("the table has no check1 mark")
+    if len(times) != count:
+        raise TimingError(f"the table has {len(times)} checks, the mode has {count}")
     exposure = 2 * times[0]
-    for k, time in enumerate(times, start=1):
+    for k, time in enumerate(times[:3], start=1):
         if time != exposure - (exposure >> k):
             raise TimingError(
                 f"check{k} at {frame_timing.us(time)} is not T (1 - 2^-{k}) "
                 f"with T = {frame_timing.us(exposure)}")
+    for k in range(3, count):
+        if times[k] <= times[k - 1]:
+            raise TimingError(f"check{k + 1} at {frame_timing.us(times[k])} is not after check{k}")
     return exposure, times
 
 
-def check_pattern(signals, times):
-    """Pulses of each check line relative to its own check time, equal for every check."""
-    pattern = {}
-    for name in CHECK_LINES:
-        pulses = signals[name][1]
-        if len(pulses) != len(times):
-            raise TimingError(f"{name} has {len(pulses)} pulses for {len(times)} checks")
-        pattern[name] = _same_offsets(name, list(zip(times, pulses)))
-    writes = []
-    for k, time in enumerate(times, start=1):
-        name = f"write{k}"
-        if name not in signals or len(signals[name][1]) != 1:
-            raise TimingError(f"{name} must have exactly one pulse, at check {k}")
-        writes.append((time, signals[name][1][0]))
-    pattern["write"] = _same_offsets("write", writes)
-    return pattern
+def cycle_times(marks, times):
+    """Strobe time of every cycle, the clearing cycle of the three-check mode included."""
+    cycles = list(times)
+    if "clearing" in marks:
+        if len(times) != 3 or marks["clearing"] <= times[-1]:
+            raise TimingError("a clearing cycle belongs after the third check of the three-check mode")
+        cycles.append(marks["clearing"])
+    return cycles
 
 
 def _same_offsets(name, pairs):
     offsets = {(start - time, end - time) for time, (start, end) in pairs}
     if len(offsets) != 1:
-        raise TimingError(f"{name} does not keep the same place against every check")
+        raise TimingError(f"{name} does not keep the same place against every check of a cycle length")
     return offsets.pop()
 
 
-def lines(table, checks):
-    """Idle level and pulses in ns of every sequencer output, for CHECKS = checks."""
-    if not isinstance(checks, int) or not 1 <= checks <= MOST_CHECKS:
-        raise TimingError(f"CHECKS must be 1 to {MOST_CHECKS}, not {checks!r}")
+def check_cycles(signals, times, cycles):
+    """Every check line has one pulse a cycle, and checks 1 to 3, and checks 4 and 5, keep
+    one place against their own check time."""
+    groups = [list(range(min(3, len(times)))), list(range(3, len(times)))]
+    for name in CHECK_LINES:
+        pulses = signals[name][1]
+        expected = len(times) if name == "cond_reset" else len(cycles)
+        if len(pulses) != expected:
+            raise TimingError(f"{name} has {len(pulses)} pulses for {expected} cycles")
+        for group in filter(None, groups):
+            _same_offsets(name, [(times[k], pulses[k]) for k in group])
+    for k, time in enumerate(times, start=1):
+        name = f"write{k}"
+        if len(signals[name][1]) != 1:
+            raise TimingError(f"{name} must have exactly one pulse, at check {k}")
+    for group in filter(None, groups):
+        _same_offsets("write", [(times[k], signals[f"write{k + 1}"][1][0]) for k in group])
+
+
+def mode_lines(table):
+    """Clock, exposure, check times and every line's idle level and pulses in ns, for the
+    table of one mode."""
     clock_ns, marks, signals = frame_timing.check(table)
     if "valid" not in signals:
         raise TimingError("no events for valid")
-    exposure, times = table_checks(marks)
-    if len(times) != 3:
-        raise TimingError(f"the table has {len(times)} checks, the sequencer's default is 3")
-    pattern = check_pattern(signals, times)
-    readout = signals["bias_on"][1][0][0]
-
-    result = {name: entry for name, entry in signals.items()
-              if name not in CHECK_LINES and not name.startswith("write")}
-    check_times = [exposure - (exposure >> k) for k in range(1, checks + 1)]
-    for name in CHECK_LINES:
-        first, last = pattern[name]
-        result[name] = (signals[name][0], [(time + first, time + last) for time in check_times])
-    first, last = pattern["write"]
-    for k, time in enumerate(check_times, start=1):
-        result[f"write{k}"] = (0, [(time + first, time + last)])
-
-    # A conditional reset that would end on the clock edge of the bias start ends a clock early.
-    resets = result["cond_reset"][1]
-    if resets[-1][1] >= readout:
-        resets[-1] = (resets[-1][0], readout - clock_ns)
-    if resets[-1][0] >= resets[-1][1]:
-        raise TimingError(f"check {checks} leaves no conditional reset before the readout")
-    for k in range(1, checks):
-        if check_times[k] + pattern["sleep"][0] < resets[k - 1][1]:
-            raise TimingError(f"check {k + 1} wakes before the reset of check {k} ends")
-    return clock_ns, exposure, result
+    count = 5 if "check4" in marks else 3
+    exposure, times = table_checks(marks, count)
+    check_cycles(signals, times, cycle_times(marks, times))
+    return clock_ns, exposure, times, signals
 
 
-def render(table, checks):
-    clock_ns, exposure, result = lines(table, checks)
+def lines(tables):
+    """Reference of both modes, from their tables keyed by checks5 level."""
+    results = {}
+    for level, table in tables.items():
+        clock_ns, exposure, times, signals = mode_lines(table)
+        if len(times) != MODES[level][1]:
+            raise TimingError(f"the table for checks5 = {level} has {len(times)} checks, "
+                              f"not {MODES[level][1]}")
+        results[level] = (clock_ns, exposure, times, signals)
+    (clock_ns, exposure, _, three), (other_clock, other_exposure, _, five) = results[0], results[1]
+    if (clock_ns, exposure) != (other_clock, other_exposure):
+        raise TimingError("the modes' tables differ in clock or exposure")
+    if set(three) != set(five):
+        raise TimingError("the modes' tables do not list the same lines")
+    for name in three:
+        if three[name][0] != five[name][0]:
+            raise TimingError(f"{name} idles at different levels in the two modes")
+    return clock_ns, exposure, {level: result[2:] for level, result in results.items()}
+
+
+def render(tables, names=None):
+    clock_ns, exposure, modes = lines(tables)
+    names = names or {level: frame_timing.relative(path) for level, (path, _) in MODES.items()}
     text = [
-        f"// Generated by tb/frame_reference.py from benches/frame_timing.toml for CHECKS = {checks}.",
+        f"// Generated by tb/frame_reference.py from {names[0]} (checks5 = 0) and {names[1]} "
+        "(checks5 = 1).",
         "// Do not edit.",
         f"reference_clock({clock_ns});",
         f"reference_exposure({exposure});",
     ]
-    order = sorted(result, key=lambda name: (name.rstrip("0123456789"), name))
+    order = sorted(modes[0][1], key=lambda name: (name.rstrip("0123456789"), name))
     for name in order:
-        idle, pulses = result[name]
-        text.append(f'reference_idle("{name}", {idle});')
-        for start, end in pulses:
-            text.append(f'reference_pulse("{name}", {start}, {end});')
+        text.append(f'reference_idle("{name}", {modes[0][1][name][0]});')
+    for level, (times, signals) in sorted(modes.items()):
+        for k, time in enumerate(times, start=1):
+            text.append(f"reference_check({level}, {k}, {time});")
+        for name in order:
+            for start, end in signals[name][1]:
+                text.append(f'reference_pulse({level}, "{name}", {start}, {end});')
     return "\n".join(text) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", type=pathlib.Path, default=frame_timing.TABLE)
-    parser.add_argument("--checks", type=int, default=3)
+    parser.add_argument("--table", type=pathlib.Path, default=MODES[0][0],
+                        help="table of the three-check mode (checks5 = 0)")
+    parser.add_argument("--table-five", type=pathlib.Path, default=MODES[1][0],
+                        help="table of the five-check mode (checks5 = 1)")
     parser.add_argument("--output", type=pathlib.Path, required=True)
     args = parser.parse_args(argv)
 
+    paths = {0: args.table, 1: args.table_five}
     try:
-        text = render(frame_timing.load(args.table), args.checks)
+        text = render({level: frame_timing.load(path) for level, path in paths.items()},
+                      {level: frame_timing.relative(path) for level, path in paths.items()})
     except TimingError as error:
-        sys.exit(f"frame_reference: {args.table}: {error}")
+        sys.exit(f"frame_reference: {args.table}, {args.table_five}: {error}")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(text)
 

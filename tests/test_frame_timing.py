@@ -61,6 +61,14 @@ def test_committed_file_is_current(default_text):
     assert frame_timing.OUTPUT.read_text() == default_text
 
 
+@pytest.mark.parametrize("output", sorted(frame_timing.GENERATED), ids=lambda path: path.name)
+def test_every_committed_file_is_current(output):
+    tables = frame_timing.GENERATED[output]
+    text = frame_timing.render([frame_timing.load(table) for table in tables],
+                               names=[frame_timing.relative(table) for table in tables])
+    assert output.read_text() == text
+
+
 def test_known_edges(default_text):
     nets = sources(default_text)
     assert set(nets) == set(frame_timing.SIGNALS)
@@ -118,7 +126,7 @@ BAD_TABLES = {
     "timing_backwards.toml": "update pulse 2 runs backwards",
     "timing_out_of_order.toml": "cond_reset pulse 3 starts at 48.4 us",
     "timing_off_clock.toml": "write1 pulse 1: 32.35 us is not on the 100 ns clock",
-    "timing_unknown_signal.toml": "unknown signal write4",
+    "timing_unknown_signal.toml": "unknown signal write6",
     "timing_selected_reset.toml": "select1 is high from 65.5 us to 66.5 us while row_reset1",
     "timing_long.toml": "frames overlap",
     "timing_garbled.toml": "is not valid TOML",
@@ -163,3 +171,70 @@ def test_command_line_fails_loudly(tmp_path):
         [sys.executable, str(SCRIPT), "--output", str(output)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert output.read_text() == frame_timing.OUTPUT.read_text()
+
+
+def test_all_writes_every_generated_file(tmp_path):
+    subprocess.run([sys.executable, str(SCRIPT), "--all", str(tmp_path)], check=True)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        output.name for output in frame_timing.GENERATED)
+    for output in frame_timing.GENERATED:
+        assert (tmp_path / output.name).read_text() == output.read_text(), output.name
+
+
+def test_known_edges_five_checks():
+    text = frame_timing.render(frame_timing.load(frame_timing.TABLE_FIVE))
+    nets = sources(text)
+    for frame in (0, 1):
+        base = 2000 + frame * 76000
+        assert rising(nets["strobe"], base + 60200) and falling(nets["strobe"], base + 60500)
+        assert rising(nets["write4"], base + 60400) and falling(nets["write4"], base + 60500)
+        assert rising(nets["write5"], base + 62600)
+        assert falling(nets["cond_reset"], base + 62900)
+        assert level(nets["strobe"], base + 57500) == 0
+        assert rising(nets["bias_on"], base + 63000)
+    assert "frame2_check5=140400n" in text
+    assert "clearing" not in text
+
+
+def test_one_table_a_frame():
+    five = frame_timing.load(frame_timing.TABLE_FIVE)
+    three = frame_timing.load(frame_timing.TABLE)
+    text = frame_timing.render([five, three], frames=3)
+    nets = sources(text)
+
+    # frame 1 five checks
+    assert rising(nets["write4"], 2000 + 60400)
+    assert rising(nets["write5"], 2000 + 62600)
+    assert level(nets["strobe"], 2000 + 57500) == 0
+
+    # frames 2 and 3 repeat the last table, three checks with the clearing cycle
+    for base in (78000, 154000):
+        assert rising(nets["write4"], base + 57600) and rising(nets["write5"], base + 57600)
+        assert rising(nets["strobe"], base + 57400)
+        assert level(nets["strobe"], base + 60300) == 0
+        assert falling(nets["cond_reset"], base + 57000)
+        assert level(nets["cond_reset"], base + 62800) == 0
+    assert "frame1_check5=64400n" in text and "frame2_check5" not in text
+    assert "frame2_clearing=135400n" in text and "frame3_clearing=211400n" in text
+    assert "frame1_clearing" not in text
+
+
+FRAME_CASES = {
+    "reference_no_valid.toml": "valid is in some of the frames' tables and not in others",
+    "frames_idle_high.toml": "clear idles at different levels in the frames' tables",
+}
+
+
+@pytest.mark.parametrize("case", sorted(FRAME_CASES))
+@pytest.mark.parametrize("first", [True, False], ids=["case_first", "case_second"])
+def test_frames_that_disagree_are_rejected(case, first):
+    tables = [frame_timing.load(CASES / case), frame_timing.load(frame_timing.TABLE)]
+    if not first:
+        tables.reverse()
+    with pytest.raises(frame_timing.TimingError, match=FRAME_CASES[case]):
+        frame_timing.render(tables)
+
+
+def test_no_tables_are_rejected():
+    with pytest.raises(frame_timing.TimingError, match="no timing table given"):
+        frame_timing.render([])

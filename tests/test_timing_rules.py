@@ -62,3 +62,38 @@ def test_pixel_is_deselected_through_its_delta_reset(pixel):
     for start, end in SIGNALS[f"row_reset{pixel}"]["pulses"][1:]:
         for tick in range(ticks(start), ticks(end)):
             assert not high(f"select{pixel}", tick)
+
+
+# Five-check mode: the largest unsaturated current integrates from tr(5) to ts(4), so the
+# 29 dB row needs tr(5) at 62.6 us or later, and the fifth reset must end before bias_on.
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+FIVE_TABLE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing_five.toml"
+EARLIEST_FIFTH_RELEASE = 62.6
+
+
+def fifth_release_fault(table):
+    """Why the table's fifth release misses its window, or None."""
+    resets = table["signals"]["cond_reset"]["pulses"]
+    if len(resets) != 5:
+        return f"{len(resets)} conditional resets, not 5"
+    release = ticks(resets[-1][1])
+    bias = ticks(table["signals"]["bias_on"]["pulses"][0][0])
+    if release < ticks(EARLIEST_FIFTH_RELEASE):
+        return f"tr(5) at {release / 10} us is before {EARLIEST_FIFTH_RELEASE} us"
+    if release >= bias:
+        return f"tr(5) at {release / 10} us is not before bias_on rises at {bias / 10} us"
+    return None
+
+
+def test_fifth_release_of_the_five_check_table():
+    assert fifth_release_fault(tomllib.loads(FIVE_TABLE.read_text())) is None
+
+
+@pytest.mark.parametrize("case, fault", [
+    ("five_release_early.toml", "tr(5) at 62.5 us is before 62.6 us"),
+    ("five_release_earliest.toml", None),
+    ("five_release_at_bias.toml", "tr(5) at 63.0 us is not before bias_on rises at 63.0 us"),
+    ("frames_idle_high.toml", "3 conditional resets, not 5"),
+])
+def test_fifth_release_known_answers(case, fault):
+    assert fifth_release_fault(tomllib.loads((CASES / case).read_text())) == fault

@@ -1,4 +1,4 @@
-# Bad table: check 3 at 57.0 us is not T (1 - 2^-3) of a 64 us exposure
+# Bad table: check 3 at 57.0 us is not T (1 - 2^-3) of a 64 us exposure, and the clearing cycle moves with it
 
 clock_ns = 100
 
@@ -8,6 +8,7 @@ start = 0.0
 check1 = 32.0
 check2 = 48.0
 check3 = 57.0
+clearing = 58.4
 select_on1 = 63.8
 select_on2 = 64.1
 select_on3 = 64.4
@@ -46,15 +47,18 @@ pulses = [[-1.0, 0.1], [67.6, 68.0]]
 pulses = [[32.4, 33.0], [48.4, 49.0], [57.4, 58.0]]
 
 # Checks
+# The clearing cycle at 57.4 strobes once more after the third conditional reset. Every
+# pixel with F set has just been reset and reads above, so F clears everywhere, and
+# write4 and write5 then write 0 into the five-check mode's bits.
 [signals.sleep]
 idle = 1
-pulses = [[31.7, 32.4], [47.7, 48.4], [56.7, 57.4]]
+pulses = [[31.7, 32.4], [47.7, 48.4], [56.7, 57.4], [58.1, 58.8]]
 
 [signals.strobe]
-pulses = [[32.0, 32.4], [48.0, 48.4], [57.0, 57.4]]
+pulses = [[32.0, 32.4], [48.0, 48.4], [57.0, 57.4], [58.4, 58.8]]
 
 [signals.update]
-pulses = [[32.1, 32.2], [48.1, 48.2], [57.1, 57.2]]
+pulses = [[32.1, 32.2], [48.1, 48.2], [57.1, 57.2], [58.5, 58.6]]
 
 [signals.write1]
 pulses = [[32.2, 32.3]]
@@ -64,6 +68,12 @@ pulses = [[48.2, 48.3]]
 
 [signals.write3]
 pulses = [[57.2, 57.3]]
+
+[signals.write4]
+pulses = [[58.6, 58.7]]
+
+[signals.write5]
+pulses = [[58.6, 58.7]]
 
 # Readout bias
 [signals.bias_on]

@@ -8,6 +8,7 @@ start = 0.0
 check1 = 32.0
 check2 = 48.0
 check3 = 56.0
+clearing = 57.4
 select_on1 = 63.8
 select_on2 = 64.1
 select_on3 = 64.4
@@ -46,15 +47,18 @@ pulses = [[-1.0, 0.1], [67.6, 68.0]]
 pulses = [[32.4, 33.0], [48.4, 49.0], [56.4, 57.0]]
 
 # Checks
+# The clearing cycle at 57.4 strobes once more after the third conditional reset. Every
+# pixel with F set has just been reset and reads above, so F clears everywhere, and
+# write4 and write5 then write 0 into the five-check mode's bits.
 [signals.sleep]
 idle = 1
-pulses = [[31.7, 32.4], [47.7, 48.4], [55.7, 56.4]]
+pulses = [[31.7, 32.4], [47.7, 48.4], [55.7, 56.4], [57.1, 57.8]]
 
 [signals.strobe
-pulses = [[32.0, 32.4], [48.0, 48.4], [56.0, 56.4]]
+pulses = [[32.0, 32.4], [48.0, 48.4], [56.0, 56.4], [57.4, 57.8]]
 
 [signals.update]
-pulses = [[32.1, 32.2], [48.1, 48.2], [56.1, 56.2]]
+pulses = [[32.1, 32.2], [48.1, 48.2], [56.1, 56.2], [57.5, 57.6]]
 
 [signals.write1]
 pulses = [[32.2, 32.3]]
@@ -64,6 +68,12 @@ pulses = [[48.2, 48.3]]
 
 [signals.write3]
 pulses = [[56.2, 56.3]]
+
+[signals.write4]
+pulses = [[57.6, 57.7]]
+
+[signals.write5]
+pulses = [[57.6, 57.7]]
 
 # Readout bias
 [signals.bias_on]
