@@ -80,6 +80,19 @@ def line_figures(rows, table, offset, vdd):
     return figures, notes, edge_errors
 
 
-def load_table(path=ROOT / "benches" / "frame_timing.toml"):
+# timing table of each checks5 level
+MODE_TABLES = {0: ROOT / "benches" / "frame_timing.toml",
+               1: ROOT / "benches" / "frame_timing_five.toml"}
+
+
+def load_table(path=MODE_TABLES[0]):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+def mode_table(checks5):
+    """Table of a run whose first frame has checks5 at this level. Every first edge falls
+    in frame 1, so a mode change at the next start does not move them."""
+    if isinstance(checks5, bool) or checks5 not in MODE_TABLES:
+        raise LineError(f"checks5 must be 0 or 1, not {checks5!r}")
+    return load_table(MODE_TABLES[checks5])

@@ -2,11 +2,11 @@
 
 // Sequencer for the co-simulated column benches, with its 10 MHz clock made here.
 module cosim_top (
-    // {rst_n, start}, listed in this order in the d_cosim instance
-    input  logic [1:0]  controls,
+    // {rst_n, start, checks5}, listed in this order in the d_cosim instance
+    input  logic [2:0]  controls,
     // The concatenation below, left to right, in the order of the d_cosim instance.
     // d_cosim gives the first node of a vector port its leftmost bit.
-    output logic [29:0] lines
+    output logic [31:0] lines
 );
 
   localparam int PERIOD_NS = 100;
@@ -18,7 +18,7 @@ module cosim_top (
 
   logic clk;
   logic sleep, strobe, update, cond_reset, bias_on, clear, valid;
-  logic [3:1] write;
+  logic [5:1] write;
   logic [4:1] row_reset, select, sample_signal, sample_reset, read;
 
   initial begin
@@ -32,10 +32,11 @@ module cosim_top (
     end
   end
 
-  sequencer #(.CHECKS(3)) sequencer (
+  sequencer sequencer (
       .clk,
-      .rst_n(controls[1]),
-      .start(controls[0]),
+      .rst_n(controls[2]),
+      .start(controls[1]),
+      .checks5(controls[0]),
       .sleep,
       .strobe,
       .update,
@@ -51,7 +52,8 @@ module cosim_top (
       .valid
   );
 
-  assign lines = {sleep, strobe, update, write[1], write[2], write[3], cond_reset,
+  assign lines = {sleep, strobe, update, write[1], write[2], write[3], write[4], write[5],
+                  cond_reset,
                   row_reset[1], row_reset[2], row_reset[3], row_reset[4],
                   select[1], select[2], select[3], select[4], bias_on,
                   sample_signal[1], sample_signal[2], sample_signal[3], sample_signal[4],

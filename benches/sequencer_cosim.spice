@@ -1,4 +1,7 @@
 * Column control lines from the RTL sequencer through d_cosim
+* The including deck sets .param checks5_frame1 and checks5_frame2 (0 or 1). They choose
+* the mode that the sequencer takes at each start and the table whose edges are the run's
+* breakpoints: 0 0 three checks, 1 1 five checks, 1 0 five then three checks.
 
 * frames of the timing table
 * The sequencer's outputs move 60 ns after its clock edges (cosim_top.sv), and it raises
@@ -13,6 +16,40 @@
 .param sequencer_clock=100n
 .param start1={frame1_start-1u-sequencer_clock-sequencer_output_delay}
 .param start2={frame2_start-1u-sequencer_clock-sequencer_output_delay}
+.param checks5_change={frame1_start+30u}
+
+* mode of each frame, which must have a generated table
+.csparam sequencer_checks5_first={checks5_frame1}
+.csparam sequencer_checks5_second={checks5_frame2}
+.control
+setplot const
+let checks5_first = sequencer_checks5_first
+let checks5_second = sequencer_checks5_second
+if (checks5_first ne 0 and checks5_first ne 1) or (checks5_second ne 0 and checks5_second ne 1)
+  echo "sequencer_cosim: checks5_frame1 and checks5_frame2 must be 0 or 1"
+  quit 1
+end
+if checks5_first eq 0 and checks5_second eq 1
+  echo "sequencer_cosim: no generated timing table has a three-check frame before a five-check frame"
+  quit 1
+end
+.endc
+
+* table edges as breakpoints
+* A d_cosim output change is an event, and only the end of a bridge's ramp is a
+* breakpoint. Without a breakpoint where a line starts to move, four runs stopped with
+* 'timestep too small' on a strobe edge. The table's own sources are placed in a
+* subcircuit of their own, tied to nothing, so that every table edge is a breakpoint,
+* and their .params stay inside it.
+.subckt timing_three
+.include benches/frame_timing.spice
+.ends timing_three
+.subckt timing_five
+.include benches/frame_timing_five.spice
+.ends timing_five
+.subckt timing_mode_change
+.include benches/frame_timing_mode_change.spice
+.ends timing_mode_change
 
 * Icarus can run one simulation in a process, so the d_cosim instance is placed in
 * the final run alone. The trim's runs end before the first frame reset, where the
@@ -23,12 +60,18 @@
 vsequencer_reset rst_n_level 0 pwl(0 0 {sequencer_reset_end} 0 {sequencer_reset_end+1n} {vdd})
 vsequencer_start start_level 0 pwl(0 0 {start1-50n} 0 {start1-49n} {vdd} {start1+50n} {vdd} {start1+51n} 0
 + {start2-50n} 0 {start2-49n} {vdd} {start2+50n} {vdd} {start2+51n} 0)
-asequencer_inputs [rst_n_level start_level] [rst_n start] sequencer_input
+
+* Mode. checks5 moves to the second frame's level inside frame 1, so that a mode change
+* is requested while a frame runs and must wait for the next start.
+vsequencer_mode checks5_level 0 pwl(0 {checks5_frame1*vdd} {checks5_change} {checks5_frame1*vdd}
++ {checks5_change+1n} {checks5_frame2*vdd})
+asequencer_inputs [rst_n_level start_level checks5_level] [rst_n start checks5] sequencer_input
 .model sequencer_input adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 
 * benches/cosim_top.sv lists the lines in this order
-asequencer [rst_n start]
-+ [sleep_bit strobe_bit update_bit write1_bit write2_bit write3_bit cond_reset_bit
+asequencer [rst_n start checks5]
++ [sleep_bit strobe_bit update_bit write1_bit write2_bit write3_bit write4_bit write5_bit
++ cond_reset_bit
 + row_reset1_bit row_reset2_bit row_reset3_bit row_reset4_bit
 + select1_bit select2_bit select3_bit select4_bit bias_on_bit
 + sample_signal1_bit sample_signal2_bit sample_signal3_bit sample_signal4_bit
@@ -38,14 +81,13 @@ asequencer [rst_n start]
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["cosim_top.vvp"] delay={sequencer_output_delay}
 
 * edges of the timing table as breakpoints
-* A d_cosim output change is an event, and only the end of a bridge's ramp is a
-* breakpoint. Without a breakpoint where a line starts to move, four runs stopped with
-* 'timestep too small' on a strobe edge. The table's own sources are placed in a
-* subcircuit of their own, tied to nothing, so that every table edge is a breakpoint.
-.subckt timing_breakpoints
-.include benches/frame_timing.spice
-.ends timing_breakpoints
-xtiming_breakpoints timing_breakpoints
+.if (checks5_frame1 == 0 && checks5_frame2 == 0)
+xtiming_breakpoints timing_three
+.elseif (checks5_frame1 == 1 && checks5_frame2 == 1)
+xtiming_breakpoints timing_five
+.else
+xtiming_breakpoints timing_mode_change
+.endif
 
 * one bridge a line, swinging rail to rail with 1 ns edges
 .model line_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
@@ -55,6 +97,8 @@ abridge_update [update_bit] [update_drive] line_bridge
 abridge_write1 [write1_bit] [write1_drive] line_bridge
 abridge_write2 [write2_bit] [write2_drive] line_bridge
 abridge_write3 [write3_bit] [write3_drive] line_bridge
+abridge_write4 [write4_bit] [write4_drive] line_bridge
+abridge_write5 [write5_bit] [write5_drive] line_bridge
 abridge_cond_reset [cond_reset_bit] [cond_reset_drive] line_bridge
 abridge_row_reset1 [row_reset1_bit] [row_reset1_drive] line_bridge
 abridge_row_reset2 [row_reset2_bit] [row_reset2_drive] line_bridge
@@ -88,6 +132,8 @@ vidle_update update_drive 0 0
 vidle_write1 write1_drive 0 0
 vidle_write2 write2_drive 0 0
 vidle_write3 write3_drive 0 0
+vidle_write4 write4_drive 0 0
+vidle_write5 write5_drive 0 0
 vidle_cond_reset cond_reset_drive 0 0
 vidle_row_reset1 row_reset1_drive 0 0
 vidle_row_reset2 row_reset2_drive 0 0
@@ -123,6 +169,8 @@ rupdate update_drive update 2k
 rwrite1 write1_drive write1 2k
 rwrite2 write2_drive write2 2k
 rwrite3 write3_drive write3 2k
+rwrite4 write4_drive write4 2k
+rwrite5 write5_drive write5 2k
 rcond_reset cond_reset_drive cond_reset 2k
 rrow_reset1 row_reset1_drive row_reset1 2k
 rrow_reset2 row_reset2_drive row_reset2 2k
