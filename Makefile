@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon recon-cosim datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
+.PHONY: test recon recon-cosim datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records drx-bisection
 
 # the tests that CI runs
 test: layout
@@ -31,6 +31,11 @@ benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
 
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
+
+# drx and drx_five by bisection over PWL-driven runs at one corner, against their interpolation
+drx-bisection:
+	signoff sim benches/drx_bisection.toml drx_bisection --corner $(CORNER) --samples 0
+	signoff sim benches/drx_bisection.toml drx_five_bisection --corner $(CORNER) --samples 0
 
 # sequencer testbench in both modes, against their timing tables
 sequencer:

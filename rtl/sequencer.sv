@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 
 // Frame sequencer of the tidal-snap column. A start seen at a clock edge while idle, and
-// never during a frame, is registered together with checks5, the frame's mode, and the next
-// edge raises the frame reset (t = -1.0 us) and begins a frame of 735 clocks (73.5 us at
-// 10 MHz) that ends with the last output slot. With checks5 low the frame checks three times
-// and then runs a clearing cycle that writes e4 = e5 = 0, and with checks5 high it checks five
-// times, the last two on a 0.5 us cycle. One frame counter feeds a decoder of clock windows,
-// and every output is the decoder's value for the counter's next state, taken through a
-// register, so no line can glitch as the counter steps.
+// never during a frame, is registered together with checks5, and the next edge raises the
+// frame reset (t = -1.0 us) and begins a frame of 735 clocks (73.5 us at 10 MHz). With
+// checks5 low the frame checks three times and then runs a clearing cycle that writes
+// e4 = e5 = 0, and with it high the frame checks five times, the last two on a 0.5 us cycle.
+// One frame counter feeds a decoder of clock windows, and every output is the decoder's
+// value for the counter's next state, taken through a register, so no line can glitch.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,

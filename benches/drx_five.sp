@@ -1,0 +1,24 @@
+* tidal-snap drx: dynamic-range extension of the pixel read last, five-check mode
+
+* Five checks in both frames. The checked pixel's last release is the fifth
+* conditional reset's fall, and its signal sample is pixel 4's (timing table).
+.param checks5_frame1=1 checks5_frame2=1
+.param frame_release=0.1u last_release=62.9u signal_sample=64.9u
+.control
+set last_bit = e5_checked
+.endc
+
+* currents of frame 1 and frame 2, around the limits at tt, slow and fast
+.param checked_low=3.0n checked_high=4.2n
+.param plain_low=90p plain_high=125p
+
+.include benches/sequencer_cosim.spice
+
+* sequencer for d_cosim, built in the run's own folder
+.control
+shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
+.endc
+
+.include benches/drx_column.spice
+
+.end

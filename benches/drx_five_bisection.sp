@@ -1,0 +1,16 @@
+* tidal-snap drx by bisection over PWL-driven runs, five-check mode, outside CI
+
+.include benches/frame_timing_five.spice
+.param frame_release=0.1u last_release=62.9u
+.control
+set last_bit = e5_checked
+.endc
+
+* the bracket of the co-simulated bench's two frames
+.param checked_low=3.0n checked_high=4.2n
+.param plain_low=90p plain_high=125p
+.csparam bisection_runs=11
+
+.include benches/drx_bisection.spice
+
+.end
