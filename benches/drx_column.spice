@@ -6,6 +6,11 @@
 * step at a sense junction at slow, as the offset bench did.
 .option chgtol=1e-15
 
+* ngspice sets trtol to xtrtol, 1 by default, once XSPICE devices are present. We allow 3,
+* which took a fifth off the co-simulated run at tt and moved extension_db by 0.001 dB.
+* The PWL-driven runs keep the default trtol of 7.
+.option xtrtol=3
+
 .param vrst_level=1.0
 .param vth_level=0.875
 

@@ -17,16 +17,18 @@ The brackets hold the limits at tt, slow and fast with at least 13% to spare on 
 
 ## Results
 
-Schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block, because the drawn pixel still has three exponent bits), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of four to five runs on the machine.
+Schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block, because the drawn pixel still has three exponent bits), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of three to four runs on the machine.
 
 | bench | corner | checked limit | plain limit | extension | bound | analysis time |
 |---|---|---|---|---|---|---|
-| drx | tt | 875.5 pA | 105.90 pA | 18.35 dB | 0.11% | 275 s |
-| drx | slow | 856.3 pA | 103.58 pA | 18.35 dB | 0.10% | 296 s |
-| drx | fast | 888.6 pA | 108.21 pA | 18.29 dB | 0.14% | 302 s |
-| drx_five | tt | 3574.8 pA | 105.90 pA | 30.57 dB | 0.12% | 317 s |
-| drx_five | slow | 3494.3 pA | 103.59 pA | 30.56 dB | 0.11% | 321 s |
-| drx_five | fast | 3638.9 pA | 108.18 pA | 30.54 dB | 0.14% | 330 s |
+| drx | tt | 875.5 pA | 105.90 pA | 18.35 dB | 0.11% | 210 s |
+| drx | slow | 856.3 pA | 103.58 pA | 18.35 dB | 0.10% | 213 s |
+| drx | fast | 888.6 pA | 108.21 pA | 18.29 dB | 0.14% | 178 s |
+| drx_five | tt | 3574.8 pA | 105.90 pA | 30.57 dB | 0.12% | 245 s |
+| drx_five | slow | 3494.3 pA | 103.59 pA | 30.56 dB | 0.11% | 214 s |
+| drx_five | fast | 3638.9 pA | 108.18 pA | 30.54 dB | 0.14% | 236 s |
+
+The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE devices are present. With trtol at 1 the same runs took 275 to 330 s at a load of four to five runs and gave the same limits to 0.03%. Side by side at tt, drx_five took 325 s with trtol at 1 and 267 s with 3, for 30.567 and 30.568 dB.
 
 The locked row asks 17 dB of drx at every corner, and the project row dr_extension_five asks 29 dB of drx_five.
 
