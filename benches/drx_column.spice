@@ -7,7 +7,7 @@
 .option chgtol=1e-15
 
 * ngspice sets trtol to xtrtol, 1 by default, once XSPICE devices are present. We allow 3,
-* which took a fifth off the co-simulated run at tt and moved extension_db by 0.001 dB.
+* which took about a fifth off the co-simulated run at tt and moved extension_db by 0.001 dB.
 * The PWL-driven runs keep the default trtol of 7.
 .option xtrtol=3
 

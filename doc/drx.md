@@ -28,7 +28,7 @@ Schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` p
 | drx_five | slow | 3494.3 pA | 103.59 pA | 30.56 dB | 0.11% | 214 s |
 | drx_five | fast | 3638.9 pA | 108.18 pA | 30.54 dB | 0.14% | 236 s |
 
-The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE devices are present. With trtol at 1 the same runs took 275 to 330 s at a load of four to five runs and gave the same limits to 0.03%. Side by side at tt, drx_five took 325 s with trtol at 1 and 267 s with 3, for 30.567 and 30.568 dB.
+The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE devices are present. With trtol at 1 the same runs took 275 to 330 s at a load of four to five runs and gave the same limits to 0.01%. Side by side at tt, drx_five took 325 s with trtol at 1 and 267 s with 3, for 30.567 and 30.568 dB.
 
 The locked row asks 17 dB of drx at every corner, and the project row dr_extension_five asks 29 dB of drx_five.
 
