@@ -148,7 +148,7 @@ foreach pixel checked plain
     echo "drx: the $pixel pixel's frames do not bracket 300 mV, $&low_mv mV and $&high_mv mV"
     let failed = 1
     let limit_{$pixel} = current_low
-    let bound_{$pixel} = 100
+    let bound_{$pixel} = 0
   else
     let limit = current_low + (0.3 - drop_low)*(current_high - current_low)/(drop_high - drop_low)
     let square = (drop_high/current_high - drop_low/current_low)/(current_high - current_low)

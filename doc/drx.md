@@ -13,7 +13,7 @@ Frame 1 lights each pixel just below its limit and frame 2 just above it, so one
 | drx | 740 and 1020 pA | 90 and 125 pA |
 | drx_five | 3.0 and 4.2 nA | 90 and 125 pA |
 
-The brackets hold the limits at tt, slow and fast with at least 13% to spare on each side. The run gives no figure, and says why, when a pixel's two drops do not lie on both sides of 300 mV, when the checked pixel's last exponent bit (e3 or e5) is not set in either frame, or when the interpolation bound exceeds 1%. The bound treats the change of drop per current between the two frames as a square term of the drop and gives the error in current that such a term would leave at the interpolated point. It came out at 0.10 to 0.14% in every run below.
+The brackets hold the limits at tt, slow and fast with at least 13% to spare on each side. The run gives no figure, and says why, when a pixel's two drops do not lie on both sides of 300 mV, when the checked pixel's last exponent bit (e3 or e5) is clear in a frame, or when the interpolation bound exceeds 1%. The bound treats the change of drop per current between the two frames as a square term of the drop and gives the error in current that such a term would leave at the interpolated point. It came out at 0.10 to 0.14% in every run below.
 
 ## Results
 
