@@ -5,20 +5,23 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon recon-cosim datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
+.PHONY: test recon recon-five recon-five-to-three recon-five-seeds datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records
 
 # the tests that CI runs
 test: layout
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# whole column at one corner, figures on the terminal
+# whole column at one corner from the PWL timing, figures on the terminal
+# CI runs the co-simulated recon benches instead (make bench BENCH=recon).
 recon: layout
-	signoff sim $(CONFIG) recon --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) recon_pwl --corner $(CORNER) --samples 0
 
-# the same column driven by the sequencer RTL through d_cosim
-recon-cosim: layout
-	signoff sim $(CONFIG) recon_cosim --corner $(CORNER) --samples 0
+recon-five: layout
+	signoff sim $(CONFIG) recon_five_pwl --corner $(CORNER) --samples 0
+
+recon-five-to-three: layout
+	signoff sim $(CONFIG) recon_five_to_three_pwl --corner $(CORNER) --samples 0
 
 # any one bench: make bench BENCH=offset CORNER=fast
 bench: layout
@@ -44,6 +47,12 @@ flow:
 SEED_JOBS ?= 1
 recon-seeds: layout
 	$(PYTHON) benches/recon_seeds.py --netlist extraction --jobs $(SEED_JOBS) --out build/recon_seeds_extracted --record doc/recon_seeds_extracted.md
+
+# recon_five over seeds 1 to 3 at tt, slow and fast, 5% at most and no saturated pixel
+recon-five-seeds: layout
+	$(PYTHON) benches/recon_seeds.py --bench recon_five --seeds 3 --max-error 5 --netlist extraction \
+		--jobs $(SEED_JOBS) --out build/recon_five_seeds --record doc/recon_five_seeds.md \
+		--target "make recon-five-seeds"
 
 # the pixel's GDS, drawn from the kit's PCells
 layout:

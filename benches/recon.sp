@@ -1,5 +1,8 @@
 * tidal-snap recon: whole column for two frames, eight photocurrents
 
+.param checks5_frame1=0 checks5_frame2=0
+.param light_top=7
+
 .include benches/frame_timing.spice
 .include benches/recon_column.spice
 

@@ -7,9 +7,9 @@
 .param vrst_level=1.0
 .param vth_level=0.875
 
-* photocurrents, 0.25 to 7 full scale in seven equal ratios
+* photocurrents, 0.25 full scale to light_top (from the deck) in seven equal ratios
 * Readout order pairs small and large mantissas both ways round in each frame.
-.param ratio={pow(28, 1/7)}
+.param ratio={pow(light_top/0.25, 1/7)}
 .param iph_a={0.25*full_scale}
 .param iph_b={iph_a*ratio}
 .param iph_c={iph_b*ratio}
@@ -17,7 +17,7 @@
 .param iph_e={iph_d*ratio}
 .param iph_f={iph_e*ratio}
 .param iph_g={iph_f*ratio}
-.param iph_h={7*full_scale}
+.param iph_h={light_top*full_scale}
 .param tstep={frame2_start-1.5u}
 
 * supply and references
@@ -74,6 +74,12 @@ cexponent18 e3_p4 0 5f
 cexponent19 e4_p4 0 5f
 cexponent20 e5_p4 0 5f
 
+* e4 and e5 start at 1 in every pixel
+* A bit changes only at its own write, so a three-check frame must write both 0 before its
+* readout. Starting them high shows a missing clearing write as a 1 in an output slot.
+.ic v(e4_p1)={vdd} v(e5_p1)={vdd} v(e4_p2)={vdd} v(e5_p2)={vdd}
+.ic v(e4_p3)={vdd} v(e5_p3)={vdd} v(e4_p4)={vdd} v(e5_p4)={vdd}
+
 .control
 set trim_pixels = ( xcolumn.xpixel1 xcolumn.xpixel2 xcolumn.xpixel3 xcolumn.xpixel4 )
 set trim_senses = ( sense1 sense2 sense3 sense4 )
@@ -86,9 +92,11 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 + v(xcolumn.xpixel3.below) v(xcolumn.xpixel3.above) v(xcolumn.xpixel4.below) v(xcolumn.xpixel4.above)
 + v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2)
 + v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
++ v(e4_p1) v(e5_p1) v(e4_p2) v(e5_p2) v(e4_p3) v(e5_p3) v(e4_p4) v(e5_p4)
 + v(vdd_source) i(vsupply) v(vrst_source) i(vreset_ref) v(vth_source) i(vthreshold)
 + v(cond_reset_drive) v(cond_reset) v(sleep_drive) v(sleep) v(strobe_drive) v(strobe) v(update_drive) v(update)
-+ v(write1_drive) v(write1) v(write2_drive) v(write2) v(write3_drive) v(write3) v(row_reset1_drive) v(row_reset1)
++ v(write1_drive) v(write1) v(write2_drive) v(write2) v(write3_drive) v(write3)
++ v(write4_drive) v(write4) v(write5_drive) v(write5) v(row_reset1_drive) v(row_reset1)
 + v(row_reset2_drive) v(row_reset2) v(row_reset3_drive) v(row_reset3) v(row_reset4_drive) v(row_reset4) v(select1_drive) v(select1)
 + v(select2_drive) v(select2) v(select3_drive) v(select3) v(select4_drive) v(select4) v(bias_on_drive) v(bias_on)
 + v(clear_drive) v(clear) v(sample_signal1_drive) v(sample_signal1) v(sample_signal2_drive) v(sample_signal2) v(sample_signal3_drive) v(sample_signal3)
@@ -99,6 +107,7 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 .csparam iph_p1_f1={iph_h} iph_p2_f1={iph_a} iph_p3_f1={iph_g} iph_p4_f1={iph_b}
 .csparam iph_p1_f2={iph_e} iph_p2_f2={iph_c} iph_p3_f2={iph_d} iph_p4_f2={iph_f}
 .csparam frame_begin={frame1_start-1.5u}
+.csparam frame1_checks={3+2*checks5_frame1} frame2_checks={3+2*checks5_frame2}
 .csparam frame_length={frame_period}
 .csparam idle_begin={timing_end}
 .csparam idle_end={timing_end+1u}
@@ -115,7 +124,7 @@ rusage time
 let power = -v(vdd_source)*i(vsupply) - v(vrst_source)*i(vreset_ref) - v(vth_source)*i(vthreshold)
 * Each control line's current is taken from its 2 kOhm source resistor, because a
 * zero-volt probe in series with a d_cosim bridge took ten times the Newton iterations.
-foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
+foreach line cond_reset sleep strobe update write1 write2 write3 write4 write5 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
   let power = power + v({$line}_drive)*(v({$line}_drive) - v({$line}))/2k
 end
 let frame_end = frame_begin + frame_length
@@ -125,6 +134,8 @@ let idle_power = idle_energy/(idle_end - idle_begin)
 echo "frame_energy $&frame_energy" > recon_values.txt
 echo "frame_time $&frame_length" >> recon_values.txt
 echo "idle_power $&idle_power" >> recon_values.txt
+echo "frame_checks 1 $&frame1_checks" >> recon_values.txt
+echo "frame_checks 2 $&frame2_checks" >> recon_values.txt
 echo "photocurrent 1 1 $&iph_p1_f1" >> recon_values.txt
 echo "photocurrent 2 1 $&iph_p2_f1" >> recon_values.txt
 echo "photocurrent 3 1 $&iph_p3_f1" >> recon_values.txt
@@ -135,8 +146,8 @@ echo "photocurrent 3 2 $&iph_p3_f2" >> recon_values.txt
 echo "photocurrent 4 2 $&iph_p4_f2" >> recon_values.txt
 
 * waveforms for the post script
-linearize v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
+linearize v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e4_p1) v(e5_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e4_p2) v(e5_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e4_p3) v(e5_p3) v(e1_p4) v(e2_p4) v(e3_p4) v(e4_p4) v(e5_p4)
 set wr_singlescale
 set wr_vecnames
-wrdata recon_waves.txt v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e1_p4) v(e2_p4) v(e3_p4)
+wrdata recon_waves.txt v(sense1) v(sense2) v(sense3) v(sense4) v(vsig) v(vrst_out) v(e1_p1) v(e2_p1) v(e3_p1) v(e4_p1) v(e5_p1) v(e1_p2) v(e2_p2) v(e3_p2) v(e4_p2) v(e5_p2) v(e1_p3) v(e2_p3) v(e3_p3) v(e4_p3) v(e5_p3) v(e1_p4) v(e2_p4) v(e3_p4) v(e4_p4) v(e5_p4)
 .endc

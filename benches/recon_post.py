@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -13,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.cosim_lines import LineError, line_figures, read_lines  # noqa: E402
 from model import waves  # noqa: E402
-from model.reconstruction import (FULL_SCALE_V, load_timing, reconstruction_error_pct,  # noqa: E402
+from model.reconstruction import (EXPONENT_BITS, FULL_SCALE_V, TIMING_TABLE,  # noqa: E402
+                                  TIMING_TABLE_FIVE, load_timing, reconstruction_error_pct,
                                   reset_count, scaled_mantissa)
 
 FRAME_PERIOD_S = 33e-3
@@ -23,6 +25,8 @@ SETTLE_S = 80e-9
 READ_MARGIN_S = 20e-9
 KICK_WINDOW_S = 50e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+# timing table of each mode, by its number of checks
+MODE_TABLES = {3: TIMING_TABLE, 5: TIMING_TABLE_FIVE}
 
 
 class MeasureError(Exception):
@@ -55,7 +59,7 @@ def frame_layout(path):
 
 
 def read_values(path):
-    values = {"photocurrent": {}}
+    values = {"photocurrent": {}, "frame_checks": {}}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -63,6 +67,11 @@ def read_values(path):
         try:
             if words[0] == "photocurrent" and len(words) == 4:
                 values["photocurrent"][(int(words[1]), int(words[2]))] = spice_number(words[3])
+            elif words[0] == "frame_checks" and len(words) == 3:
+                checks = spice_number(words[2])
+                if checks not in MODE_TABLES:
+                    raise MeasureError("no mode")
+                values["frame_checks"][int(words[1])] = int(checks)
             elif words[0] in ("frame_energy", "frame_time", "idle_power") and len(words) == 2:
                 values[words[0]] = spice_number(words[1])
             else:
@@ -74,7 +83,24 @@ def read_values(path):
             raise MeasureError(f"{path}: no {name}")
     if not values["photocurrent"]:
         raise MeasureError(f"{path}: no photocurrents")
+    unknown = sorted({frame for _, frame in values["photocurrent"]} - set(values["frame_checks"]))
+    if unknown:
+        raise MeasureError(f"{path}: no frame_checks for frame {', '.join(map(str, unknown))}")
     return values
+
+
+def mode_frames(frame_checks):
+    """Timing table and frame times of every frame, from its number of checks."""
+    frames = {}
+    for frame, checks in frame_checks.items():
+        path = MODE_TABLES[checks]
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        timing = load_timing(path)
+        if len(timing.checks) != checks:
+            raise MeasureError(f"{path} has {len(timing.checks)} checks, not {checks}")
+        frames[frame] = (table, timing)
+    return frames
 
 
 def read_waves(path):
@@ -89,18 +115,59 @@ def pulse_ends(timing_table, name):
     return sorted(end for start, end in timing_table["signals"][name]["pulses"])
 
 
-def measure(waves, values, timing, table, offset, period, vdd):
+def read_slots(waves, values, frames, offset, period, vdd):
+    """Exponent bits, mantissa and sense-node levels of every pixel and frame."""
+    slots = []
+    us = 1e-6
+    for (pixel, frame), current in sorted(values["photocurrent"].items(), key=lambda k: (k[0][1], k[0][0])):
+        table, timing = frames[frame]
+        start = offset + (frame - 1) * period
+        read_end = pulse_ends(table, f"read{pixel}")[-1] * us
+        when = start + read_end - READ_MARGIN_S
+        bits = [int(waves.at(f"e{k}_p{pixel}", when) > vdd / 2) for k in range(1, EXPONENT_BITS + 1)]
+        slots.append(dict(pixel=pixel, frame=frame, current=current, bits=bits, checks=len(timing.checks),
+                          mantissa=waves.at("vrst_out", when) - waves.at("vsig", when)))
+    return slots
+
+
+def unwritten_ones(slots):
+    """Ones in the bits beyond the checks of their slot's frame (e4 and e5 of a three-check frame)."""
+    return sum(sum(slot["bits"][slot["checks"]:]) for slot in slots)
+
+
+def check_mode_change(slots):
+    """A three-check frame after a five-check frame tests its clearing only if the five-check
+    frame left every bit of some pixel at 1."""
+    by_frame = {}
+    for slot in slots:
+        by_frame.setdefault(slot["frame"], []).append(slot)
+    frames = sorted(by_frame)
+    for before, after in zip(frames, frames[1:]):
+        longer = by_frame[before][0]["checks"]
+        if by_frame[after][0]["checks"] < longer and not any(sum(s["bits"]) == longer for s in by_frame[before]):
+            raise MeasureError(f"frame {before} left no pixel with all {longer} bits at 1, so frame {after} "
+                               "shows nothing of the bits that it must clear")
+
+
+def measure(waves, values, frames, offset, period, vdd):
+    slots = read_slots(waves, values, frames, offset, period, vdd)
+    check_mode_change(slots)
     readings = []
     spreads = []
     kicks = []
     us = 1e-6
-    for (pixel, frame), current in sorted(values["photocurrent"].items(), key=lambda k: (k[0][1], k[0][0])):
+    for slot in slots:
+        pixel, frame = slot["pixel"], slot["frame"]
+        table, timing = frames[frame]
         start = offset + (frame - 1) * period
-        read_end = pulse_ends(table, f"read{pixel}")[-1] * us
-        when = start + read_end - READ_MARGIN_S
-        bits = [int(waves.at(f"e{k}_p{pixel}", when) > vdd / 2) for k in (1, 2, 3)]
-        resets = reset_count(bits)
-        mantissa = waves.at("vrst_out", when) - waves.at("vsig", when)
+        code = "".join(map(str, slot["bits"]))
+        try:
+            resets = reset_count(slot["bits"])
+        except ValueError as error:
+            raise MeasureError(f"frame {frame}, pixel {pixel}: {error}") from None
+        if resets > slot["checks"]:
+            raise MeasureError(f"frame {frame}, pixel {pixel}: exponent {code} counts {resets} resets "
+                               f"in a frame of {slot['checks']} checks")
 
         release = [start + t * us + SETTLE_S for t in timing.reset_release]
         delta_release = start + table_delta_release(table, pixel) * us + SETTLE_S
@@ -119,9 +186,8 @@ def measure(waves, values, timing, table, offset, period, vdd):
             slope = (before - earlier) / (4 * KICK_WINDOW_S)
             kicks.append(abs(after - before - slope * 2 * KICK_WINDOW_S))
 
-        readings.append(dict(pixel=pixel, frame=frame, current=current, bits=bits, resets=resets,
-                             mantissa=mantissa, drop=post_reset - signal,
-                             scaled=scaled_mantissa(mantissa, pixel, resets, timing)))
+        readings.append(dict(slot, code=code, resets=resets, drop=post_reset - signal,
+                             scaled=scaled_mantissa(slot["mantissa"], pixel, resets, timing)))
 
     if len(readings) < 3:
         raise MeasureError("fewer than three readings")
@@ -148,30 +214,32 @@ def table_delta_release(table, pixel):
 
 
 def main():
-    import tomllib
     try:
         run = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
         raise MeasureError(f"{error} is not set; the post script runs after a recon run") from None
-    timing_path = ROOT / "benches" / "frame_timing.toml"
-    with open(timing_path, "rb") as handle:
-        table = tomllib.load(handle)
-    timing = load_timing(timing_path)
     offset, period, _ = frame_layout(ROOT / "benches" / "frame_timing.spice")
     values = read_values(run / "recon_values.txt")
+    frames = mode_frames(values["frame_checks"])
     waves = Waves(read_waves(run / "recon_waves.txt"))
-    readings, figures = measure(waves, values, timing, table, offset, period, vdd)
+
+    # Unwritten bits are counted before the reconstruction, which fails on such a code.
+    slots = read_slots(waves, values, frames, offset, period, vdd)
+    if any(slot["checks"] < EXPONENT_BITS for slot in slots):
+        print(f"e4_e5_ones = {unwritten_ones(slots)}")
+    readings, figures = measure(waves, values, frames, offset, period, vdd)
 
     print("frame pixel current_pa exponent mantissa_mv drop_mv scaled_mv")
     for r in readings:
-        print(f"{r['frame']} {r['pixel']} {r['current'] * 1e12:.2f} {''.join(map(str, r['bits']))} "
+        print(f"{r['frame']} {r['pixel']} {r['current'] * 1e12:.2f} {r['code']} "
               f"{r['mantissa'] * 1e3:.2f} {r['drop'] * 1e3:.1f} {r['scaled'] * 1e3:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
-    # control lines of a co-simulated run against the timing table
+    # control lines of a co-simulated run against the timing table of frame 1
     if "--cosim" in sys.argv[1:]:
+        table = frames[min(frames)][0]
         line_results, line_notes, edge_errors = line_figures(read_lines(run / "cosim_lines.txt"),
                                                              table, offset, vdd)
         print("line first_edge_ns")

@@ -10,6 +10,8 @@ EXPOSURE_US = 64.0
 # a signal sample further than this below the post-reset level counts as saturated
 FULL_SCALE_V = 0.300
 TIMING_TABLE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml"
+TIMING_TABLE_FIVE = TIMING_TABLE.with_name("frame_timing_five.toml")
+EXPONENT_BITS = 5
 
 
 @dataclass(frozen=True)
@@ -39,7 +41,8 @@ def load_timing(path=TIMING_TABLE):
         marks = table["marks"]
         signals = table["signals"]
         pixels = sorted(int(name[2:]) for name in marks if name.startswith("ts"))
-        checks = tuple(float(marks[f"check{k}"]) for k in (1, 2, 3))
+        count = sum(1 for name in marks if name.startswith("check") and name[5:].isdigit())
+        checks = tuple(float(marks[f"check{k}"]) for k in range(1, count + 1))
         signal_sample = tuple(float(marks[f"ts{p}"]) for p in pixels)
         delta_starts = [float(marks[f"delta{p}"]) for p in pixels]
         row_resets = [sorted(signals[f"row_reset{p}"]["pulses"]) for p in pixels]
@@ -47,6 +50,10 @@ def load_timing(path=TIMING_TABLE):
         reset_samples = [sorted(signals[f"sample_reset{p}"]["pulses"]) for p in pixels]
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: timing table lacks {error}") from None
+    if not 1 <= len(checks) <= EXPONENT_BITS:
+        raise ValueError(f"{path}: {len(checks)} checks, the pixel has {EXPONENT_BITS} exponent bits")
+    if list(checks) != sorted(set(checks)):
+        raise ValueError(f"{path}: the checks are not in time order")
 
     def release_after(pulses, time, name):
         for start, end in pulses:
@@ -65,7 +72,7 @@ def load_timing(path=TIMING_TABLE):
 
 
 def reset_count(bits):
-    """Number of resets from the exponent bits (e1, e2, e3), a thermometer code."""
+    """Number of resets from the exponent bits (e1 to e5), a thermometer code."""
     bits = [int(bit) for bit in bits]
     if any(bit not in (0, 1) for bit in bits):
         raise ValueError(f"exponent {bits} is not binary")

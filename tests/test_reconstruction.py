@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model.reconstruction import (EXPOSURE_US, FrameTiming, fit_two_point, load_timing,
+from model.reconstruction import (EXPOSURE_US, TIMING_TABLE_FIVE, FrameTiming, fit_two_point, load_timing,
                                   reconstruction_error_pct, reset_count, scaled_mantissa)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -12,6 +12,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TIMING = FrameTiming(checks=(32.0, 48.0, 56.0), reset_release=(0.1, 33.0, 49.0, 57.0),
                      signal_sample=(64.0, 64.3, 64.6, 64.9), delta=(0.4, 0.4, 0.4, 0.4))
 TABLE_TEXT = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml").read_text()
+TABLE_FIVE_TEXT = TIMING_TABLE_FIVE.read_text()
 CAPACITANCE = 22e-15
 CHAIN_GAIN = 0.6
 
@@ -81,6 +82,71 @@ def test_bad_pixel_or_reset_count():
         TIMING.integration_us(5, 0)
     with pytest.raises(ValueError):
         TIMING.integration_us(1, 4)
+
+
+def five_table(tmp_path, old, new):
+    assert TABLE_FIVE_TEXT.count(old) == 1
+    path = tmp_path / "five.toml"
+    path.write_text(TABLE_FIVE_TEXT.replace(old, new))
+    return load_timing(path)
+
+
+def test_five_check_table_gives_the_frame_times():
+    timing = load_timing(TIMING_TABLE_FIVE)
+    assert timing.checks == (32.0, 48.0, 56.0, 60.2, 62.4)
+    assert timing.reset_release == pytest.approx((0.1, 33.0, 49.0, 57.0, 60.7, 62.9))
+    assert timing.delta == pytest.approx((0.4,) * 4)
+
+
+def test_integration_times_after_the_fourth_and_fifth_resets():
+    timing = load_timing(TIMING_TABLE_FIVE)
+    # pixel 4 after five resets: 64.9 - 62.9 - 0.4, pixel 1 after four: 64.0 - 60.7 - 0.4
+    assert timing.integration_us(4, 5) == pytest.approx(1.6)
+    assert timing.integration_us(1, 4) == pytest.approx(2.9)
+    assert timing.integration_us(2, 3) == pytest.approx(load_timing().integration_us(2, 3))
+    with pytest.raises(ValueError):
+        timing.integration_us(1, 6)
+    with pytest.raises(ValueError):
+        load_timing().integration_us(1, 4)
+
+
+def test_fourth_and_fifth_releases_follow_their_enables(tmp_path):
+    late4 = five_table(tmp_path, "[60.5, 60.7]", "[60.5, 60.8]")
+    assert late4.reset_release == pytest.approx((0.1, 33.0, 49.0, 57.0, 60.8, 62.9))
+    assert late4.integration_us(3, 4) == pytest.approx(64.6 - 60.8 - 0.4)
+    early5 = five_table(tmp_path, "[62.7, 62.9]", "[62.7, 62.8]")
+    assert early5.integration_us(3, 5) == pytest.approx(64.6 - 62.8 - 0.4)
+    assert early5.integration_us(3, 4) == pytest.approx(64.6 - 60.7 - 0.4)
+
+
+def test_five_check_delta_follows_the_row_reset(tmp_path):
+    # pixel 3's delta reset ends 0.1 us earlier, which after five resets is 6% of t_int
+    early = five_table(tmp_path, "[66.8, 67.2]", "[66.8, 67.1]")
+    assert early.delta == pytest.approx((0.4, 0.4, 0.5, 0.4))
+    assert early.integration_us(3, 5) == pytest.approx(64.6 - 62.9 - 0.5)
+
+
+def test_five_check_tables_that_do_not_read(tmp_path):
+    with pytest.raises(ValueError, match="check4"):
+        five_table(tmp_path, "check4 = 60.2\n", "")
+    with pytest.raises(ValueError, match="cond_reset"):
+        five_table(tmp_path, "[60.5, 60.7], [62.7, 62.9]]", "[60.5, 60.7]]")
+    with pytest.raises(ValueError, match="time order"):
+        five_table(tmp_path, "check5 = 62.4", "check5 = 59.0")
+    with pytest.raises(ValueError, match="6 checks"):
+        five_table(tmp_path, "check5 = 62.4", "check5 = 62.4\ncheck6 = 62.6")
+
+
+@pytest.mark.parametrize("bits, count", [((0, 0, 0, 0, 0), 0), ((1, 1, 1, 0, 0), 3), ((1, 1, 1, 1, 0), 4),
+                                         ((1, 1, 1, 1, 1), 5)])
+def test_five_bit_thermometer_exponent(bits, count):
+    assert reset_count(bits) == count
+
+
+@pytest.mark.parametrize("bits", [(0, 0, 0, 1, 1), (1, 1, 1, 0, 1), (1, 1, 0, 1, 1), (0, 0, 0, 0, 1)])
+def test_five_bit_code_that_is_no_thermometer_code(bits):
+    with pytest.raises(ValueError):
+        reset_count(bits)
 
 
 @pytest.mark.parametrize("bits, count", [((0, 0, 0), 0), ((1, 0, 0), 1), ((1, 1, 0), 2), ((1, 1, 1), 3)])
