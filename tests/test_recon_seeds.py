@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from benches.recon_seeds import read_corner, read_run, record, totals
+from benches.recon_seeds import misses, read_corner, read_run, record, totals
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -75,3 +75,26 @@ def test_note_goes_before_the_totals(tmp_path):
     assert text.index("Seed 1 at fast timed out.") < text.index("| corner | ran through")
     assert "pixel as its extraction" in text
     assert "wire load" not in text
+
+
+def test_limit_picks_out_each_kind_of_miss(tmp_path):
+    # recon_seeds_five: 4.21%, none saturated. recon_seeds_normal: 0.84%, two saturated.
+    make_corner(tmp_path, "tt", {1: "recon_seeds_five", 2: "recon_seeds_normal", 3: "recon_seeds_stop"})
+    runs = read_corner(tmp_path / "tt", "tt")
+    assert misses(runs, 5) == [2, 3]
+    assert misses(runs, 4) == [1, 2, 3]
+    assert misses({1: runs[1]}, 4.3) == []
+
+
+def test_record_of_another_bench_and_seed_count(tmp_path):
+    folder = tmp_path / "fast" / "spec" / "recon_five" / "fast_sample_3"
+    shutil.copytree(CASES / "recon_seeds_five", folder)
+    text, runs = record(tmp_path, "schematic", "2026-01-01", bench="recon_five", seeds=3,
+                        target="make recon-five-seeds", max_error=5)
+    assert totals(runs["fast"], 3) == (1, 0, 2)
+    assert "# recon_five over 3 mismatch seeds" in text
+    assert "recon_five --corner fast --samples 3" in text
+    assert "| 3 | 4.210 | 0 | 0.612 | 228 | |" in text
+    assert "| 4 |" not in text
+    assert "fast none" in text
+    assert read_corner(tmp_path / "fast", "fast") == {}
