@@ -1,9 +1,18 @@
-* tidal-snap recon: whole column for two frames, eight photocurrents
+* tidal-snap recon: the column for two frames, driven by the sequencer RTL through d_cosim
 
 .param checks5_frame1=0 checks5_frame2=0
 .param light_top=7
 
-.include benches/frame_timing.spice
+.include benches/sequencer_cosim.spice
+
+* sequencer for d_cosim, built in the run's own folder
+* ngspice holds trtol at 1 for XSPICE devices. We keep it there, because with xtrtol at 7
+* the slow run stopped with 'timestep too small' just after a conditional reset.
+.control
+shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
+.endc
+
 .include benches/recon_column.spice
+.include benches/recon_lines.spice
 
 .end

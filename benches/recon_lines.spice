@@ -1,15 +1,4 @@
-* tidal-snap recon_cosim: the recon column driven by the sequencer RTL through d_cosim
-
-.include benches/sequencer_cosim.spice
-
-* sequencer for d_cosim, built in the run's own folder
-* ngspice holds trtol at 1 for XSPICE devices. We keep it there, because with xtrtol at 7
-* the slow run stopped with 'timestep too small' just after a conditional reset.
-.control
-shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
-.endc
-
-.include benches/recon_column.spice
+* control lines of a co-simulated recon run at the column
 
 .csparam line_settle={sequencer_reset_end+0.1u}
 .csparam line_half={vdd/2}
@@ -22,7 +11,7 @@ shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT
 * the main run's plot, because the recon measures leave a linearized one current
 setplot $recon_plot
 echo "line idle_v edge_s high_v" > cosim_lines.txt
-foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
+foreach line cond_reset sleep strobe update write1 write2 write3 write4 write5 row_reset1 row_reset2 row_reset3 row_reset4 select1 select2 select3 select4 bias_on clear sample_signal1 sample_signal2 sample_signal3 sample_signal4 sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4
   let idle = -1
   let edge = -1
   let high = -1
@@ -37,5 +26,3 @@ foreach line cond_reset sleep strobe update write1 write2 write3 row_reset1 row_
   echo "$line $&idle $&edge $&high" >> cosim_lines.txt
 end
 .endc
-
-.end
