@@ -116,7 +116,7 @@ def pulse_ends(timing_table, name):
 
 
 def read_slots(waves, values, frames, offset, period, vdd):
-    """Exponent bits, mantissa and sense-node levels of every pixel and frame."""
+    """Exponent bits and mantissa of every pixel and frame, read at the end of its output slot."""
     slots = []
     us = 1e-6
     for (pixel, frame), current in sorted(values["photocurrent"].items(), key=lambda k: (k[0][1], k[0][0])):
