@@ -38,10 +38,11 @@ def read_run(folder):
     if failure:
         run["failed"] = failure.group(1).strip()
         return run
-    analysis = ANALYSIS.search(log)
+    # the trim's runs print their own analysis times ahead of the column run's
+    analysis = ANALYSIS.findall(log)
     if not analysis:
         raise ValueError(f"{folder}: run.log has neither a stop nor an analysis time")
-    run["analysis_s"] = float(analysis.group(1))
+    run["analysis_s"] = sum(map(float, analysis))
     figures = {}
     for line in (folder / "post.log").read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())

@@ -98,3 +98,8 @@ def test_record_of_another_bench_and_seed_count(tmp_path):
     assert "| 4 |" not in text
     assert "fast none" in text
     assert read_corner(tmp_path / "fast", "fast") == {}
+
+
+def test_analysis_time_counts_the_trim_runs():
+    # a trim run of 9.5 s ahead of a column run of 446 s
+    assert read_run(CASES / "recon_seeds_trimmed")["analysis_s"] == pytest.approx(455.5)
