@@ -27,10 +27,9 @@ recon-five-to-three: layout
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-timing: benches/frame_timing.spice
-
-benches/frame_timing.spice: benches/frame_timing.py benches/frame_timing.toml
-	$(PYTHON) benches/frame_timing.py
+# the generated PWL sources of both modes and the mode change, from their tables
+timing:
+	$(PYTHON) benches/frame_timing.py --all benches
 
 leakage-sweep:
 	$(PYTHON) benches/leakage_sweep.py
