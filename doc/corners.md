@@ -12,9 +12,17 @@ The trim search bisects a drop asked of the light from 40 to 232 mV in six runs,
 
 ## Target V_t
 
-The ceiling on the trip-point drop comes from the pixel that is reset at checks 1 and 2 and lies just under its trip point at check 3. It ends with its drop times (ts(4) - tr(2)) / (t3 - tr(2)). With tr(2) = 49.0 us (cond_reset falls 1.0 us after the strobe), t3 = 56.0 us and ts(4) = 64.9 us, that ratio is 2.27, and with about 5 mV of select kick and check shift the ceiling is (300 - 5) / 2.27, about 130 mV.
+The ceiling on the trip-point drop at check k comes from the pixel that was reset at every check before k and lies just under its own trip point at check k. It is not reset there, so it ends with its drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)) at pixel 4's signal sample (ts(4) = 64.9 us). The table gives that ratio for every check of both modes, and the ceiling with about 5 mV of select kick and check shift.
 
-The trim measures each comparator's own trip point, so the offset spread does not need the 4 sigma of the plan. It enters as its largest sample, which is how the datasheet's procedure (vth set at the trim point from the comparator offset spread) is carried out. What is still needed is margin for the drift of the trip point from the trim point to each corner, for the select kick and check shift, and for the search's resolution. We set V_t = 100 mV, 30 mV under the ceiling. In the margin runs below, the largest trip-point drop moved from 100 mV at the trim point to 107 to 110 mV at slow and 90 to 91 mV at fast.
+| mode | check | tk | tr(k-1) | ratio | ceiling, (300 - 5) mV / ratio |
+|---|---|---|---|---|---|
+| both | 1 | 32.0 us | 0.1 us | 2.03 | 145 mV |
+| both | 2 | 48.0 us | 33.0 us | 2.13 | 139 mV |
+| both | 3 | 56.0 us | 49.0 us | 2.27 | 130 mV |
+| five-check | 4 | 60.2 us | 57.0 us | 2.47 | 119 mV |
+| five-check | 5 | 62.4 us | 60.7 us | 2.47 | 119 mV |
+
+vth is an analog input, and the host could move it inside a five-check frame, while the mode changes only at a start. We therefore keep one target for both modes, set by the tighter five-check ceiling. The trim measures each comparator's own trip point, so the offset spread does not need the 4 sigma of the plan. It enters as its largest sample, which is how the datasheet's procedure (vth set at the trim point from the comparator offset spread) is carried out. What is still needed is margin for the drift of the trip point from the trim point to each corner, for the select kick and check shift, and for the search's resolution. We set V_t = 94 mV, 25 mV under the five-check ceiling. With the earlier target of 100 mV the largest trip-point drop moved to about 110 mV at slow in the CI run of commit efabc01, which at ratio 2.47 would leave only about 20 mV to 300 mV. Lowering V_t costs a little SNR in the three-check mode, because a pixel is then reset a little earlier, and it never saturates a pixel.
 
 ## Evidence that the trim does what it says
 
@@ -49,11 +57,15 @@ The margin bench (`benches/margin.sp`) trims like the other column benches and t
 | figure | meaning |
 |---|---|
 | trip_drop_mv | largest trip-point drop of the four pixels at the corner |
-| end_drop_mv | largest over the pixels of its drop times (ts(4) - tr(2)) / (t3 - tr(2)), plus the select kick and the check shift |
+| end_drop_three_mv, end_drop_five_mv | largest over the pixels of its drop times the worst check's ratio of the mode, plus the select kick and the check shift |
+| end_drop_mv | the larger of the two, which the row holds |
+| end_ratio_three, end_ratio_five | the worst check's ratio of each mode, (ts(4) - tr(k-1)) / (tk - tr(k-1)) |
+| worst_check_three, worst_check_five | the check that gives it |
 | select_kick_mv | sense-node step of pixel 4 over 51 ns after its select rises, less the light's own fall over 51 ns before the strobe |
-| end_ratio | (ts(4) - tr(2)) / (t3 - tr(2)) |
 
-The ratio is read from the frame timing's own sources (the second fall of cond_reset, the third rise of strobe and the fall of sample_signal4 in their PWL vectors), so a change of the timing table moves it. It is 2.271. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 100 ns after it, once the decision has been read. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
+The ratios are read from both modes' timing tables, which the deck holds as reference copies tied to nothing. For each mode the bench pairs every strobe with the conditional reset that follows it before the next strobe, so the three-check frame's clearing cycle, which resets nothing, is not a check. It then takes tr(0) from pixel 4's frame reset release and ts(4) from the fall of sample_signal4. The worst checks are check 3 (2.271) and check 5 (2.471, check 4 gives 2.469), so a change of either table moves the figures. The trip point is the same comparator's at every check, because every check wakes it 300 ns before its strobe. The select kick is taken in the last search run, with bias_on raised 0.5 us before the strobe and select4 100 ns after it, once the decision has been read. The check shift is not simulated in this bench. It is bounded by the check_shift row, 5 mV at every corner, which the shift bench holds, and the bench adds those 5 mV.
+
+On the schematic at slow without mismatch (`signoff sim build/schematic.toml margin --corner slow`, build/schematic.toml being the configuration without the drawn pixel), the largest trip-point drop was 100.7 mV with the 94 mV target, and the end drops were 235.6 mV in the three-check mode and 255.6 mV in the five-check mode.
 
 The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
 

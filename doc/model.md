@@ -1,6 +1,6 @@
 # Error and noise model
 
-The model in `model/` predicts what the column does with a photocurrent, from a few parameters that short block runs measure on transistors at one corner. It gives the exponent, the integration time, the output mantissa and the reconstructed value of any current on any pixel, the threshold rule, and the SNR. It is cheap enough for the long sweeps in doc/model_records.md, and the model bench holds it to the whole column at the typical corner.
+The model in `model/` predicts what the column does with a photocurrent, from a few parameters that short block runs measure on transistors at one corner. It gives the exponent, the integration time, the output mantissa and the reconstructed value of any current on any pixel, the threshold rule, and the SNR. It is cheap enough for the long sweeps in doc/model_records.md, and the model bench holds it to the whole column at the typical corner. The model covers the three-check mode. The five-check mode's checks 4 and 5, its t_int and its agreement with recon_five are not modelled yet, and the pending list says so.
 
 ## Equations
 
@@ -12,7 +12,7 @@ The sense node falls from its post-reset level V_0 along the discharge table of 
 
 where Q is the inverse of L and d(t) is the dark drift after a release. Because the table is measured, the junction's capacitance rises as the node falls, as it does in the column.
 
-At check k a pixel that was reset at every check before is reset again when its drop since its last release, V_0 - V(I, tk - tr(k-1)), is larger than its trip-point drop V_t. The count n of resets is the exponent. The trimmed V_t is the trim's own target (`vt_target` in `benches/trim.spice`, 100 mV) at every corner, so the model leaves out the drift of the trip point from the trim point, which the margin bench measures. It also leaves out the net shift of each check cycle (the shift bench's figure, up to 1.5 mV a check), which lands on a pixel that is not reset.
+At check k a pixel that was reset at every check before is reset again when its drop since its last release, V_0 - V(I, tk - tr(k-1)), is larger than its trip-point drop V_t. The count n of resets is the exponent. The trimmed V_t is the trim's own target (`vt_target` in `benches/trim.spice`, 94 mV) at every corner, so the model leaves out the drift of the trip point from the trim point, which the margin bench measures. It also leaves out the net shift of each check cycle (the shift bench's figure, up to 1.5 mV a check), which lands on a pixel that is not reset.
 
 The reset sample holds V(I, dt(p)) and the signal sample V(I, ts(p) - tr(n)). The held transfer H, measured on the column's own sampling switch and hold, and the read ratio r, the share of the held difference that reaches the converter input after the clear, give the mantissa
 

@@ -8,11 +8,9 @@ Recorded on 2026-12-21, with the pixel as its schematic. Each corner is one comm
     signoff sim build/schematic.toml recon_five --corner slow --samples 3 -j 1 --out /tmp/runs/column/five_seeds/slow
     signoff sim build/schematic.toml recon_five --corner fast --samples 3 -j 1 --out /tmp/runs/column/five_seeds/fast
 
-The schematic carries an estimated wire load on every internal pixel net. Those loads stay only until the extracted pixel replaces the schematic.
-
 A stop is ngspice's 'timestep too small', with its time and the element it named. A seed marked not run had not finished when the run was stopped.
 
-The pixel's layout still draws three exponent bits, so these runs take the schematic view, the project's configuration without its drawn pixel (build/schematic.toml, made by deleting the [[cell]] pixel block from signoff/tidal_snap.toml). Each command also ran its corner without mismatch, which this record leaves out.
+When these runs were made the pixel's layout still drew three exponent bits, so they take the schematic view, the project's configuration without its drawn pixel (build/schematic.toml, made by deleting the [[cell]] pixel block from signoff/tidal_snap.toml). Each command also ran its corner without mismatch, which this record leaves out.
 
 | corner | ran through | stopped or failed | not run |
 |---|---|---|---|
