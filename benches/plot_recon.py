@@ -34,7 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="a recon run folder (with recon_waves.txt and post.log)")
     parser.add_argument("--output", type=pathlib.Path, default=ROOT / "doc" / "recon.png")
-    parser.add_argument("--label", default=os.environ.get("RUN_LABEL", "recon, tt, schematic"))
+    parser.add_argument("--label", default=os.environ.get("RUN_LABEL", "recon, tt, drawn pixel extracted, readout schematic"))
     args = parser.parse_args()
 
     waves = read_waves(args.run / "recon_waves.txt")
