@@ -1,16 +1,18 @@
 Design review
 =============
 
-The plan was reviewed three times. The first review (DR1 to DR14) worked
+The plan was reviewed four times. The first review (DR1 to DR14) worked
 concrete cases through the plan by arithmetic, and its fixes went into the plan
 before any circuit was drawn. The second (R1 to R5) came in as cases read from
 the plan and the specification, again without simulation, while the first
 transistor column was built. The third (R6 to R16) read the plan's sections on
 trim, reset release, layout, model and sequencer against the built column and
-its measured figures. Each case below names the test or run that covers it and
-what that run gave. The pixel is now drawn, and every column bench simulates its
-extraction with column_bias and sample_hold as schematics. A figure says which
-view it came from.
+its measured figures. The fourth (T3-1 to T3-6) read the plan's five-check
+mode, the co-simulated final column run and the drawn readout against the
+built column, the sequencer and the datasheet's figures. Each case below names
+the test or run that covers it and what that run gave. The pixel is drawn, and
+every column bench simulates its extraction with column_bias and sample_hold as
+schematics. A figure says which view it came from.
 
 Two kinds of run are named:
 
@@ -277,14 +279,12 @@ Third review
      - Column runs for every row, the model and co-simulation would take CI
        past 30 minutes.
      - recon itself is to be driven by the RTL through d_cosim.
-     - Partly built. recon_cosim drives the recon column from the RTL at tt,
-       slow and fast without mismatch, at about 1.6 times the PWL run's
-       analysis once the bridges' current probes were dropped (the failure
-       note on the bridge probes). The locked reconstruction rows still read
-       the PWL recon with its seeds, so CI holds both sets of column runs
-       (pending). Outside CI the co-simulated column ran seeds 1 to 3 at
-       every corner, worst error 1.60% at fast, none saturated (``signoff sim
-       signoff/tidal_snap.toml recon_cosim --samples 3``, extracted).
+     - Built. recon itself drives the column from the RTL through d_cosim at
+       every corner and seed, so the locked reconstruction rows read the
+       co-simulated column and CI holds one set of column runs (twelve recon
+       runs with the fault replay). In the CI run of 2026-12-21 on commit
+       7dd0b1e they met their rows, worst 2.12% at fast, seed 2, none
+       saturated (extracted pixel). CI still took 46 minutes (T3-2).
    * - R11
      - serious
      - d_cosim's bit order, dac_bridge's default high level and Icarus's
@@ -343,3 +343,103 @@ Third review
        no_saturation.
      - The CI run meets both rows at every corner with seeds 1 to 3, worst
        1.55% at fast, seed 2, and no saturated pixel (extracted pixel).
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and result
+   * - T3-1
+     - serious
+     - An exponent bit changes only at its own write and the latches have no
+       reset, so after a five-check frame (or at power-up) e4 and e5 keep old
+       ones through a three-check frame, and a count of ones reads n = 2 for a
+       dark pixel.
+     - The three-check frame writes e4 = e5 = 0 in every frame: a clearing
+       cycle after the third conditional reset (strobe at 57.4 us, update
+       clears F in every pixel that was just reset, write4 and write5, no
+       conditional reset). Its shift is counted in the shift and droop rows
+       and its two bits' leakage in sleep.
+     - Met. recon starts every pixel with e4 = e5 = 1 and counts any 1 in e4
+       or e5 of a three-check output slot (unwritten_bits_three_check, 0 in all
+       twelve recon runs), and recon_five_to_three runs a five-check frame
+       that leaves 11111 in pixels 1 and 3, drops checks5 inside it and reads
+       the three-check frame after it (unwritten_bits_five_to_three, 0 at tt).
+       The sequencer bench checks both modes' writes against their tables.
+       The clearing cycle's own shift is 0.22, 0.23 and 1.02 mV at tt, slow
+       and fast (shift bench), sleep with five bits is 3.90 nA at fast, and
+       the three-check droop with the clearing cycle is 5.19 mV at fast and
+       12.6 mV at fast and 1.08 V. All from the CI run of commit 7dd0b1e,
+       extracted pixel.
+   * - T3-2
+     - serious
+     - A co-simulated recon, five-check recon with seeds, and drx and margin
+       in both modes would take CI to about an hour.
+     - CI is budgeted by counted runs: the locked rows with their seeds, the
+       five-check rows at tt, slow and fast without seeds, the five-check
+       margin with seeds from the same margin runs. The five-check recon
+       seeds are a recorded make target. drx and drx_five each take one
+       co-simulated run of two frames whose currents bracket the limits, in
+       place of a bisection of nine runs, and the margin bench reads both
+       modes' worst checks from the timing tables without more runs.
+     - Open. The CI run of commit 7dd0b1e took 46 minutes on 8 cores, with
+       about 13,900 s of analysis: recon 6,360 s over twelve runs (561 s the
+       longest), recon_five and the mode change 2,020 s over four, drx and
+       drx_five 1,650 s over six (299 s the longest, against 630 s a run
+       before), margin 1,540 s over nine (188 s the longest) and offset
+       1,170 s over 30 seeds. A co-simulated recon took 1.28 to 1.44 times
+       its PWL run on the schematic in single runs outside CI. The pending
+       list keeps it (performance).
+   * - T3-3
+     - serious
+     - Saturation is judged at the signal sample, so the extension is
+       64.8 us / (ts(4) - tr(5)), and checks on T (1 - 2^-k) with a 0.5 us
+       cycle give only 28.6 dB.
+     - Checks 1 to 3 unchanged, checks 4 and 5 at 60.2 and 62.4 us with a
+       0.5 us cycle, so tr(5) = 62.9 us, before bias_on at 63.0 us.
+     - Met. ``tests/test_timing_rules.py`` rejects a five-check table whose
+       tr(5) falls before 62.6 us or not before bias_on (cases at 62.5, 62.6
+       and 63.0 us). drx_five gave 30.57, 30.57 and 30.55 dB at tt, slow and
+       fast in the CI run of commit 7dd0b1e (extracted pixel), and a
+       bisection outside CI agreed with the two-frame figure within 0.08% on
+       the schematic (doc/drx.md).
+   * - T3-4
+     - serious
+     - A mode-dependent V_t lives on the analog vth input, which the host can
+       change inside a five-check frame, so a pixel just under its trip point
+       at check 5 ends above 300 mV at slow.
+     - One trim target for both modes, V_t = 94 mV, set by the five-check
+       ceiling of about 119 mV with 25 mV left for the drift from the trim
+       point.
+     - Met. The margin bench takes the worst check of each mode from both
+       timing tables (check 3, ratio 2.271, and check 5, ratio 2.471) and
+       end_drop_margin holds the larger. In the CI run of commit 7dd0b1e the
+       worst was 265.1 mV at slow, seed 3, in the five-check mode (244.2 mV
+       at check 3), and 246.7 and 238.0 mV at tt and fast (extracted pixel).
+   * - T3-5
+     - minor
+     - hold_droop_mv measured from the end of the signal sample counts the
+       previous frame's reset level as droop.
+     - Each hold is measured from the end of its own sample, with unequal
+       levels in both orders.
+     - Not built. The drawn sample-and-hold and its row are on the pending
+       list (readout-layout).
+   * - T3-6
+     - minor
+     - Two more check cycles add their shift to the droop at fast and
+       1.08 V, leaving little of the 15 mV.
+     - Dark droop rows in the five-check mode at fast, 1.32 and 1.08 V.
+     - Met, with a small margin. droop_five gave 5.75 mV at fast and 13.2 mV
+       at fast and 1.08 V in the CI run of commit 7dd0b1e (extracted pixel).
+       The schematic gives 22.9 mV there, because without the drawn wiring of
+       the reset enable and hold nets its post-reset level sits 20 mV higher
+       and the reset device leaks more (the failure note on the five-check
+       droop).
+

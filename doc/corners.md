@@ -67,12 +67,23 @@ The ratios are read from both modes' timing tables, which the deck holds as refe
 
 On the schematic at slow without mismatch (`signoff sim build/schematic.toml margin --corner slow`, build/schematic.toml being the configuration without the drawn pixel), the largest trip-point drop was 100.7 mV with the 94 mV target, and the end drops were 235.6 mV in the three-check mode and 255.6 mV in the five-check mode.
 
-The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds. The figures below come from `signoff sim signoff/tidal_snap.toml margin --corner slow,fast,tt --samples 3 -j 1` (schematic).
+The row end_drop_margin holds end_drop_mv to 300 mV at tt, slow and fast with three seeds.
 
+### In the CI run with both modes
 
-### In the CI run on the drawn pixel
+In the CI run of 2026-12-21 on commit 7dd0b1e the column benches simulated the drawn five-bit pixel's extraction with the 94 mV target. The margin row gave the figures below (three seeds at each corner, every one with check 3 and check 5 as the worst checks), and recon met its rows with vth_trim_v from 0.890 to 0.907 V.
 
-In the CI run of 2026-12-21 the column benches simulated the drawn pixel's extraction, with the global reset device gone, the 6/1 um row select and the decision read 95 ns after the strobe. There the margin row gave the figures below (three seeds at each corner), and recon met its rows with vth_trim_v from 0.887 to 0.895 V.
+| corner | trip_drop_mv | end_drop_three_mv | end_drop_five_mv | select_kick_mv |
+|---|---|---|---|---|
+| tt | 93.1 to 96.1 | 220.8 to 227.6 | 239.4 to 246.7 | 3.9 to 4.3 |
+| slow | 97.9 to 104.9 | 228.0 to 244.2 | 247.5 to 265.1 | 0.6 to 1.0 |
+| fast | 89.7 to 92.6 | 213.0 to 219.5 | 230.8 to 238.0 | 4.1 to 4.3 |
+
+The longest margin run took 188 s of analysis (slow, seed 1). The largest trip-point drop moved from its 94 mV target at the trim point to up to 104.9 mV at slow and down to 89.7 mV at fast, so the five-check mode keeps 35 mV to 300 mV at its worst.
+
+### In the CI run on the three-bit pixel
+
+In the CI run of 2026-12-21 on commit efabc01 the column benches simulated the drawn three-bit pixel's extraction with the earlier target of 100 mV, the global reset device gone, the 6/1 um row select and the decision read 95 ns after the strobe. The margin row then read the three-check mode alone and gave the figures below (three seeds at each corner), and recon met its rows with vth_trim_v from 0.887 to 0.895 V.
 
 | corner | trip_drop_mv | end_drop_mv | select_kick_mv |
 |---|---|---|---|
