@@ -75,7 +75,7 @@ clean:
 # once, outside CI: the crossings of the specification's ranges beyond the corners
 CROSSINGS := ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives
 crossings: layout
-	signoff sim benches/crossings.toml droop sleep wakeup swing recon --corner $(CROSSINGS) --samples 0 -j 2
+	signoff sim benches/crossings.toml droop droop_five sleep wakeup swing recon --corner $(CROSSINGS) --samples 0 -j 2
 
 # once, outside CI: pixel 4 placed 1 mV short of its own trip point at check 3
 margin-edge: layout

@@ -17,7 +17,20 @@ The brackets hold the limits at tt, slow and fast with at least 13% to spare on 
 
 ## Results
 
-Schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block, because the drawn pixel still has three exponent bits), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of three to four runs on the machine.
+In the CI run of 2026-12-21 on commit 7dd0b1e, on the drawn five-bit pixel's extraction with column_bias and sample_hold as schematics, with up to eight runs on the machine:
+
+| bench | corner | checked limit | plain limit | extension | bound | analysis time |
+|---|---|---|---|---|---|---|
+| drx | tt | 967.4 pA | 116.82 pA | 18.36 dB | 0.05% | 278 s |
+| drx | slow | 948.2 pA | 114.48 pA | 18.36 dB | 0.06% | 299 s |
+| drx | fast | 980.6 pA | 119.05 pA | 18.32 dB | 0.06% | 274 s |
+| drx_five | tt | 3946.1 pA | 116.82 pA | 30.57 dB | 0.06% | 274 s |
+| drx_five | slow | 3866.2 pA | 114.48 pA | 30.57 dB | 0.07% | 271 s |
+| drx_five | fast | 4011.8 pA | 119.03 pA | 30.55 dB | 0.07% | 249 s |
+
+The extracted pixel carries more capacitance on its sense node than the schematic, so both limits rise by about 10% against the schematic figures below, and the extension stays where it was. Note that the plain limit at fast, 119.05 pA, lies 5% under the bracket's upper current of 125 pA, and the five-check limit at fast 4.5% under 4.2 nA. A change that raises the limits by more than that will stop the run with its bracket message, and the brackets must then move.
+
+Before the five-bit pixel was drawn, the benches were run on the schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of three to four runs on the machine.
 
 | bench | corner | checked limit | plain limit | extension | bound | analysis time |
 |---|---|---|---|---|---|---|
