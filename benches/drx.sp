@@ -9,8 +9,8 @@ set last_bit = e3_checked
 .endc
 
 * currents of frame 1 and frame 2, around the limits at tt, slow and fast
-.param checked_low=740p checked_high=1.02n
-.param plain_low=90p plain_high=125p
+.param checked_low=820p checked_high=1.12n
+.param plain_low=100p plain_high=135p
 
 .include benches/sequencer_cosim.spice
 

@@ -9,8 +9,8 @@ set last_bit = e5_checked
 .endc
 
 * currents of frame 1 and frame 2, around the limits at tt, slow and fast
-.param checked_low=3.0n checked_high=4.2n
-.param plain_low=90p plain_high=125p
+.param checked_low=3.4n checked_high=4.6n
+.param plain_low=100p plain_high=135p
 
 .include benches/sequencer_cosim.spice
 

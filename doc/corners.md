@@ -137,6 +137,19 @@ The column then changed: the global reset device went, the drawn pixel's extract
 
 Every figure meets its limit. At ff_mos_wcs_passives the gain held within 90% to the end of the swing bench's ramp, about 590 mV below the post-reset level, so the bench printed no figure and the swing there is larger than that. Both cases at ff, 85 C and 1.08 V are now project rows of the column's configuration (swing_fast_low_supply and dark_droop_fast_low_supply).
 
+### On the five-bit pixel
+
+With exponent bits 4 and 5, the three-check frame's clearing cycle and the five-check frame, the short benches were run once more at the four crossings on 2026-12-21, with `signoff sim benches/crossings.toml droop droop_five sleep wakeup swing --corner ff_hot_low,ss_hot_low,ff_mos_wcs_passives,ss_mos_bcs_passives --samples 0 -j 2` (drawn five-bit pixel extracted, schematic readout, the commit after 7dd0b1e). recon was not run at the crossings.
+
+| crossing | droop_mv | droop_five_mv | sleep_na | wake_ns | swing_mv |
+|---|---|---|---|---|---|
+| ff_hot_low | 12.64 | 13.19 | 3.14 | 40.5 | 578 |
+| ss_hot_low | 0.35 | 0.37 | 0.23 | 46.7 | 493 |
+| ff_mos_wcs_passives | 5.18 | 5.74 | 3.90 | 33.5 | no figure |
+| ss_mos_bcs_passives | 0.75 | 0.74 | 0.07 | 45.8 | 444 |
+
+Every figure meets its limit, and the five-check droop at ff, 85 C and 1.08 V (the row dark_droop_five_fast_low_supply) is the tightest. At ff_mos_wcs_passives the swing bench again printed no figure, because the gain held within 90% to the end of its ramp.
+
 | corner | seed | vth_trim_v (V) | trip_drop_mv | end_drop_mv | select_kick_mv | analysis time (s) |
 |---|---|---|---|---|---|---|
 | tt | 1 | 0.88196 | 102.0 | 244.3 | 7.7 | 90 |

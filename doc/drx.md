@@ -10,10 +10,10 @@ Frame 1 lights each pixel just below its limit and frame 2 just above it, so one
 
 | deck | checked pixel, frame 1 and 2 | plain pixel, frame 1 and 2 |
 |---|---|---|
-| drx | 740 and 1020 pA | 90 and 125 pA |
-| drx_five | 3.0 and 4.2 nA | 90 and 125 pA |
+| drx | 820 and 1120 pA | 100 and 135 pA |
+| drx_five | 3.4 and 4.6 nA | 100 and 135 pA |
 
-The brackets hold the limits at tt, slow and fast with at least 13% to spare on each side. The run gives no figure, and says why, when a pixel's two drops do not lie on both sides of 300 mV, when the checked pixel's last exponent bit (e3 or e5) is clear in a frame, or when the interpolation bound exceeds 1%. The bound treats the change of drop per current between the two frames as a square term of the drop and gives the error in current that such a term would leave at the interpolated point. It came out at 0.10 to 0.14% in every run below.
+The brackets hold the limits of the drawn pixel's extraction at tt, slow and fast with at least 13% to spare on each side. They were moved up by about 10% once the five-bit pixel was drawn, because its extraction raised both limits (the schematic figures below and the CI run of commit 7dd0b1e used 740 to 1020 pA, 3.0 to 4.2 nA and 90 to 125 pA). The run gives no figure, and says why, when a pixel's two drops do not lie on both sides of 300 mV, when the checked pixel's last exponent bit (e3 or e5) is clear in a frame, or when the interpolation bound exceeds 1%. The bound treats the change of drop per current between the two frames as a square term of the drop and gives the error in current that such a term would leave at the interpolated point. It came out at 0.10 to 0.14% in every run below.
 
 ## Results
 
@@ -28,7 +28,7 @@ In the CI run of 2026-12-21 on commit 7dd0b1e, on the drawn five-bit pixel's ext
 | drx_five | slow | 3866.2 pA | 114.48 pA | 30.57 dB | 0.07% | 271 s |
 | drx_five | fast | 4011.8 pA | 119.03 pA | 30.55 dB | 0.07% | 249 s |
 
-The extracted pixel carries more capacitance on its sense node than the schematic, so both limits rise by about 10% against the schematic figures below, and the extension stays where it was. Note that the plain limit at fast, 119.05 pA, lies 5% under the bracket's upper current of 125 pA, and the five-check limit at fast 4.5% under 4.2 nA. A change that raises the limits by more than that will stop the run with its bracket message, and the brackets must then move.
+The extracted pixel carries more capacitance on its sense node than the schematic, so both limits rise by about 10% against the schematic figures below, and the extension stays where it was. In that run the plain limit at fast, 119.05 pA, lay only 5% under the bracket's upper current of 125 pA, and the five-check limit at fast 4.5% under 4.2 nA, so the brackets were then centred on these limits.
 
 Before the five-bit pixel was drawn, the benches were run on the schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of three to four runs on the machine.
 
