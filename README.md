@@ -97,7 +97,7 @@ The recon bench also prints post_reset_spread_mv (0.34 mV) and select_kick_mv (3
 
 The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 46 minutes on 8 cores, over the 30 minutes aimed for. ngspice's analyses added up to about 13,900 s, 6,360 s of it in the twelve recon runs (the locked rows with their seeds, the fast 1.08 V row and the replay of the reset-hold fault), 2,020 s in recon_five and the mode change, 1,650 s in drx and drx_five, 1,540 s in margin and 1,170 s in the offset bench's 30 seeds. The replay of the reset-hold fault, a whole recon run, comes after the rows and runs almost alone. The pending list keeps this.
 
-CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner (doc/recon_five_seeds.md, doc/recon_five_seeds_schematic.md). The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel.
+CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner. Its record on the drawn five-bit pixel (doc/recon_five_seeds.md, made after the CI run above with the same circuits) has all nine runs finished, none saturated and the worst error 2.01% at fast, seed 2 (0.51 to 2.01%), against 5%. An earlier record on the schematic is doc/recon_five_seeds_schematic.md. The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel.
 
 ![recon at tt](doc/recon.png)
 
