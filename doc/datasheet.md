@@ -168,6 +168,8 @@ Figures of the CI run of 2026-12-21 on commit 7dd0b1e.
 
 The sequencer's rows come from its Icarus testbench (RTL) and from the stock ORFS flow (routed netlist), which times the slow and fast digital corners itself, so they carry the tt label of a row with no analog corner. The model row compares the Python model, fed from block runs at tt, with the transistors' recon run at tt in the three-check mode. The five-check mode has no model row yet.
 
+The five-check reconstruction with seeds 1 to 3 at tt, slow and fast is a recorded make target outside CI (`make recon-five-seeds`, doc/recon_five_seeds.md). On the drawn pixel every one of its nine runs finished, none saturated a pixel, and the worst error was 2.01% at fast, seed 2, against 5%.
+
 ## Power
 
 The power per pixel counts every source of the column, control lines included, over one frame, a quarter of it to each pixel, and the idle current for the rest of the 33 ms frame period. The specification binds it at tt (2 nW at most).
