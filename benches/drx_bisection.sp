@@ -7,8 +7,8 @@ set last_bit = e3_checked
 .endc
 
 * the bracket of the co-simulated bench's two frames
-.param checked_low=740p checked_high=1.02n
-.param plain_low=90p plain_high=125p
+.param checked_low=820p checked_high=1.12n
+.param plain_low=100p plain_high=135p
 .csparam bisection_runs=11
 
 .include benches/drx_bisection.spice

@@ -7,8 +7,8 @@ set last_bit = e5_checked
 .endc
 
 * the bracket of the co-simulated bench's two frames
-.param checked_low=3.0n checked_high=4.2n
-.param plain_low=90p plain_high=125p
+.param checked_low=3.4n checked_high=4.6n
+.param plain_low=100p plain_high=135p
 .csparam bisection_runs=11
 
 .include benches/drx_bisection.spice

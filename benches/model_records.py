@@ -224,7 +224,7 @@ These records come from the Python model in `model/`, fed with the parameter fil
 
 {parameters}
 
-The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 9.3 mV sigma over 30 seeds at tt in the CI run. The noise figures are the noise bench's estimate from .noise.
+The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 8.4 mV sigma over 30 seeds at tt in the CI run of 2026-12-21 on commit 7dd0b1e. The noise figures are the noise bench's estimate from .noise.
 
 ## Reconstruction
 

@@ -187,7 +187,7 @@ The figures are from the CI run of 2026-12-21 on commit 7dd0b1e. Two more checks
 
 ![reconstruction error against photocurrent, model](model_reconstruction.png)
 
-The model's reconstruction error of pixel 4 in the three-check mode over 60 currents from 0.1 full scale to the extension limit at tt, slow and fast, with the recon bench's two-point fit at 0.25 and 7 full scale (doc/model_records.md, made by `make model-records` from the parameter files of `make model-params`, which were made with the earlier trim target of 100 mV). The steps fall at the exponent boundaries, where t_int changes by the integration ratio. On the eight recon currents at tt the model and the co-simulated transistor-level recon (doc/recon.png) agreed within 0.45% in the CI run of commit 7dd0b1e.
+The model's reconstruction error of pixel 4 in the three-check mode over 60 currents from 0.1 full scale to the extension limit at tt, slow and fast, with the recon bench's two-point fit at 0.25 and 7 full scale (doc/model_records.md, made by `make model-records` from the parameter files of `make model-params`, which ran its block runs on the drawn five-bit pixel after the CI run of commit 7dd0b1e). The steps fall at the exponent boundaries, where t_int changes by the integration ratio. On the eight recon currents at tt the model and the co-simulated transistor-level recon (doc/recon.png) agreed within 0.45% in the CI run of commit 7dd0b1e.
 
 ![SNR against photocurrent, model](model_snr.png)
 
@@ -205,7 +205,7 @@ Each chip is trimmed once, at 27 C and 1.2 V, and then keeps its vth over the wh
 2. Bisect each pixel's drop until its comparator flips, in six steps over 40 to 232 mV of light, which leaves the trip point within 1.5 mV. Read each trip-point drop as the pixel's post-reset level less its sense level at the flip.
 3. Set vth = vth_start + (largest trip-point drop) - V_t, with the target V_t = 94 mV.
 
-The target follows from the threshold rule. A pixel that was reset at every check before check k and lies just under its own trip point at check k is not reset there, and it ends its exposure with its drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)). That ratio is 2.27 at check 3 and 2.47 at checks 4 and 5 of the five-check mode. With the select kick and the check shift, the trip-point drop must therefore stay under about 130 mV in the three-check mode and about 119 mV in the five-check mode. vth is an analog input that the host could change inside a five-check frame, while the mode changes only at a start, so one target serves both modes and is set by the tighter ceiling. The trim measures each comparator's own trip point, so the offset spread enters only through the largest of the four, and V_t = 94 mV keeps 25 mV for the drift of the trip point from the trim point to each corner. The margin bench checks it on transistors at every corner with three seeds: the worst end drop was 265.1 mV at check 5 of the five-check mode (slow, seed 3), and 244.2 mV at check 3 in the same run, against 300 mV, in the CI run of commit 7dd0b1e. The model's trim record over 1000 offset draws, made for the three-check mode with the earlier 100 mV target, finds no column whose worst pixel would end above 300 mV (doc/model_records.md).
+The target follows from the threshold rule. A pixel that was reset at every check before check k and lies just under its own trip point at check k is not reset there, and it ends its exposure with its drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)). That ratio is 2.27 at check 3 and 2.47 at checks 4 and 5 of the five-check mode. With the select kick and the check shift, the trip-point drop must therefore stay under about 130 mV in the three-check mode and about 119 mV in the five-check mode. vth is an analog input that the host could change inside a five-check frame, while the mode changes only at a start, so one target serves both modes and is set by the tighter ceiling. The trim measures each comparator's own trip point, so the offset spread enters only through the largest of the four, and V_t = 94 mV keeps 25 mV for the drift of the trip point from the trim point to each corner. The margin bench checks it on transistors at every corner with three seeds: the worst end drop was 265.1 mV at check 5 of the five-check mode (slow, seed 3), and 244.2 mV at check 3 in the same run, against 300 mV, in the CI run of commit 7dd0b1e. The model's trim record over 1000 offset draws, for the three-check mode with the 94 mV target, finds no column whose worst pixel would end above 300 mV (doc/model_records.md).
 
 Worked example, from the recon run at tt, seed 2, of the CI run of 2026-12-21 on commit 7dd0b1e: the search started with vth at 0.875 V and found the four trip-point drops at 115.1, 115.0, 120.3 and 106.9 mV, so the offsets of this column spread over 13.3 mV. The largest drop, 120.3 mV, sets vth = 0.875 + 0.1203 - 0.094 = 0.9013 V (the run prints vth_trim_v = 0.901259). Pixel 3 then trips at a drop of 94 mV and pixels 1, 2 and 4 at 88.8, 88.7 and 80.7 mV, all below the 119 mV ceiling of the five-check mode. Over the corners and seeds of the CI run vth_trim_v lay between 0.890 and 0.907 V.
 

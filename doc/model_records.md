@@ -6,11 +6,11 @@ These records come from the Python model in `model/`, fed with the parameter fil
 
 | corner, parameter file | sense capacitance | readout gain | swing | offset spread | post-reset level | dark drift over 64 us | reset noise | chain noise |
 |---|---|---|---|---|---|---|---|---|
-| tt, model/params/tt.json | 25.02 fF | 0.696 | 524 mV | 7.83 mV | 1.0307 V | +0.86 mV | 0.535 mV | 0.216 mV |
-| slow, model/params/slow.json | 24.50 fF | 0.712 | 475 mV | 7.77 mV | 1.0258 V | +0.73 mV | 0.497 mV | 0.190 mV |
-| fast, model/params/fast.json | 25.46 fF | 0.680 | 551 mV | 7.38 mV | 1.0361 V | +1.89 mV | 0.579 mV | 0.245 mV |
+| tt, model/params/tt.json | 25.02 fF | 0.696 | 524 mV | 9.27 mV | 1.0302 V | +0.86 mV | 0.535 mV | 0.215 mV |
+| slow, model/params/slow.json | 24.50 fF | 0.712 | 475 mV | 9.46 mV | 1.0255 V | +0.72 mV | 0.497 mV | 0.195 mV |
+| fast, model/params/fast.json | 25.46 fF | 0.680 | 551 mV | 9.09 mV | 1.0356 V | +1.90 mV | 0.579 mV | 0.244 mV |
 
-The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 9.3 mV sigma over 30 seeds at tt in the CI run. The noise figures are the noise bench's estimate from .noise.
+The sense capacitance is the slope at the post-reset level. The model uses the whole discharge table, so the capacitance rises as the node falls. The offset spread is the standard deviation of eight pixels' trip-point drops in one mismatch draw, a rough figure next to the offset bench's 8.4 mV sigma over 30 seeds at tt in the CI run of 2026-12-21 on commit 7dd0b1e. The noise figures are the noise bench's estimate from .noise.
 
 ## Reconstruction
 
@@ -19,7 +19,7 @@ The model reconstructs 60 currents on pixel 4 (read last), from 0.1 full scale t
 | corner, parameter file | currents | largest error | error at 0.1 FS | extension limit | extension by the model |
 |---|---|---|---|---|---|
 | tt, model/params/tt.json | 60, 0.1 FS to the limit | 1.66% | -1.66% | 971 pA | 18.27 dB |
-| slow, model/params/slow.json | 60, 0.1 FS to the limit | 1.50% | -1.50% | 950 pA | 18.27 dB |
+| slow, model/params/slow.json | 60, 0.1 FS to the limit | 1.51% | -1.51% | 950 pA | 18.27 dB |
 | fast, model/params/fast.json | 60, 0.1 FS to the limit | 1.87% | -1.87% | 991 pA | 18.24 dB |
 
 ![reconstruction error](model_reconstruction.png)
@@ -30,9 +30,9 @@ Shot noise of the signal and the dark drift, the two resets' noise and the reado
 
 | corner, parameter file | SNR at 0.1 FS | SNR at 1 FS | SNR at the extension limit | largest dip at a reset |
 |---|---|---|---|---|
-| tt, model/params/tt.json | 28.5 dB | 39.9 dB | 45.2 dB | 4.3 dB |
+| tt, model/params/tt.json | 28.5 dB | 39.9 dB | 45.2 dB | 4.4 dB |
 | slow, model/params/slow.json | 29.2 dB | 40.3 dB | 45.3 dB | 4.2 dB |
-| fast, model/params/fast.json | 27.8 dB | 39.5 dB | 45.1 dB | 4.4 dB |
+| fast, model/params/fast.json | 27.8 dB | 39.5 dB | 45.1 dB | 4.5 dB |
 
 ![SNR against photocurrent](model_snr.png)
 
@@ -42,6 +42,6 @@ Shot noise of the signal and the dark drift, the two resets' noise and the reado
 
 | corner, parameter file | ceiling | margin to V_t | trimmed, worst end drop (median, largest) | trimmed over 300 mV | untrimmed, worst end drop (median, largest) | untrimmed over 300 mV |
 |---|---|---|---|---|---|---|
-| tt, model/params/tt.json | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 285 mV | 0.0% |
-| slow, model/params/slow.json | 132.7 mV | 32.7 mV | 222, 231 mV | 0.0% | 239, 284 mV | 0.0% |
-| fast, model/params/fast.json | 132.8 mV | 32.8 mV | 222, 231 mV | 0.0% | 238, 281 mV | 0.0% |
+| tt, model/params/tt.json | 132.7 mV | 38.7 mV | 209, 217 mV | 0.0% | 228, 282 mV | 0.0% |
+| slow, model/params/slow.json | 132.6 mV | 38.6 mV | 209, 218 mV | 0.0% | 229, 284 mV | 0.0% |
+| fast, model/params/fast.json | 132.8 mV | 38.8 mV | 209, 218 mV | 0.0% | 228, 281 mV | 0.0% |
