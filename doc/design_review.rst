@@ -291,12 +291,14 @@ Third review
        default timescale would each break the column run.
      - Scalar ports or a stated bit order, out_high at vdd, an explicit
        timescale.
-     - recon_cosim prints cosim_edge_ns and cosim_high_error_mv, held by the
+     - recon prints cosim_edge_ns and cosim_high_error_mv on every run, with
+       32 lines and the three inputs rst_n, start and checks5, held by the
        project rows cosim_first_edges and cosim_high_levels at tt, slow and
-       fast. Every first edge was 0.5 ns after its mark (the middle of the
-       1 ns edge) and every high level within 0.04 mV of vdd (``signoff sim
-       signoff/tidal_snap.toml recon_cosim --corner slow,tt,fast --samples 0``,
-       extracted).
+       fast with their seeds. In the CI run of commit 7dd0b1e every first
+       edge was 0.5 ns after its mark (the middle of the 1 ns edge) and every
+       high level within 0.05 mV of vdd (extracted pixel). recon_five and
+       recon_five_to_three print the same figures against the five-check
+       table.
    * - R12
      - minor
      - The ceiling on the trip-point drop is about 130 mV once the real
