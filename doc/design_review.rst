@@ -397,8 +397,11 @@ Fourth review
        drx_five 1,650 s over six (299 s the longest, against 630 s a run
        before), margin 1,540 s over nine (188 s the longest) and offset
        1,170 s over 30 seeds. A co-simulated recon took 1.28 to 1.44 times
-       its PWL run on the schematic in single runs outside CI. The pending
-       list keeps it (performance).
+       its PWL run on the schematic in single runs outside CI. With the
+       project rows on long runs moved to the head of the configuration, the
+       CI run of commit 36ae15e took 39 minutes (12,500 s of analysis, drx
+       and drx_five 233 s a run at most, margin 212 s). The pending list
+       keeps it (performance).
    * - T3-3
      - serious
      - Saturation is judged at the signal sample, so the extension is

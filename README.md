@@ -95,7 +95,7 @@ Five-check mode (checks5 high), project rows:
 
 The recon bench also prints post_reset_spread_mv (0.34 mV) and select_kick_mv (3.0 mV) at tt, and vth_trim_v (from 0.890 to 0.907 V over the corners and seeds of the CI run). Power at fast is printed too (5.7 to 6.2 nW), but the specification binds power at tt alone. In the mode-change run frame 1 left 11111 in pixels 1 and 3, and frame 2 read them as 11100 and 11000. The faults check replayed three planted faults, each caught by its row: the column bias resistor drawn short (swing), pixel 2's reset hold drawn a tenth as wide (reconstruction_typical) and each exponent write decoded two clocks late (sequencer_bench). signoff/pixel.toml replayed the fourth, the input pair's dummies tied to the tail (LVS).
 
-The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 46 minutes on 8 cores, over the 30 minutes aimed for. ngspice's analyses added up to about 13,900 s, 6,360 s of it in the twelve recon runs (the locked rows with their seeds, the fast 1.08 V row and the replay of the reset-hold fault), 2,020 s in recon_five and the mode change, 1,650 s in drx and drx_five, 1,540 s in margin and 1,170 s in the offset bench's 30 seeds. The replay of the reset-hold fault, a whole recon run, comes after the rows and runs almost alone. The pending list keeps this.
+The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 46 minutes on 8 cores, over the 30 minutes aimed for. ngspice's analyses added up to about 13,900 s, 6,360 s of it in the twelve recon runs (the locked rows with their seeds, the fast 1.08 V row and the replay of the reset-hold fault), 2,020 s in recon_five and the mode change, 1,650 s in drx and drx_five, 1,540 s in margin and 1,170 s in the offset bench's 30 seeds. The replay of the reset-hold fault, a whole recon run, comes after the rows and runs almost alone. A second CI run, on commit 36ae15e, after the project rows on long runs were moved to the head of the configuration so that they start early, the drx brackets were centred on the extracted limits and the model's parameter files were remade, ended in SIGNOFF PASS on both configurations with the same value for every row but drx and drx_five (within 0.003 dB: 18.31 to 18.36 dB and 30.55 to 30.57 dB), and took 39 minutes, with drx and drx_five at 233 s a run at most. That is still over the 30 minutes aimed for, and the pending list keeps it.
 
 CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner. Its record on the drawn five-bit pixel (doc/recon_five_seeds.md, made after the CI run above with the same circuits) has all nine runs finished, none saturated and the worst error 2.01% at fast, seed 2 (0.51 to 2.01%), against 5%. An earlier record on the schematic is doc/recon_five_seeds_schematic.md. The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel.
 

@@ -28,7 +28,7 @@ In the CI run of 2026-12-21 on commit 7dd0b1e, on the drawn five-bit pixel's ext
 | drx_five | slow | 3866.2 pA | 114.48 pA | 30.57 dB | 0.07% | 271 s |
 | drx_five | fast | 4011.8 pA | 119.03 pA | 30.55 dB | 0.07% | 249 s |
 
-The extracted pixel carries more capacitance on its sense node than the schematic, so both limits rise by about 10% against the schematic figures below, and the extension stays where it was. In that run the plain limit at fast, 119.05 pA, lay only 5% under the bracket's upper current of 125 pA, and the five-check limit at fast 4.5% under 4.2 nA, so the brackets were then centred on these limits.
+The extracted pixel carries more capacitance on its sense node than the schematic, so both limits rise by about 10% against the schematic figures below, and the extension stays where it was. In that run the plain limit at fast, 119.05 pA, lay only 5% under the bracket's upper current of 125 pA, and the five-check limit at fast 4.5% under 4.2 nA, so the brackets were then centred on these limits. With the centred brackets the CI run of commit 36ae15e gave 18.36, 18.36 and 18.31 dB for drx and 30.57, 30.57 and 30.55 dB for drx_five at tt, slow and fast, within 0.003 dB of the figures above, with interpolation bounds of 0.08 to 0.11% and 202 to 233 s of analysis a run.
 
 Before the five-bit pixel was drawn, the benches were run on the schematic view (`build/schematic.toml`, tidal_snap.toml without its `[[cell]]` pixel block), one run a corner with `signoff sim build/schematic.toml drx --corner C --samples 0` and the same for drx_five. The analysis time is the sum that ngspice reports for the trim's six runs and the final run, with a load of three to four runs on the machine.
 
