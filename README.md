@@ -107,7 +107,7 @@ The plot is made from the CI run's recon folder at tt by `python3 benches/plot_r
 
 ![pixel layout](doc/pixel_layout.png)
 
-The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel, with 188 transistors in nine rows, counting the input pair's fingers and dummies. Exponent bit 4 and most of bit 5 sit right of the comparator, and bit 5's PMOS sit in the reset row, more than 9 um from the sense track. It passes the kit's KLayout DRC and signoff's LVS, and its extraction adds 2.64 fF of wiring to the sense node (1.66 fF of it to vss, 0.41 fF to vdd and 0.39 fF to vth). The sense node runs on one short track with an empty level on each side. Nets that step for good (flag, flag_n, e1 to e5 and each bit's inverted output) keep their risers 5 um from it and never run a track beside it, so the extraction writes no capacitor from sense to flag, e1 to e5, update or write1 to write5, 5 aF to flag_n and 7 aF to strobe. The whole pixel carries 455 fF of wiring, and the comparator's above output couples 1 aF to sense. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. The dummy load of the comparator's below output sits beside that output's buffer, so below carries 5 fF of wiring (doc/failures/layout-below-load.md). `make layout` builds build/layout/pixel.gds in about 4 s, and `make layout-plot` redraws the plot above.
+The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel, with 188 transistors in nine rows, counting the input pair's fingers and dummies. Exponent bit 4 and most of bit 5 sit right of the comparator, and bit 5's PMOS sit in the reset row, more than 9 um from the sense track. It passes the kit's KLayout DRC and signoff's LVS, and its extraction (`signoff extract signoff/pixel.toml pixel` on the layout of commit 7dd0b1e, read from build/extracted/pixel.spice) adds 2.64 fF of wiring to the sense node (1.66 fF of it to vss, 0.41 fF to vdd and 0.39 fF to vth). The sense node runs on one short track with an empty level on each side. Nets that step for good (flag, flag_n, e1 to e5 and each bit's inverted output) keep their risers 5 um from it and never run a track beside it, so the extraction writes no capacitor from sense to flag, e1 to e5, update or write1 to write5, 5 aF to flag_n and 7 aF to strobe. The whole pixel carries 455 fF of wiring, and the comparator's above output couples 1 aF to sense. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. The dummy load of the comparator's below output sits beside that output's buffer, so below carries 5 fF of wiring (doc/failures/layout-below-load.md). `make layout` builds build/layout/pixel.gds in about 4 s, and `make layout-plot` redraws the plot above.
 
 ## The sequencer
 
