@@ -58,13 +58,17 @@ recon-five-seeds: layout
 		--jobs $(SEED_JOBS) --out build/recon_five_seeds --record doc/recon_five_seeds.md \
 		--target "make recon-five-seeds"
 
-# the pixel's GDS, drawn from the kit's PCells
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pixel.py
+# the drawn blocks' GDS, each from its own script of the kit's PCells (make layout-pixel draws one)
+BLOCKS := pixel column_bias sample_hold
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: $(addprefix layout-,$(BLOCKS))
 
-# doc/pixel_layout.png from the built GDS
+layout-%:
+	$(KLAYOUT) -r layout/$*.py
+
+# doc/BLOCK_layout.png from each built GDS
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	for block in $(BLOCKS); do $(KLAYOUT) -rd block=$$block -r layout/plot.py || exit 1; done
 
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,10 +1,8 @@
-# Saves a PNG of build/layout/pixel.gds as doc/pixel_layout.png (klayout -zz -r layout/plot.py).
+# Saves a PNG of build/layout/BLOCK.gds as doc/BLOCK_layout.png (klayout -zz -rd block=BLOCK -r layout/plot.py).
 import os
 
 import pya
 
-GDS = "build/layout/pixel.gds"
-IMAGE = "doc/pixel_layout.png"
 WIDTH = 700
 
 # devices, first metals and the tracks; Metal5 and above are empty
@@ -16,6 +14,10 @@ class PlotError(Exception):
     pass
 
 
+if "block" not in globals() or not block:
+    raise PlotError("no block given, run klayout -zz -rd block=NAME -r layout/plot.py")
+GDS = f"build/layout/{block}.gds"
+IMAGE = f"doc/{block}_layout.png"
 if not os.path.exists(GDS):
     raise PlotError(f"{GDS} is missing, run make layout first")
 
