@@ -6,7 +6,7 @@ The first version of the bias_settle bench gave 183.5 ns at tt, but its log show
 
 ## Cause
 
-The bench loads the column with the sample_hold schematic, every switch open. The converter outputs and the eight holds behind them then have no DC path but gmin, which is the case that the noise bench met (readout-noise-operating-point.md). We gave vsig and vrst_out a 1 GOhm bleed to vss as that bench does, and set the four pixels' latches with nodesets. The operating point then converged, but gmin stepping settled every latch at its metastable point (flag, flag_n and e1 to e5 all at 0.527 V at tt), and the transient stopped with "timestep too small" at 12 ns when they fell apart.
+The bench loads the column with the sample_hold schematic, every switch open. The converter outputs and the eight holds behind them then have no DC path but gmin, the case described in the failure note "Read-noise bench operating point". We gave vsig and vrst_out a 1 GOhm bleed to vss as that bench does, and set the four pixels' latches with nodesets. The operating point then converged, but gmin stepping settled every latch at its metastable point (flag, flag_n and e1 to e5 all at 0.527 V at tt), and the transient stopped with "timestep too small" at 12 ns when they fell apart.
 
 ## Fix
 
