@@ -267,8 +267,8 @@ def draw_reference(drawing, x, terminals):
     drawing.place(serpentine, offset)
     drawing.place(dummy, left_dummy)
     drawing.place(dummy, right_dummy)
-    terminals.append(("switched", offset + heads[0].center().x, heads[0].center().y, "below"))
-    terminals.append(("reference", offset + heads[-1].center().x, heads[-1].center().y, "below"))
+    terminals.append(("switched", offset + heads[0].center().x, heads[0].center().y, "above"))
+    terminals.append(("reference", offset + heads[-1].center().x, heads[-1].center().y, "above"))
 
     # each dummy's two ends tied on Metal2 and taken to vss
     dummy_heads = sorted(dummy_shapes["metal1"], key=lambda box: box.bottom)
