@@ -1,7 +1,7 @@
 tidal-snap bias_settle: sink current after bias_on rises, into the column at the post-reset level
 * The final value is the mean sink current from 2.8 to 3.0 us after bias_on. The figure
 * is the time from bias_on crossing half the supply to the last exit of the current from
-* 1% of that value.
+* 1% of that value, on a 1 ns grid.
 
 .include cells/pixel.spice
 .include cells/sample_hold.spice

@@ -111,7 +111,7 @@ def draw():
     drawing = Drawing()
 
     # Devices and taps, active bottoms at y = 0. A terminal is (net, x, y, channel),
-    # the channel being the one below the row (gates, resistor) or above it.
+    # the channel being the one below the row (gates, dummy stripes) or above it.
     terminals = []
     gates = []
     well_span = []
