@@ -1,0 +1,287 @@
+# Draws the sample-and-hold of cells/sample_hold.spice into build/layout/sample_hold.gds (klayout -zz -r layout/sample_hold.py).
+import os
+
+import pya
+
+# hold sizes (um), as in the schematic
+HOLD = {"signal1": 12.5, "reset1": 12.5, "signal2": 12.5, "reset2": 12.5,
+        "signal3": 12.5, "reset3": 12.5, "signal4": 12.5, "reset4": 12.5}
+HOLD_LENGTH = 12.5
+
+# Holds left to right. Each pixel's pair sits side by side and the pairs alternate their
+# order (S1 R1 R2 S2 S3 R3 R4 S4), so both the signal and the reset holds have their
+# centroid at the middle of the array and a linear gradient cancels over the column.
+ORDER = ["signal1", "reset1", "reset2", "signal2", "signal3", "reset3", "reset4", "signal4"]
+
+# switches, w and l (um)
+SWITCH = (0.5, 0.5)
+
+GDS = "build/layout/sample_hold.gds"
+
+PORTS = ("vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_signal4 "
+         "sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 "
+         "clear vsig vrst_out").split()
+
+# drawing rules, um
+SHIELD = 1.64                # TopMetal1 width and space (TM1.a, TM1.b)
+PLATE_OVERHANG = 0.05        # the PCell's TopMetal1 beyond its MIM
+PITCH = HOLD_LENGTH + 2 * PLATE_OVERHANG + 3 * SHIELD
+DEVICE_GAP = 0.42
+PAD = 0.29
+PAD_LONG = 0.34
+LANDING = 0.4                # a lone Metal2 or Metal3 pad needs 0.144 um2 (Mn.d)
+STUB = 0.2
+GATE_DROP = 0.36
+FIRST_TRACK = 0.9
+TRACK_PITCH = 0.52
+OUTPUT_PITCH = 1.29
+TAP_OFFSET = 3.0
+SPINE_WIDTH = 1.0
+STRAP_WIDTH = 1.64           # TM1.a
+CLEAR_JOG = 0.4
+TOP_VIA = 0.42               # TV1.a
+TOP_VIA_METAL5 = 0.1         # TV1.c
+TOP_VIA_TOPMETAL = 0.42      # TV1.d
+PLATE_ENCLOSURE = 0.6        # MIM.c
+PLATE_GAP = 0.6
+ISLAND_RISE = 1.0
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2),
+    "metal3_text": (30, 25), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("sample_hold")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
+
+    def pad(self, layer, x, y, width=PAD, height=PAD):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via(self, layer, x, y, size=0.19):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"the kit has no PCell {name}")
+            shapes = {}
+            for layer in ("activ", "gatpoly", "metal1", "metal5", "topmetal1"):
+                region = pya.Region(cell.begin_shapes_rec(self.layers[layer]))
+                shapes[layer] = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
+            self.pcells[key] = (cell, shapes)
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def label(self, net, x, y, port):
+        layer = "metal3_pin" if port else "metal3_text"
+        self.top.shapes(self.layers[layer]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+
+
+def micron(value):
+    return f"{value:.3f}u"
+
+
+def draw():
+    if os.path.exists(GDS):
+        os.remove(GDS)
+    if sorted(ORDER) != sorted(HOLD):
+        raise LayoutError("the array order must name every hold once")
+    drawing = Drawing()
+    switch, switch_shapes = drawing.pcell("nmos", {"w": micron(SWITCH[0]), "l": micron(SWITCH[1]), "ng": "1"})
+    active = switch_shapes["activ"][0]
+    stripes = sorted(switch_shapes["metal1"], key=lambda box: box.left)
+    poly = switch_shapes["gatpoly"][0]
+    tap, tap_shapes = drawing.pcell("ptap1", {"w": "0.5u", "l": "0.5u"})
+    tap_active = tap_shapes["activ"][0]
+    tap_metal = tap_shapes["metal1"][0]
+
+    centres = [index * PITCH + HOLD_LENGTH / 2 for index in range(len(ORDER))]
+    middle = (centres[0] + centres[-1]) / 2
+    pad_y = max(stripes[0].bottom + PAD_LONG / 2, stripes[0].top - PAD_LONG / 2)
+    terminal_y = (stripes[0].bottom + stripes[0].top) / 2
+
+    # Every track runs below the switch row, so the hold risers above it cross none. The
+    # outputs run between two vss shields, 1 um from each other and from the shields, so
+    # both see the same neighbours.
+    levels = ["gates", "reads", "column", "vss", "vsig", "vrst_out", "vss_outer", "vdd"]
+    track_y = {}
+    y = -GATE_DROP - FIRST_TRACK
+    for level in levels:
+        if level in ("vsig", "vrst_out", "vss_outer"):
+            y -= OUTPUT_PITCH - TRACK_PITCH
+        track_y[level] = y
+        y -= TRACK_PITCH
+
+    # vss shields between the holds and at both ends, on TopMetal1
+    shields = [centres[0] - PITCH / 2 + index * PITCH for index in range(len(ORDER) + 1)]
+    left_end = centres[0] - 2.0
+    right_end = centres[-1] + 2.0
+    spines = [shields[0], shields[-1]]
+
+    def stub(x, from_y, to_y):
+        drawing.via("via1", x, from_y)
+        drawing.pad("metal2", x, from_y)
+        drawing.box("metal2", x - STUB / 2, min(from_y, to_y), x + STUB / 2, max(from_y, to_y))
+        drawing.pad("metal2", x, to_y)
+        drawing.via("via2", x, to_y)
+
+    # The gate contact sits at the poly's inner end, so that the outer terminal's stub
+    # passes it at Metal2 space.
+    def gate(x_offset, inner, to_y):
+        x = x_offset + (poly.right - 0.15 if inner == "right" else poly.left + 0.15 if inner == "left" else poly.center().x)
+        y = -GATE_DROP
+        drawing.box("gatpoly", x_offset + poly.left, y - 0.15, x_offset + poly.right, poly.bottom + 0.01)
+        drawing.pad("gatpoly", x, y, 0.3, 0.3)
+        drawing.pad("cont", x, y, 0.16, 0.16)
+        drawing.pad("metal1", x, y, PAD, PAD_LONG)
+        stub(x, y, to_y)
+        return x
+
+    tracks = []
+    gate_x = {}
+
+    # switch pairs, one under each hold: sample switch from the column, read switch to the output
+    for index, hold in enumerate(ORDER):
+        centre = centres[index]
+        pixel = hold[-1]
+        kind = hold[:-1]
+        output = "vsig" if kind == "signal" else "vrst_out"
+        sample_offset = centre - DEVICE_GAP / 2 - active.right
+        read_offset = centre + DEVICE_GAP / 2 - active.left
+        drawing.place(switch, sample_offset, 0)
+        drawing.place(switch, read_offset, 0)
+
+        # hold node: the two inner stripes joined on Metal1, then a stacked via up to Metal4
+        inner_left = sample_offset + stripes[-1].center().x
+        inner_right = read_offset + stripes[0].center().x
+        drawing.box("metal1", inner_left - PAD / 2, stripes[0].bottom, inner_right + PAD / 2, stripes[0].top)
+        drawing.via("via1", centre, terminal_y)
+        drawing.pad("metal2", centre, terminal_y, LANDING, LANDING)
+        drawing.via("via2", centre, terminal_y)
+        drawing.pad("metal3", centre, terminal_y, LANDING, LANDING)
+        drawing.via("via3", centre, terminal_y)
+        drawing.label(hold, centre, terminal_y, False)
+
+        # outer stripes down to the column and the output track
+        column_x = sample_offset + stripes[0].center().x
+        output_x = read_offset + stripes[-1].center().x
+        drawing.pad("metal1", column_x, pad_y, PAD, PAD_LONG)
+        drawing.pad("metal1", output_x, pad_y, PAD, PAD_LONG)
+        stub(column_x, pad_y, track_y["column"])
+        stub(output_x, pad_y, track_y[output])
+
+        # gates
+        gate_x[f"sample_{kind}{pixel}"] = [gate(sample_offset, "right", track_y["gates"])]
+        gate_x.setdefault(f"read{pixel}", []).append(gate(read_offset, "left", track_y["reads"]))
+
+        # substrate tie down to the vss shield
+        tap_offset = centre + TAP_OFFSET - tap_active.center().x
+        drawing.place(tap, tap_offset, 0)
+        tap_x = tap_offset + tap_metal.center().x
+        drawing.pad("metal1", tap_x, tap_metal.center().y, PAD, PAD_LONG)
+        stub(tap_x, tap_metal.center().y, track_y["vss"])
+
+    # Output clear between the two halves. Its terminals jog outwards on Metal1 to clear
+    # its centred gate contact.
+    clear_offset = middle - active.center().x
+    drawing.place(switch, clear_offset, 0)
+    for net, stripe, side in (("vsig", stripes[0], -1), ("vrst_out", stripes[-1], 1)):
+        x = clear_offset + stripe.center().x
+        jog = x + side * CLEAR_JOG
+        drawing.box("metal1", min(x, jog) - PAD / 2, pad_y - PAD_LONG / 2, max(x, jog) + PAD / 2, pad_y + PAD_LONG / 2)
+        stub(jog, pad_y, track_y[net])
+    gate_x["clear"] = [gate(clear_offset, "centre", track_y["gates"])]
+
+    # Metal3 tracks; vsig and vrst_out run the same length
+    for net in ("column", "vsig", "vrst_out"):
+        tracks.append((net, left_end, right_end, track_y[net]))
+    for level in ("vss", "vss_outer"):
+        tracks.append(("vss", spines[0], spines[1], track_y[level]))
+    for net, xs in gate_x.items():
+        level = "reads" if net.startswith("read") else "gates"
+        left, right = min(xs), max(xs)
+        if right - left < 0.6:
+            left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+        tracks.append((net, left, right, track_y[level]))
+    # vdd has no device in this block; its pin sits at the lower left for the column
+    tracks.append(("vdd", left_end, left_end + 2.0, track_y["vdd"]))
+    for net, left, right, y in tracks:
+        drawing.box("metal3", left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
+
+    # holds above the row, with one Metal5 bottom plate for all eight
+    island_y = active.top + ISLAND_RISE
+    island = TOP_VIA / 2 + TOP_VIA_METAL5
+    plate_bottom = island_y + island + PLATE_GAP
+    mim_bottom = plate_bottom + PLATE_ENCLOSURE
+    plate_top = mim_bottom + HOLD_LENGTH + PLATE_ENCLOSURE
+    for index, hold in enumerate(ORDER):
+        width = HOLD[hold]
+        cap, cap_shapes = drawing.pcell("cmim", {"w": micron(width), "l": micron(HOLD_LENGTH)})
+        centre = centres[index]
+        drawing.place(cap, centre - width / 2, mim_bottom)
+        plate = cap_shapes["topmetal1"][0]
+        strap = max(STRAP_WIDTH, 2 * (TOP_VIA / 2 + TOP_VIA_TOPMETAL))
+        drawing.box("topmetal1", centre - strap / 2, island_y - TOP_VIA / 2 - TOP_VIA_TOPMETAL,
+                    centre + strap / 2, mim_bottom + plate.bottom + 0.5)
+        drawing.via("topvia1", centre, island_y, TOP_VIA)
+        drawing.pad("metal5", centre, island_y, 2 * island, 2 * island)
+        drawing.via("via4", centre, island_y)
+        drawing.box("metal4", centre - PAD / 2, terminal_y - PAD / 2, centre + PAD / 2, island_y + PAD / 2)
+    plate_left = shields[0] - SHIELD / 2 - TOP_VIA_METAL5
+    plate_right = shields[-1] + SHIELD / 2 + TOP_VIA_METAL5
+    drawing.box("metal5", plate_left, plate_bottom, plate_right, plate_top)
+
+    # Shields between the holds' top plates cut their coupling, about 1 fF between
+    # neighbours 1.7 um apart, which would carry one hold's sample into the next.
+    for x in shields:
+        drawing.box("topmetal1", x - SHIELD / 2, plate_bottom, x + SHIELD / 2, plate_top)
+        y = plate_bottom + TOP_VIA_TOPMETAL + TOP_VIA / 2
+        while y + TOP_VIA / 2 + TOP_VIA_TOPMETAL <= plate_top:
+            drawing.via("topvia1", x, y, TOP_VIA)
+            y += 4 * TOP_VIA
+
+    # vss spines at both ends join the two shields, the taps' track and the bottom plate
+    for x in spines:
+        drawing.box("metal4", x - SPINE_WIDTH / 2, track_y["vss_outer"] - PAD / 2, x + SPINE_WIDTH / 2, plate_top - 0.5)
+        for level in ("vss", "vss_outer"):
+            drawing.via("via3", x, track_y[level])
+        y = plate_bottom + 0.5
+        while y < plate_top - 0.6:
+            drawing.via("via4", x, y)
+            y += 0.6
+
+    # port labels on the first track of each net
+    for net in PORTS:
+        found = [track for track in tracks if track[0] == net]
+        if not found:
+            raise LayoutError(f"net {net} has no track to label")
+        _, left, right, y = found[0]
+        drawing.box("metal3_pin", left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
+        drawing.label(net, (left + right) / 2, y, True)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    drawing.layout.write(GDS)
+    bbox = drawing.top.dbbox()
+    print(f"sample_hold: {len(ORDER)} holds, {2 * len(ORDER) + 1} switches, {bbox.width():.2f} x {bbox.height():.2f} um")
+
+
+draw()
