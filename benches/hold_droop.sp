@@ -5,6 +5,7 @@ tidal-snap hold droop: each hold from the end of its own sample to the start of 
 .param dark=0.55 full_scale=0.26
 .param signal_a1={dark-full_scale} reset_a1={dark} signal_a2={dark} reset_a2={dark-full_scale}
 .param signal_a3={dark-full_scale/2} reset_a3={dark} signal_a4={dark} reset_a4={dark-full_scale/2}
+* the same levels for the readout's later frames, which this bench does not reach
 .param signal_b1={signal_a1} reset_b1={reset_a1} signal_b2={signal_a2} reset_b2={reset_a2}
 .param signal_b3={signal_a3} reset_b3={reset_a3} signal_b4={signal_a4} reset_b4={reset_a4}
 

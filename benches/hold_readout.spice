@@ -8,12 +8,13 @@
 .param select_reset1={65.7u-origin} select_reset2={66.5u-origin} select_reset3={67.3u-origin} select_reset4={68.1u-origin}
 .param signal_on1={63.8u-origin} signal_on2={64.1u-origin} signal_on3={64.4u-origin} signal_on4={64.7u-origin}
 .param reset_on1={65.7u-origin} reset_on2={66.5u-origin} reset_on3={67.3u-origin} reset_on4={68.1u-origin}
-.param signal_width=200n reset_width=300n
+.param signal_width=200n reset_width=300n bias_off={68.5u-origin} idle={vdd-0.45}
 .param clear_on1={68.5u-origin} read_on1={68.7u-origin} clear_width=100n read_width=800n slot=1u
 
-* column, a 2 kOhm-fed source that follows the selected pixel and keeps the last level
-vcolumn column_drive 0 pwl(0 {reset_a4}
-+ {select_signal1} {reset_a4} {select_signal1+1n} {signal_a1}
+* Column, a 2 kOhm-fed source that follows the selected pixel. Outside bias_on the
+* column's keeper holds it about one threshold below vdd.
+vcolumn column_drive 0 pwl(0 {idle}
++ {select_signal1} {idle} {select_signal1+1n} {signal_a1}
 + {select_signal2} {signal_a1} {select_signal2+1n} {signal_a2}
 + {select_signal3} {signal_a2} {select_signal3+1n} {signal_a3}
 + {select_signal4} {signal_a3} {select_signal4+1n} {signal_a4}
@@ -21,7 +22,8 @@ vcolumn column_drive 0 pwl(0 {reset_a4}
 + {select_reset2} {reset_a1} {select_reset2+1n} {reset_a2}
 + {select_reset3} {reset_a2} {select_reset3+1n} {reset_a3}
 + {select_reset4} {reset_a3} {select_reset4+1n} {reset_a4}
-+ {frame+select_signal1} {reset_a4} {frame+select_signal1+1n} {signal_a1}
++ {bias_off} {reset_a4} {bias_off+1n} {idle}
++ {frame+select_signal1} {idle} {frame+select_signal1+1n} {signal_a1}
 + {frame+select_signal2} {signal_a1} {frame+select_signal2+1n} {signal_a2}
 + {frame+select_signal3} {signal_a2} {frame+select_signal3+1n} {signal_a3}
 + {frame+select_signal4} {signal_a3} {frame+select_signal4+1n} {signal_a4}
@@ -29,14 +31,16 @@ vcolumn column_drive 0 pwl(0 {reset_a4}
 + {frame+select_reset2} {reset_a1} {frame+select_reset2+1n} {reset_a2}
 + {frame+select_reset3} {reset_a2} {frame+select_reset3+1n} {reset_a3}
 + {frame+select_reset4} {reset_a3} {frame+select_reset4+1n} {reset_a4}
-+ {2*frame+select_signal1} {reset_a4} {2*frame+select_signal1+1n} {signal_b1}
++ {frame+bias_off} {reset_a4} {frame+bias_off+1n} {idle}
++ {2*frame+select_signal1} {idle} {2*frame+select_signal1+1n} {signal_b1}
 + {2*frame+select_signal2} {signal_b1} {2*frame+select_signal2+1n} {signal_b2}
 + {2*frame+select_signal3} {signal_b2} {2*frame+select_signal3+1n} {signal_b3}
 + {2*frame+select_signal4} {signal_b3} {2*frame+select_signal4+1n} {signal_b4}
 + {2*frame+select_reset1} {signal_b4} {2*frame+select_reset1+1n} {reset_b1}
 + {2*frame+select_reset2} {reset_b1} {2*frame+select_reset2+1n} {reset_b2}
 + {2*frame+select_reset3} {reset_b2} {2*frame+select_reset3+1n} {reset_b3}
-+ {2*frame+select_reset4} {reset_b3} {2*frame+select_reset4+1n} {reset_b4})
++ {2*frame+select_reset4} {reset_b3} {2*frame+select_reset4+1n} {reset_b4}
++ {2*frame+bias_off} {reset_b4} {2*frame+bias_off+1n} {idle})
 rcolumn column_drive column 2k
 cwire_column column 0 40f
 
