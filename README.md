@@ -20,7 +20,7 @@ tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machin
    sample_hold: signal and reset holds per pixel, clear, read[p] ----+--> vsig, vrst_out
 ```
 
-The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel is drawn by `layout/pixel.py`, a short klayout.db script that places the kit's PCells, and every column bench simulates its extraction. column_bias and sample_hold stay schematics. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
+The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel and sample_hold are drawn by `layout/pixel.py` and `layout/sample_hold.py`, short klayout.db scripts that place the kit's PCells, and every column bench simulates their extractions. column_bias stays a schematic. sample_hold has its own configuration (`signoff/sample_hold.toml`) with two rows on the drawn block: hold_droop_mv (0.3 mV) and read_memory_mv (0.5 mV), the change of one pixel's output difference when the slot before it goes from dark to full scale. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
 
 The control lines come from `rtl/sequencer.sv`, a synthesisable SystemVerilog sequencer on a 10 MHz clock with every output registered. It passes its Icarus testbench against the timing tables of both modes and the stock ORFS flow on ihp-sg13g2. Every column bench that the specification's reconstruction, saturation and power rows read (recon), the five-check column benches (recon_five, recon_five_to_three) and the extension benches (drx, drx_five) drive the column from the RTL through ngspice's d_cosim and Icarus Verilog, and check every control line's first edge and high level (see Sequencer co-simulation below). The Python model in `model/` predicts the exponent, mantissa, reconstruction, threshold rule and SNR of any photocurrent in the three-check mode from block runs at the same corner (doc/model.md, doc/model_records.md).
 

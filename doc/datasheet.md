@@ -217,7 +217,7 @@ Every binding row of the specification and every project row is met at every cor
 - Comparator offset sigma before trim (stretch, 5 mV) is 8.4 mV over 30 seeds at tt. Three recorded attempts did not reach it without moving the trip point too far between the trim point and slow (doc/failures/pixel-offset.md). The trim measures each comparator, so the offset costs margin, not function.
 - The model covers the three-check mode alone. Its five-check agreement is not built.
 - The dark droop in the five-check mode at fast and 1.08 V is 13.2 mV against 15 mV. Its margin rests on the wiring of the reset enable and hold nets, which slows their edges and lowers the post-reset level, and the schematic without that wiring gives 22.9 mV (doc/failures/droop-five-low-supply-schematic.md).
-- column_bias and sample_hold are schematics. Their layouts and the rows on them (bias settling, hold droop) are not built.
+- column_bias is a schematic. Its layout and its row (bias settling) are not built. sample_hold is drawn, and its rows (hold droop, read memory) have not yet been through a CI run.
 - Some recon runs of the schematic with estimated wire loads stopped with 'timestep too small' (2 of 30 seeds at tt and at slow). No run of the drawn pixel's extraction has stopped so far, but the three-check seed record was cut short at 49 of 90 seeds (doc/recon_seeds_extracted.md).
 - The whole CI run took 46 minutes on 8 cores, over the 30 minutes aimed for.
 - Power at fast and 85 C is 5.6 to 6.2 nW a pixel. The specification binds power at tt alone.
