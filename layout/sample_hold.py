@@ -121,12 +121,13 @@ def draw():
 
     # Every track runs below the switch row, so the hold risers above it cross none. The
     # outputs run between two vss shields, 1 um from each other and from the shields, so
-    # both see the same neighbours.
+    # both see the same neighbours. The column keeps 1 um too, which takes its wiring in
+    # the block from 47 to 16 fF.
     levels = ["gates", "reads", "column", "vss", "vsig", "vrst_out", "vss_outer", "vdd"]
     track_y = {}
     y = -GATE_DROP - FIRST_TRACK
     for level in levels:
-        if level in ("vsig", "vrst_out", "vss_outer"):
+        if level in ("column", "vss", "vsig", "vrst_out", "vss_outer"):
             y -= OUTPUT_PITCH - TRACK_PITCH
         track_y[level] = y
         y -= TRACK_PITCH
