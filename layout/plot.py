@@ -5,9 +5,9 @@ import pya
 
 WIDTH = 700
 
-# devices, first metals and the tracks; Metal5 and above are empty
+# devices, first metals, the tracks and the MIM holds with their top metal
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
-         (49, 0), (50, 0)}
+         (49, 0), (50, 0), (36, 0), (126, 0)}
 
 
 class PlotError(Exception):
