@@ -99,4 +99,6 @@ RUN ?= the last whole signoff run of this checkout
 datasheet:
 	$(PYTHON) benches/datasheet_figures.py --run "$(RUN)" \
 		--config signoff/tidal_snap.toml=build/signoff/tidal_snap/spec/values.csv \
-		--config signoff/pixel.toml=build/signoff/pixel/spec/values.csv
+		--config signoff/pixel.toml=build/signoff/pixel/spec/values.csv \
+		--config signoff/column_bias.toml=build/signoff/column_bias/spec/values.csv \
+		--config signoff/sample_hold.toml=build/signoff/sample_hold/spec/values.csv

@@ -92,19 +92,30 @@ def worst(row, numbers):
     return min(numbers) if "min" in row and "max" not in row else max(numbers)
 
 
+# what each bench simulates; every drawn block is its extraction
+VIEWS = {
+    "extracted pixel and readout": ["recon", "recon_five", "recon_five_to_three", "drx", "drx_five",
+                                    "margin", "swing", "droop", "droop_five", "noise"],
+    "extracted pixel": ["wakeup", "shift", "sleep", "offset"],
+    "extracted column_bias, schematic pixels": ["bias_settle"],
+    "extracted sample_hold": ["hold_droop", "read_memory"],
+    "model against the extracted column": ["model"],
+    "RTL": ["sequencer"],
+    "routed netlist": ["flow"],
+}
+COMMAND_BENCHES = {"model", "sequencer", "flow"}
+BENCH_VIEWS = {bench: name for name, benches in VIEWS.items() for bench in benches}
+
+
 def view(row, netlist):
-    # Every analog bench simulates the drawn pixel's extraction, which signoff's values
-    # call schematic or configured because column_bias and sample_hold stay schematics.
+    # signoff's netlist column says schematic or configured for a bench that mixes drawn
+    # blocks with included levels, so the view comes from what the bench holds.
     bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model against the extracted column"
-    if bench == "sequencer":
-        return "RTL"
-    if bench == "flow":
-        return "routed netlist"
-    if netlist not in ("schematic", "configured", "extracted", "layout"):
+    if bench not in BENCH_VIEWS:
+        raise FigureError(f"row {row['name']}: bench {bench!r} has no view")
+    if bench not in COMMAND_BENCHES and netlist not in ("schematic", "configured", "extracted", "layout"):
         raise FigureError(f"row {row['name']}: unknown netlist {netlist!r}")
-    return "extracted pixel"
+    return BENCH_VIEWS[bench]
 
 
 def figure_lines(rows, values, pending, prefix):

@@ -197,7 +197,7 @@ def main():
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     source = dict(generator="benches/model_bench.py" + (" --parameters" if args.parameters else ""),
                   corner=env["corner"], vdd=env["vdd"], temp=env["temp"],
-                  view="drawn pixel extracted, column_bias and sample_hold schematic",
+                  view="pixel, column_bias and sample_hold extracted",
                   block_decks=decks, checks=extras)
     if args.parameters:
         source.update(offset_seed=OFFSET_SEED, offset_pixels=len(extras["trip_drops_mv"]))

@@ -80,4 +80,11 @@ def test_statistic_row_keeps_its_words():
 
 def test_view_of_an_analog_row():
     line = line_of(table(), "| swing | 300 mV at least | slow |")
+    assert "| extracted pixel and readout |" in line
+    line = line_of(table(), "| comparator_offset | 5 mV at most | tt, sigma of 30 samples |")
     assert "| extracted pixel |" in line
+
+
+def test_bench_without_view_fails():
+    with pytest.raises(figures.FigureError):
+        figures.view({"name": "unknown", "figure": "unknown_bench.figure"}, "schematic")
