@@ -8,10 +8,10 @@ HOLD = {"signal1": 12.5, "reset1": 12.5, "signal2": 12.5, "reset2": 12.5,
         "signal3": 12.5, "reset3": 12.5, "signal4": 12.5, "reset4": 12.5}
 HOLD_LENGTH = 12.5
 
-# Holds left to right. Each pixel's pair sits side by side and the pairs alternate their
-# order (S1 R1 R2 S2 S3 R3 R4 S4), so both the signal and the reset holds have their
-# centroid at the middle of the array and a linear gradient cancels over the column.
-ORDER = ["signal1", "reset1", "reset2", "signal2", "signal3", "reset3", "reset4", "signal4"]
+# Rows from the switch row up, each pixel's pair side by side. The pairs swap sides from
+# row to row (S1 R1 / R2 S2 / S3 R3 / R4 S4), so the signal and the reset holds share one
+# centroid in both directions and a linear gradient cancels over the array.
+ROWS = [("signal1", "reset1"), ("reset2", "signal2"), ("signal3", "reset3"), ("reset4", "signal4")]
 
 # switches, w and l (um)
 SWITCH = (0.5, 0.5)
@@ -35,7 +35,8 @@ GATE_DROP = 0.36
 FIRST_TRACK = 0.9
 TRACK_PITCH = 0.52
 OUTPUT_PITCH = 1.29
-TAP_OFFSET = 3.0
+SWITCH_PITCH = 3.4
+TAP_OFFSET = 7.2
 SPINE_WIDTH = 1.0
 STRAP_WIDTH = 1.64           # TM1.a
 CLEAR_JOG = 0.4
@@ -45,6 +46,8 @@ TOP_VIA_TOPMETAL = 0.42      # TV1.d
 PLATE_ENCLOSURE = 0.6        # MIM.c
 PLATE_GAP = 0.6
 ISLAND_RISE = 1.0
+ROW_PITCH = (3 * SHIELD + TOP_VIA_TOPMETAL + TOP_VIA + TOP_VIA_METAL5 + PLATE_GAP + PLATE_ENCLOSURE
+             + HOLD_LENGTH + PLATE_OVERHANG)
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
@@ -103,8 +106,8 @@ def micron(value):
 def draw():
     if os.path.exists(GDS):
         os.remove(GDS)
-    if sorted(ORDER) != sorted(HOLD):
-        raise LayoutError("the array order must name every hold once")
+    if sorted(hold for row in ROWS for hold in row) != sorted(HOLD):
+        raise LayoutError("the array rows must name every hold once")
     drawing = Drawing()
     switch, switch_shapes = drawing.pcell("nmos", {"w": micron(SWITCH[0]), "l": micron(SWITCH[1]), "ng": "1"})
     active = switch_shapes["activ"][0]
@@ -114,16 +117,22 @@ def draw():
     tap_active = tap_shapes["activ"][0]
     tap_metal = tap_shapes["metal1"][0]
 
-    centres = [index * PITCH + HOLD_LENGTH / 2 for index in range(len(ORDER))]
-    middle = (centres[0] + centres[-1]) / 2
+    # Each column of holds has its four switch pairs below it, one for each row, so that
+    # every hold's riser runs straight down under its own column.
+    columns = [0.0, PITCH]
+    middle = PITCH / 2
+    switch_x = {}
+    for side, column in enumerate(columns):
+        for row, pair in enumerate(ROWS):
+            switch_x[pair[side]] = column + (row - (len(ROWS) - 1) / 2) * SWITCH_PITCH
     pad_y = max(stripes[0].bottom + PAD_LONG / 2, stripes[0].top - PAD_LONG / 2)
     terminal_y = (stripes[0].bottom + stripes[0].top) / 2
 
-    # Every track runs below the switch row, so the hold risers above it cross none. The
-    # outputs run between two vss shields, 1 um from each other and from the shields, so
-    # both see the same neighbours. The column keeps 1 um too, which takes its wiring in
-    # the block from 47 to 16 fF.
-    levels = ["gates", "reads", "column", "vss", "vsig", "vrst_out", "vss_outer", "vdd"]
+    # Every track runs below the switch row. The outputs run between two vss shields, 1 um
+    # from each other and from the shields, so both see the same neighbours. Each read line
+    # joins one switch under either column, so the four get a level each.
+    reads = [f"read{pixel}" for pixel in range(1, len(ROWS) + 1)]
+    levels = ["gates", *reads, "column", "vss", "vsig", "vrst_out", "vss_outer", "vdd"]
     track_y = {}
     y = -GATE_DROP - FIRST_TRACK
     for level in levels:
@@ -132,11 +141,13 @@ def draw():
         track_y[level] = y
         y -= TRACK_PITCH
 
-    # vss shields between the holds and at both ends, on TopMetal1
-    shields = [centres[0] - PITCH / 2 + index * PITCH for index in range(len(ORDER) + 1)]
-    left_end = centres[0] - 2.0
-    right_end = centres[-1] + 2.0
-    spines = [shields[0], shields[-1]]
+    # vss shields around every hold, on TopMetal1
+    shields_x = [columns[0] - PITCH / 2, middle, columns[-1] + PITCH / 2]
+    first_row = active.top + ISLAND_RISE + TOP_VIA_METAL5 + SHIELD / 2
+    shields_y = [first_row + row * ROW_PITCH for row in range(len(ROWS) + 1)]
+    left_end = columns[0] - TAP_OFFSET - 0.5
+    right_end = columns[-1] + TAP_OFFSET + 0.5
+    spines = [shields_x[0], shields_x[-1]]
 
     def stub(x, from_y, to_y):
         drawing.via("via1", x, from_y)
@@ -157,12 +168,18 @@ def draw():
         stub(x, y, to_y)
         return x
 
+    def substrate_tie(x):
+        tap_offset = x - tap_active.center().x
+        drawing.place(tap, tap_offset, 0)
+        tap_x = tap_offset + tap_metal.center().x
+        drawing.pad("metal1", tap_x, tap_metal.center().y, PAD, PAD_LONG)
+        stub(tap_x, tap_metal.center().y, track_y["vss"])
+
     tracks = []
     gate_x = {}
 
-    # switch pairs, one under each hold: sample switch from the column, read switch to the output
-    for index, hold in enumerate(ORDER):
-        centre = centres[index]
+    # switch pairs: sample switch from the column, read switch to the output
+    for hold, centre in switch_x.items():
         pixel = hold[-1]
         kind = hold[:-1]
         output = "vsig" if kind == "signal" else "vrst_out"
@@ -190,18 +207,15 @@ def draw():
         stub(column_x, pad_y, track_y["column"])
         stub(output_x, pad_y, track_y[output])
 
-        # gates
         gate_x[f"sample_{kind}{pixel}"] = [gate(sample_offset, "right", track_y["gates"])]
-        gate_x.setdefault(f"read{pixel}", []).append(gate(read_offset, "left", track_y["reads"]))
+        gate_x.setdefault(f"read{pixel}", []).append(gate(read_offset, "left", track_y[f"read{pixel}"]))
 
-        # substrate tie down to the vss shield
-        tap_offset = centre + TAP_OFFSET - tap_active.center().x
-        drawing.place(tap, tap_offset, 0)
-        tap_x = tap_offset + tap_metal.center().x
-        drawing.pad("metal1", tap_x, tap_metal.center().y, PAD, PAD_LONG)
-        stub(tap_x, tap_metal.center().y, track_y["vss"])
+    # substrate ties at both ends of each group of pairs
+    for x in (columns[0] - TAP_OFFSET, middle - PITCH / 2 + TAP_OFFSET,
+              middle + PITCH / 2 - TAP_OFFSET, columns[-1] + TAP_OFFSET):
+        substrate_tie(x)
 
-    # Output clear between the two halves. Its terminals jog outwards on Metal1 to clear
+    # Output clear between the two groups. Its terminals jog outwards on Metal1 to clear
     # its centred gate contact.
     clear_offset = middle - active.center().x
     drawing.place(switch, clear_offset, 0)
@@ -218,7 +232,7 @@ def draw():
     for level in ("vss", "vss_outer"):
         tracks.append(("vss", spines[0], spines[1], track_y[level]))
     for net, xs in gate_x.items():
-        level = "reads" if net.startswith("read") else "gates"
+        level = net if net.startswith("read") else "gates"
         left, right = min(xs), max(xs)
         if right - left < 0.6:
             left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
@@ -228,41 +242,66 @@ def draw():
     for net, left, right, y in tracks:
         drawing.box("metal3", left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
 
-    # holds above the row, with one Metal5 bottom plate for all eight
-    island_y = active.top + ISLAND_RISE
+    # Holds in a grid of vss shields. Each top plate drops through a strap and TopVia1 to
+    # a Metal5 island cut out of the common bottom plate, straight above its switch pair,
+    # and a Metal4 riser under the bottom plate takes it down to the pair.
     island = TOP_VIA / 2 + TOP_VIA_METAL5
-    plate_bottom = island_y + island + PLATE_GAP
-    mim_bottom = plate_bottom + PLATE_ENCLOSURE
-    plate_top = mim_bottom + HOLD_LENGTH + PLATE_ENCLOSURE
-    for index, hold in enumerate(ORDER):
-        width = HOLD[hold]
-        cap, cap_shapes = drawing.pcell("cmim", {"w": micron(width), "l": micron(HOLD_LENGTH)})
-        centre = centres[index]
-        drawing.place(cap, centre - width / 2, mim_bottom)
-        plate = cap_shapes["topmetal1"][0]
-        strap = max(STRAP_WIDTH, 2 * (TOP_VIA / 2 + TOP_VIA_TOPMETAL))
-        drawing.box("topmetal1", centre - strap / 2, island_y - TOP_VIA / 2 - TOP_VIA_TOPMETAL,
-                    centre + strap / 2, mim_bottom + plate.bottom + 0.5)
-        drawing.via("topvia1", centre, island_y, TOP_VIA)
-        drawing.pad("metal5", centre, island_y, 2 * island, 2 * island)
-        drawing.via("via4", centre, island_y)
-        drawing.box("metal4", centre - PAD / 2, terminal_y - PAD / 2, centre + PAD / 2, island_y + PAD / 2)
-    plate_left = shields[0] - SHIELD / 2 - TOP_VIA_METAL5
-    plate_right = shields[-1] + SHIELD / 2 + TOP_VIA_METAL5
-    drawing.box("metal5", plate_left, plate_bottom, plate_right, plate_top)
+    plate_left = shields_x[0] - SHIELD / 2 - TOP_VIA_METAL5
+    plate_right = shields_x[-1] + SHIELD / 2 + TOP_VIA_METAL5
+    plate_bottom = shields_y[0] - SHIELD / 2 - TOP_VIA_METAL5
+    plate_top = shields_y[-1] + SHIELD / 2 + TOP_VIA_METAL5
+    bottom_plate = pya.Region(pya.DBox(plate_left, plate_bottom, plate_right, plate_top).to_itype(drawing.layout.dbu))
+    for row, pair in enumerate(ROWS):
+        island_y = shields_y[row] + SHIELD / 2 + SHIELD + TOP_VIA_TOPMETAL + TOP_VIA / 2
+        mim_bottom = island_y + island + PLATE_GAP + PLATE_ENCLOSURE
+        for column, hold in zip(columns, pair):
+            width = HOLD[hold]
+            x = switch_x[hold]
+            cap, cap_shapes = drawing.pcell("cmim", {"w": micron(width), "l": micron(HOLD_LENGTH)})
+            # A narrower hold moves towards its island, so that the strap still lands on it.
+            mim_left = min(max(x - width / 2, column - HOLD_LENGTH / 2), column + HOLD_LENGTH / 2 - width)
+            drawing.place(cap, mim_left, mim_bottom)
+            plate = cap_shapes["topmetal1"][0]
+            strap = max(STRAP_WIDTH, 2 * (TOP_VIA / 2 + TOP_VIA_TOPMETAL))
+            drawing.box("topmetal1", x - strap / 2, island_y - TOP_VIA / 2 - TOP_VIA_TOPMETAL,
+                        x + strap / 2, mim_bottom + plate.bottom + 0.5)
+            drawing.via("topvia1", x, island_y, TOP_VIA)
+            drawing.pad("metal5", x, island_y, 2 * island, 2 * island)
+            drawing.via("via4", x, island_y)
+            drawing.box("metal4", x - PAD / 2, terminal_y - PAD / 2, x + PAD / 2, island_y + PAD / 2)
+            cut = island + PLATE_GAP
+            bottom_plate -= pya.Region(pya.DBox(x - cut, island_y - cut, x + cut, island_y + cut).to_itype(drawing.layout.dbu))
+    drawing.top.shapes(drawing.layers["metal5"]).insert(bottom_plate)
 
     # Shields between the holds' top plates cut their coupling, about 1 fF between
     # neighbours 1.7 um apart, which would carry one hold's sample into the next.
-    for x in shields:
-        drawing.box("topmetal1", x - SHIELD / 2, plate_bottom, x + SHIELD / 2, plate_top)
-        y = plate_bottom + TOP_VIA_TOPMETAL + TOP_VIA / 2
-        while y + TOP_VIA / 2 + TOP_VIA_TOPMETAL <= plate_top:
+    for x in shields_x:
+        drawing.box("topmetal1", x - SHIELD / 2, shields_y[0] - SHIELD / 2, x + SHIELD / 2, shields_y[-1] + SHIELD / 2)
+        y = shields_y[0]
+        while y <= shields_y[-1]:
             drawing.via("topvia1", x, y, TOP_VIA)
             y += 4 * TOP_VIA
+    for y in shields_y:
+        drawing.box("topmetal1", shields_x[0] - SHIELD / 2, y - SHIELD / 2, shields_x[-1] + SHIELD / 2, y + SHIELD / 2)
+        for left, right in zip(shields_x, shields_x[1:]):
+            x = left + 4 * TOP_VIA
+            while x < right - 2 * TOP_VIA:
+                drawing.via("topvia1", x, y, TOP_VIA)
+                x += 4 * TOP_VIA
+
+    # Metal4 vss strips between the risers keep them from coupling under the array
+    risers = sorted(switch_x.values())
+    strips = [(left + right) / 2 for left, right in zip(risers, risers[1:])]
+    for x in strips:
+        drawing.box("metal4", x - PAD / 2, terminal_y - PAD / 2, x + PAD / 2, plate_top - TOP_VIA_METAL5)
+        y = plate_bottom + 0.5
+        while y < plate_top - 0.4:
+            drawing.via("via4", x, y)
+            y += 2.0
 
     # vss spines at both ends join the two shields, the taps' track and the bottom plate
     for x in spines:
-        drawing.box("metal4", x - SPINE_WIDTH / 2, track_y["vss_outer"] - PAD / 2, x + SPINE_WIDTH / 2, plate_top - 0.5)
+        drawing.box("metal4", x - SPINE_WIDTH / 2, track_y["vss_outer"] - PAD / 2, x + SPINE_WIDTH / 2, plate_top - TOP_VIA_METAL5)
         for level in ("vss", "vss_outer"):
             drawing.via("via3", x, track_y[level])
         y = plate_bottom + 0.5
@@ -282,7 +321,7 @@ def draw():
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
     bbox = drawing.top.dbbox()
-    print(f"sample_hold: {len(ORDER)} holds, {2 * len(ORDER) + 1} switches, {bbox.width():.2f} x {bbox.height():.2f} um")
+    print(f"sample_hold: {len(HOLD)} holds, {2 * len(HOLD) + 1} switches, {bbox.width():.2f} x {bbox.height():.2f} um")
 
 
 draw()
