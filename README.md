@@ -109,6 +109,23 @@ The plot is made from the CI run's recon folder at tt by `python3 benches/plot_r
 
 The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel, with 188 transistors in nine rows, counting the input pair's fingers and dummies. Exponent bit 4 and most of bit 5 sit right of the comparator, and bit 5's PMOS sit in the reset row, more than 9 um from the sense track. It passes the kit's KLayout DRC and signoff's LVS, and its extraction (`signoff extract signoff/pixel.toml pixel` on the layout of commit 7dd0b1e, read from build/extracted/pixel.spice) adds 2.64 fF of wiring to the sense node (1.66 fF of it to vss, 0.41 fF to vdd and 0.39 fF to vth). The sense node runs on one short track with an empty level on each side. Nets that step for good (flag, flag_n, e1 to e5 and each bit's inverted output) keep their risers 5 um from it and never run a track beside it, so the extraction writes no capacitor from sense to flag, e1 to e5, update or write1 to write5, 5 aF to flag_n and 7 aF to strobe. The whole pixel carries 455 fF of wiring, and the comparator's above output couples 1 aF to sense. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. The dummy load of the comparator's below output sits beside that output's buffer, so below carries 5 fF of wiring (doc/failures/layout-below-load.md). `make layout` builds build/layout/pixel.gds in about 4 s, and `make layout-plot` redraws the plot above.
 
+## The drawn sample-and-hold
+
+The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows, so that the block fits under the pixel's 41.8 um pitch. Each row holds one pixel's signal and reset side by side, and the pairs swap sides from row to row:
+
+| row | left | right |
+|---|---|---|
+| 4 (top) | reset4 | signal4 |
+| 3 | signal3 | reset3 |
+| 2 | reset2 | signal2 |
+| 1 | signal1 | reset1 |
+
+The signal holds and the reset holds therefore share one centroid in both directions. A TopMetal1 vss grid surrounds every hold, because 1.0 fF between neighbouring top plates was enough to break read memory (failure note "Neighbouring holds coupled through their top plates"). Each top plate drops to a Metal5 island cut out of the common bottom plate, and a Metal4 riser takes it down under the bottom plate to its switch pair, with a vss strip between every two risers. The 17 switches sit in one row below the array, each column's four pairs under that column and the output clear between them, and every track runs below the switch row. vsig and vrst_out run the block's full width between two vss tracks.
+
+The block is 36.9 by 92.2 um (3402 um2). `signoff run signoff/sample_hold.toml -j 2` passes DRC and LVS, and gives hold_droop_mv of 0.060, 0.054 and 0.100 mV and read_memory_mv of 0.118, 0.126 and 0.127 mV at tt, slow and fast. The narrow-reset-hold fault moves read_memory_mv to 43.6 to 46.0 mV. Its extraction puts 9.6 fF of wiring on vsig and 10.0 fF on vrst_out (1.9 fF of it between them), and 7.7 to 16.6 fF on each hold, growing with the riser from row 1 to row 4, the same for both holds of a row. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
+
+![sample_hold layout](doc/sample_hold_layout.png)
+
 ## The sequencer
 
 `rtl/sequencer.sv` makes every control line of the column from clk (10 MHz), rst_n, start and checks5. A start seen at a clock edge while idle is registered together with checks5, and the next edge raises the frame reset, which is t = -1.0 us of the timing tables. A start during a frame is ignored, and so is a change of checks5 until the next start. With checks5 low the frame follows `benches/frame_timing.toml` (three checks and the clearing cycle), and with checks5 high it follows `benches/frame_timing_five.toml`. One frame counter drives a decoder of clock windows, and every output, valid included, comes from its own register.
