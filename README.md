@@ -122,7 +122,7 @@ The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows,
 
 The signal holds and the reset holds therefore share one centroid in both directions. A TopMetal1 vss grid surrounds every hold, because 1.0 fF between neighbouring top plates was enough to break read memory (failure note "Neighbouring holds coupled through their top plates"). Each top plate drops to a Metal5 island cut out of the common bottom plate, and a Metal4 riser takes it down under the bottom plate to its switch pair, with a vss strip between every two risers. The 17 switches sit in one row below the array, each column's four pairs under that column and the output clear between them, and every track runs below the switch row. vsig and vrst_out run the block's full width between two vss tracks.
 
-The block is 36.9 by 92.2 um (3402 um2). `signoff run signoff/sample_hold.toml -j 2` passes DRC and LVS, and gives hold_droop_mv of 0.060, 0.054 and 0.100 mV and read_memory_mv of 0.118, 0.126 and 0.127 mV at tt, slow and fast. The narrow-reset-hold fault moves read_memory_mv to 43.6 to 46.0 mV. Its extraction puts 9.6 fF of wiring on vsig and 10.0 fF on vrst_out (1.9 fF of it between them), and 7.7 to 16.6 fF on each hold, growing with the riser from row 1 to row 4, the same for both holds of a row. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
+The block is 36.9 by 92.2 um (3402 um2). `signoff run signoff/sample_hold.toml -j 2` passes DRC and LVS, and gives hold_droop_mv of 0.060, 0.054 and 0.100 mV and read_memory_mv of 0.118, 0.126 and 0.127 mV at tt, slow and fast. The narrow-reset-hold fault moves read_memory_mv to 43.6 to 46.0 mV. The block's extraction (`signoff extract signoff/sample_hold.toml sample_hold`) puts 9.6 fF of wiring on vsig and 10.0 fF on vrst_out (1.9 fF of it between them), and 7.7 to 16.6 fF on each hold, growing with the riser from row 1 to row 4, the same for both holds of a row. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
 
 ![sample_hold layout](doc/sample_hold_layout.png)
 
