@@ -45,7 +45,7 @@ TOP_VIA_METAL5 = 0.1         # TV1.c
 TOP_VIA_TOPMETAL = 0.42      # TV1.d
 PLATE_ENCLOSURE = 0.6        # MIM.c
 PLATE_GAP = 0.6
-ISLAND_RISE = 1.0
+ARRAY_RISE = 1.0
 ROW_PITCH = (3 * SHIELD + TOP_VIA_TOPMETAL + TOP_VIA + TOP_VIA_METAL5 + PLATE_GAP + PLATE_ENCLOSURE
              + HOLD_LENGTH + PLATE_OVERHANG)
 
@@ -143,7 +143,7 @@ def draw():
 
     # vss shields around every hold, on TopMetal1
     shields_x = [columns[0] - PITCH / 2, middle, columns[-1] + PITCH / 2]
-    first_row = active.top + ISLAND_RISE + TOP_VIA_METAL5 + SHIELD / 2
+    first_row = active.top + ARRAY_RISE + TOP_VIA_METAL5 + SHIELD / 2
     shields_y = [first_row + row * ROW_PITCH for row in range(len(ROWS) + 1)]
     left_end = columns[0] - TAP_OFFSET - 0.5
     right_end = columns[-1] + TAP_OFFSET + 0.5
