@@ -4,6 +4,7 @@ import os
 import pya
 
 WIDTH = 700
+HEIGHT = 1200
 
 # devices, first metals, the tracks and the MIM holds with their top metal
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
@@ -35,6 +36,8 @@ view.set_config("text-visible", "true")
 view.zoom_fit()
 
 box = view.cellview(0).layout().top_cell().dbbox()
-height = int(WIDTH * box.height() / box.width())
-view.save_image(IMAGE, WIDTH, height)
-print(f"{IMAGE}: {WIDTH} x {height} pixels, {os.path.getsize(IMAGE) // 1024} kB")
+width, height = WIDTH, int(WIDTH * box.height() / box.width())
+if height > HEIGHT:
+    width, height = int(HEIGHT * box.width() / box.height()), HEIGHT
+view.save_image(IMAGE, width, height)
+print(f"{IMAGE}: {width} x {height} pixels, {os.path.getsize(IMAGE) // 1024} kB")
