@@ -21,16 +21,24 @@ DEVICES = [
     ("xsink_enable", "nmos", 2.0, 0.13, "sink_foot", "bias_on", "vss"),
     ("xpulldown", "nmos", 0.3, 0.13, "reference", "bias_off", "vss"),
     ("xkeeper", "nmos", 0.15, 0.13, "vdd", "bias_off", "column"),
-    ("dummy_left", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
-    ("dummy_right", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
+    ("dummy_1", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
+    ("dummy_2", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
+    ("dummy_3", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
+    ("dummy_4", "nmos", 4.0, 8.0, "vss", "vss", "vss"),
 ]
 
-# One row, left to right; ~ draws a device mirrored. The mirror's halves sit in the
-# order diode, sink, sink, diode between two dummies, with a substrate tie at the centre
-# because the row is too long for ties at its ends alone (LU.b).
-ROW = ["ptap", "dummy_left", "xdiode/1", "xsink/1", "ptap", "~xsink/2", "~xdiode/2", "dummy_right",
-       "xdiode_enable", "~xsink_enable", "xpulldown", "xinv_n", "xkeeper", "ptap", "well",
-       "ntap", "xinv_p", "xswitch", "well", "resistor"]
+# Rows, bottom to top; ~ draws a device mirrored. The mirror's halves form a common-centroid
+# pair over two rows (diode, sink above sink, diode), the upper row being the lower one
+# turned about the centre, with a dummy at each row end. The enables, the small devices,
+# the PMOS pair in its well and the serpentine share the top row. Ties at the row ends are
+# enough, because the middle of a mirror row is 18.8 um from them against 20 um (LU.b), so a
+# longer mirror device needs a tie at the centre again.
+ROWS = [
+    ["ptap", "dummy_1", "xdiode/1", "xsink/1", "dummy_2", "ptap"],
+    ["ptap", "dummy_3", "~xsink/2", "~xdiode/2", "dummy_4", "ptap"],
+    ["ptap", "xdiode_enable", "~xsink_enable", "xpulldown", "xinv_n", "xkeeper", "ptap", "well",
+     "ntap", "xinv_p", "xswitch", "well", "resistor"],
+]
 
 PORTS = ["vdd", "vss", "bias_on", "column"]
 
@@ -68,11 +76,12 @@ class Drawing:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("column_bias")
+        self.cell = self.top
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.pcells = {}
 
     def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
+        self.cell.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
 
     def pad(self, layer, x, y, width=PAD, height=PAD):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -94,7 +103,7 @@ class Drawing:
         return self.pcells[key]
 
     def place(self, cell, x, y=0.0):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 def micron(value):
@@ -105,73 +114,83 @@ def draw():
     if os.path.exists(GDS):
         os.remove(GDS)
     devices = {device[0]: device[1:] for device in DEVICES}
-    placed = [slot.lstrip("~") for slot in ROW if slot.lstrip("~") in devices]
+    placed = [slot.lstrip("~") for row in ROWS for slot in row if slot.lstrip("~") in devices]
     if sorted(placed) != sorted(devices):
-        raise LayoutError("every device must sit in the row exactly once")
+        raise LayoutError("every device must sit in the rows exactly once")
     drawing = Drawing()
 
-    # Devices and taps, active bottoms at y = 0. A terminal is (net, x, y, channel),
-    # the channel being the one below the row (gates, dummy stripes) or above it.
+    # Each row is drawn in a cell of its own, active bottoms at y = 0, and moved up into
+    # place once the tracks between the rows are known. A terminal is (net, x, y, channel),
+    # the channel being the row's one below (gates, dummy stripes) or above.
     terminals = []
     gates = []
-    well_span = []
-    pmos_span = []
-    in_well = False
-    x = 0.0
-    row_top = 0.0
-    for slot in ROW:
-        if slot == "well":
-            in_well = not in_well
-            x += WELL_GAP - TAP_GAP
-            continue
-        if slot in TAPS:
-            tap, params, supply = TAPS[slot]
-            cell, shapes = drawing.pcell(tap, params)
-            active, metal = shapes["activ"][0], shapes["metal1"][0]
+    row_cells = []
+    row_tops = []
+    for row, slots in enumerate(ROWS):
+        drawing.cell = drawing.layout.create_cell(f"column_bias_row{row}")
+        row_cells.append(drawing.cell)
+        well_span = []
+        pmos_span = []
+        in_well = False
+        x = 0.0
+        row_top = 0.0
+        for slot in slots:
+            if slot == "well":
+                in_well = not in_well
+                x += WELL_GAP - TAP_GAP
+                continue
+            if slot in TAPS:
+                tap, params, supply = TAPS[slot]
+                cell, shapes = drawing.pcell(tap, params)
+                active, metal = shapes["activ"][0], shapes["metal1"][0]
+                offset = x - active.left
+                drawing.place(cell, offset)
+                terminals.append((supply, offset + metal.center().x, metal.center().y, (row, "above")))
+                if in_well:
+                    well_span.append((offset + active.left, offset + active.right))
+                x = offset + active.right + TAP_GAP
+                continue
+            if slot == "resistor":
+                x = draw_reference(drawing, x + TAP_GAP, row, terminals)
+                continue
+            name = slot.lstrip("~")
+            kind, width, length, drain, gate, source = devices[name]
+            cell, shapes = drawing.pcell(kind, {"w": micron(width), "l": micron(length), "ng": "1"})
+            active = shapes["activ"][0]
+            stripes = sorted(shapes["metal1"], key=lambda box: box.left)
+            poly = shapes["gatpoly"][0]
             offset = x - active.left
             drawing.place(cell, offset)
-            terminals.append((supply, offset + metal.center().x, metal.center().y, "above"))
-            if in_well:
-                well_span.append((offset + active.left, offset + active.right))
-            x = offset + active.right + TAP_GAP
-            continue
-        if slot == "resistor":
-            x = draw_reference(drawing, x + TAP_GAP, terminals)
-            continue
-        name = slot.lstrip("~")
-        kind, width, length, drain, gate, source = devices[name]
-        cell, shapes = drawing.pcell(kind, {"w": micron(width), "l": micron(length), "ng": "1"})
-        active = shapes["activ"][0]
-        stripes = sorted(shapes["metal1"], key=lambda box: box.left)
-        poly = shapes["gatpoly"][0]
-        offset = x - active.left
-        drawing.place(cell, offset)
-        left, right = (drain, source) if slot.startswith("~") else (source, drain)
-        for net, stripe in ((left, stripes[0]), (right, stripes[-1])):
-            pad_y = max(stripe.bottom + PAD_LONG / 2, stripe.top - PAD_LONG / 2)
-            terminals.append((net, offset + stripe.center().x, pad_y, "above"))
-        terminals.append((gate, offset + poly.center().x, -GATE_DROP, "below"))
-        gates.append((offset + poly.left, offset + poly.right, poly.bottom, offset + poly.center().x))
-        if kind == "pmos":
-            pmos_span.append((offset + active.left, offset + active.right))
-            well_span.append(pmos_span[-1])
-        row_top = max(row_top, active.top)
-        x = offset + active.right + DEVICE_GAP
+            left, right = (drain, source) if slot.startswith("~") else (source, drain)
+            for net, stripe in ((left, stripes[0]), (right, stripes[-1])):
+                pad_y = max(stripe.bottom + PAD_LONG / 2, stripe.top - PAD_LONG / 2)
+                terminals.append((net, offset + stripe.center().x, pad_y, (row, "above")))
+            terminals.append((gate, offset + poly.center().x, -GATE_DROP, (row, "below")))
+            gates.append((row, offset + poly.left, offset + poly.right, poly.bottom, offset + poly.center().x))
+            if kind == "pmos":
+                pmos_span.append((offset + active.left, offset + active.right))
+                well_span.append(pmos_span[-1])
+            row_top = max(row_top, active.top)
+            x = offset + active.right + DEVICE_GAP
+        row_tops.append(row_top)
 
-    # well and implant of the PMOS pair
-    drawing.box("nwell", well_span[0][0] - 0.4, -0.5, well_span[-1][1] + 0.4, 1.45)
-    drawing.box("psd", pmos_span[0][0] - 0.18, -0.75, pmos_span[-1][1] + 0.18, 1.23)
+        # well and implant of the PMOS pair
+        if pmos_span:
+            drawing.box("nwell", well_span[0][0] - 0.4, -0.5, well_span[-1][1] + 0.4, 1.45)
+            drawing.box("psd", pmos_span[0][0] - 0.18, -0.75, pmos_span[-1][1] + 0.18, 1.23)
 
-    # gate contacts below the row
+    # gate contacts below the rows
     pad_y = -GATE_DROP
-    for left, right, bottom, gate_x in gates:
+    for row, left, right, bottom, gate_x in gates:
+        drawing.cell = row_cells[row]
         drawing.box("gatpoly", left, pad_y - 0.15, right, bottom + 0.01)
         drawing.pad("gatpoly", gate_x, pad_y, 0.3, 0.3)
         drawing.pad("cont", gate_x, pad_y, 0.16, 0.16)
         drawing.pad("metal1", gate_x, pad_y, PAD, PAD_LONG)
+    drawing.cell = drawing.top
 
-    # One Metal4 riser for each net with terminals in both channels, near the middle of
-    # its terminals and clear of the other risers.
+    # One Metal4 riser for each net on more than one channel, near the middle of its
+    # terminals and clear of the other risers.
     nets = {}
     for net, x_terminal, _, channel in terminals:
         nets.setdefault(net, {}).setdefault(channel, []).append(x_terminal)
@@ -189,9 +208,9 @@ def draw():
         else:
             raise LayoutError(f"no free riser place for {net}")
 
-    # tracks packed into levels, the levels of the lower channel counted downwards
-    tracks = []
-    for channel, first_y, direction in (("below", -GATE_DROP - FIRST_TRACK, -1), ("above", row_top + FIRST_TRACK, 1)):
+    # tracks of each channel packed into levels
+    levels = {(row, side): [] for row in range(len(ROWS)) for side in ("below", "above")}
+    for channel in levels:
         extents = []
         for net in nets:
             xs = nets[net].get(channel, [])
@@ -200,22 +219,36 @@ def draw():
             xs = xs + ([risers[net]] if net in risers else [])
             left, right = min(xs), max(xs)
             extents.append((left, max(right, left + 0.6), net))
-        levels = []
         for extent in sorted(extents):
-            for level in levels:
+            for level in levels[channel]:
                 if all(extent[0] - other[1] >= TRACK_GAP or other[0] - extent[1] >= TRACK_GAP for other in level):
                     level.append(extent)
                     break
             else:
-                levels.append([extent])
-        for number, level in enumerate(levels):
-            tracks += [(net, left, right, round(first_y + direction * number * PITCH, 3), channel)
-                       for left, right, net in level]
+                levels[channel].append([extent])
+
+    # rows stacked one track pitch apart, the levels below a row counted downwards
+    bases = []
+    tracks = []
+    ceiling = None
+    for row, row_top in enumerate(row_tops):
+        below, above = levels[(row, "below")], levels[(row, "above")]
+        depth = GATE_DROP + FIRST_TRACK + (len(below) - 1) * PITCH
+        base = 0.0 if ceiling is None else round(ceiling + PITCH + depth, 3)
+        bases.append(base)
+        for side, first_y, direction in (("below", base - GATE_DROP - FIRST_TRACK, -1),
+                                         ("above", base + row_top + FIRST_TRACK, 1)):
+            for number, level in enumerate(levels[(row, side)]):
+                tracks += [(net, left, right, round(first_y + direction * number * PITCH, 3), (row, side))
+                           for left, right, net in level]
+        ceiling = base + row_top + FIRST_TRACK + (len(above) - 1) * PITCH
+        drawing.top.insert(pya.DCellInstArray(row_cells[row].cell_index(), pya.DTrans(0, base)))
     track_at = {(net, channel): track_y for net, _, _, track_y, channel in tracks}
 
     # terminals: pad, via and stub to the net's track
     via2_at = {}
-    for net, x_terminal, pad_y, channel in terminals:
+    for net, x_terminal, local_y, channel in terminals:
+        pad_y = bases[channel[0]] + local_y
         track_y = track_at[(net, channel)]
         drawing.pad("metal1", x_terminal, pad_y, PAD, PAD_LONG)
         drawing.via("via1", x_terminal, pad_y)
@@ -237,8 +270,8 @@ def draw():
         if net in risers:
             drawing.via("via3", risers[net], track_y)
     for net, riser_x in risers.items():
-        ends = [track_at[(net, channel)] for channel in ("below", "above")]
-        drawing.box("metal4", riser_x - PAD / 2, ends[0] - PAD / 2, riser_x + PAD / 2, ends[1] + PAD / 2)
+        ends = [track_y for other, _, _, track_y, _ in tracks if other == net]
+        drawing.box("metal4", riser_x - PAD / 2, min(ends) - PAD / 2, riser_x + PAD / 2, max(ends) + PAD / 2)
 
     # port labels on each port's first track
     for net in PORTS:
@@ -247,13 +280,15 @@ def draw():
         text = pya.DText(net, pya.DTrans(pya.DVector((left + right) / 2, track_y)))
         drawing.top.shapes(drawing.layers["metal3_pin"]).insert(text)
 
+    # row cells flattened one level, so the PCells stay instances of the top cell
+    drawing.top.flatten(1, True)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
     bbox = drawing.top.dbbox()
     print(f"column_bias: {len(devices)} devices, {bbox.width():.2f} x {bbox.height():.2f} um")
 
 
-def draw_reference(drawing, x, terminals):
+def draw_reference(drawing, x, row, terminals):
     """The serpentine between two dummy stripes, all contacts at the bottom but the dummies' tops."""
     width, length, bends = REFERENCE
     serpentine, shapes = drawing.pcell("rhigh", {"w": micron(width), "l": micron(length), "b": str(bends)})
@@ -267,8 +302,8 @@ def draw_reference(drawing, x, terminals):
     drawing.place(serpentine, offset)
     drawing.place(dummy, left_dummy)
     drawing.place(dummy, right_dummy)
-    terminals.append(("switched", offset + heads[0].center().x, heads[0].center().y, "above"))
-    terminals.append(("reference", offset + heads[-1].center().x, heads[-1].center().y, "above"))
+    terminals.append(("switched", offset + heads[0].center().x, heads[0].center().y, (row, "above")))
+    terminals.append(("reference", offset + heads[-1].center().x, heads[-1].center().y, (row, "above")))
 
     # each dummy's two ends tied on Metal2 and taken to vss
     dummy_heads = sorted(dummy_shapes["metal1"], key=lambda box: box.bottom)
@@ -277,7 +312,7 @@ def draw_reference(drawing, x, terminals):
         drawing.pad("metal1", dummy_x + top.x, top.y, PAD, PAD_LONG)
         drawing.via("via1", dummy_x + top.x, top.y)
         drawing.box("metal2", bottom[0] - STUB / 2, bottom[1], bottom[0] + STUB / 2, top.y + PAD / 2)
-        terminals.append(("vss", *bottom, "below"))
+        terminals.append(("vss", *bottom, (row, "below")))
 
     # one implant and block outline over the three, so that their heads leave no notches
     outline = pya.DBox()

@@ -12,4 +12,4 @@ LU.b limits any NMOS diffusion to 20 um from a substrate tie. The row had ties o
 
 ## Fix
 
-The dummy stripes stand 0.4 um from the serpentine. Their SalBlock then just meets the serpentine's, and every head keeps 0.2 um from the other device's SalBlock. A ptap1 sits at the centre of the mirror, between the two sink halves, which keeps the order diode, sink, sink, diode symmetric. The block then passes DRC with no error and LVS matches (10 devices after the dummies are dropped, 4 ports). It was then 79.9 x 24.2 um (1934.7 um2).
+The dummy stripes stand 0.4 um from the serpentine. Their SalBlock then just meets the serpentine's, and every head keeps 0.2 um from the other device's SalBlock. A ptap1 sits at the centre of the mirror, between the two sink halves, which keeps the order diode, sink, sink, diode symmetric. The block then passes DRC with no error and LVS matches (10 devices after the dummies are dropped, 4 ports). It was then 79.9 x 24.2 um (1934.7 um2). The block was later folded into three rows to fit the column pitch, and its shorter mirror rows need no centre tie (see the failure note "Column bias wider than the column pitch").
