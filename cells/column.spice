@@ -30,9 +30,10 @@ xhold vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_signal4
 xvth_decoupling vth vss cap_cmim w=18u l=18u
 
 * estimated wire loads
-* Four drawn pixels of 41.8 x 69.3 um make a column of about 280 um with the readout
-* below it. At about 0.15 fF/um, lines that run the whole column carry 40 fF and row
-* lines, which cross one pixel, 6 fF. The sense nodes' own wiring is in the drawn pixel.
+* Four drawn pixels of 41.8 x 69.3 um make a column of about 280 um, with the drawn
+* column_bias and sample_hold below it. At about 0.15 fF/um, lines that run the whole
+* column carry 40 fF and row lines, which cross one pixel, 6 fF. Each block's own wiring
+* is in its extraction, and these loads stay estimates until the column is assembled.
 cwire_column column vss 40f
 cwire_vth vth vss 40f
 cwire_vrst vrst vss 40f
