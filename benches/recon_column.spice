@@ -120,6 +120,10 @@ run
 set recon_plot = $curplot
 rusage time
 
+* accepted time points, for the step count of each part of the run
+rusage accept rejected traniter
+wrdata recon_steps.txt v(vdd)
+
 * power from every source, control lines included
 let power = -v(vdd_source)*i(vsupply) - v(vrst_source)*i(vreset_ref) - v(vth_source)*i(vthreshold)
 * Each control line's current is taken from its 2 kOhm source resistor, because a

@@ -35,6 +35,8 @@ while step < search_steps
   rusage time
   set run_plot = $curplot
   let run_end = time[length(time)-1]
+  let run_points = length(time)
+  echo "trip search run $&step: $&run_points time points"
   if run_end < search_stop - 1e-9
     echo "trip search: the run at step $&step stopped at $&run_end s"
     let search_stopped = 1
