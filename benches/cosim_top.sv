@@ -1,7 +1,12 @@
 `timescale 1ns / 1ps
 
 // Sequencer for the co-simulated column benches, with its 10 MHz clock made here.
-module cosim_top (
+module cosim_top #(
+    // The d_cosim instance holds every output change for this long, one largest time step
+    // and a margin, and the deck sets it when it builds the sequencer. The clock therefore
+    // rises this long before each mark of the timing table.
+    parameter int OUTPUT_DELAY_NS = 60
+) (
     // {rst_n, start, checks5}, listed in this order in the d_cosim instance
     input  logic [2:0]  controls,
     // The concatenation below, left to right, in the order of the d_cosim instance.
@@ -10,11 +15,7 @@ module cosim_top (
 );
 
   localparam int PERIOD_NS = 100;
-
-  // The d_cosim instance holds every output change for 60 ns, one maximum time step and
-  // a margin, so that no change arrives in the past of a step and cuts it short. The
-  // clock therefore rises 60 ns before each mark of the timing table.
-  localparam int OUTPUT_DELAY_NS = 60;
+  localparam int FIRST_EDGE_NS = (PERIOD_NS - OUTPUT_DELAY_NS % PERIOD_NS) % PERIOD_NS;
 
   logic clk;
   logic sleep, strobe, update, cond_reset, bias_on, clear, valid;
@@ -23,7 +24,7 @@ module cosim_top (
 
   initial begin
     clk = 1'b0;
-    #(PERIOD_NS - OUTPUT_DELAY_NS);
+    #(FIRST_EDGE_NS);
     forever begin
       clk = 1'b1;
       #(PERIOD_NS / 2);

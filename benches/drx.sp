@@ -14,11 +14,6 @@ set last_bit = e3_checked
 
 .include benches/sequencer_cosim.spice
 
-* sequencer for d_cosim, built in the run's own folder
-.control
-shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
-.endc
-
 .include benches/drx_column.spice
 
 .end

@@ -32,7 +32,7 @@
 + v(e4_checked) v(e5_checked) v(e1_plain)
 * Start from rest: the frame reset sets both pixels long before the checks, and
 * the operating point of two undecided latches is hard to find at gmin 1e-15.
-.tran 5n {frame2_start+signal_sample+0.2u} 0 50n uic
+.tran 5n {frame2_start+signal_sample+0.2u} 0 {cosim_max_step} uic
 
 .control
 run

@@ -113,7 +113,7 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 .csparam idle_end={timing_end+1u}
 * Start from rest, because the operating point of sixteen undecided latches at
 * gmin 1e-15 is often not found. The frame reset sets every pixel at 1 us.
-.tran 5n {timing_end+1u} 0 50n uic
+.tran 5n {timing_end+1u} 0 {cosim_max_step} uic
 
 .control
 run

@@ -5,12 +5,8 @@
 
 .include benches/sequencer_cosim.spice
 
-* sequencer for d_cosim, built in the run's own folder
 * ngspice holds trtol at 1 for XSPICE devices. We keep it there, because with xtrtol at 7
 * the slow run stopped with 'timestep too small' just after a conditional reset.
-.control
-shell iverilog -g2012 -o cosim_top.vvp -s cosim_top $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
-.endc
 
 .include benches/recon_column.spice
 .include benches/recon_lines.spice

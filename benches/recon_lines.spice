@@ -1,6 +1,6 @@
 * control lines of a co-simulated recon run at the column
 
-.csparam line_settle={sequencer_reset_end+0.1u}
+.csparam line_settle={frame1_start-1.4u}
 .csparam line_half={vdd/2}
 
 .control

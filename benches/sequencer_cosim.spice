@@ -3,20 +3,29 @@
 * the mode that the sequencer takes at each start and the table whose edges are the run's
 * breakpoints: 0 0 three checks, 1 1 five checks, 1 0 five then three checks.
 
+* largest time step and output delay
+* d_cosim holds every output change for one largest step and 10 ns more, so that no change
+* arrives inside a step and cuts it short (doc/failures/cosim-time-reversal.md). The
+* sequencer is built with the same delay, and its clock rises that much ahead of each mark
+* of the timing table. Both follow cosim_max_step alone.
+.param cosim_max_step=50n
+.param sequencer_output_delay={cosim_max_step+10n}
+.csparam sequencer_output_delay_ns={nint(sequencer_output_delay*1e9)}
+
 * frames of the timing table
-* The sequencer's outputs move 60 ns after its clock edges (cosim_top.sv), and it raises
-* the frame reset one clock after the edge that takes start. start is therefore taken at
-* the edge 160 ns before each frame reset. The run checks every line's first edge against
-* the table.
+* The sequencer raises the frame reset one clock after the edge that takes start, so
+* start is taken one clock and one output delay before each frame reset. The run checks
+* every line's first edge against the table.
 .param frame_period=76u
 .param frame1_start=2u frame2_start={frame1_start+frame_period}
 .param timing_end={frame2_start+73.5u}
-.param sequencer_output_delay=60n
-.param sequencer_reset_end={frame1_start-1.5u}
 .param sequencer_clock=100n
 .param start1={frame1_start-1u-sequencer_clock-sequencer_output_delay}
 .param start2={frame2_start-1u-sequencer_clock-sequencer_output_delay}
 .param checks5_change={frame1_start+30u}
+* rst_n is released 0.5 us into the run, or earlier when a long output delay puts the first
+* start before that
+.param sequencer_reset_end={min(frame1_start-1.5u, start1-200n)}
 
 * mode of each frame, which must have a generated table
 .csparam sequencer_checks5_first={checks5_frame1}
@@ -33,6 +42,11 @@ if checks5_first eq 0 and checks5_second eq 1
   echo "sequencer_cosim: no generated timing table has a three-check frame before a five-check frame"
   quit 1
 end
+.endc
+
+* sequencer for d_cosim, built in the run's own folder with the deck's output delay
+.control
+shell iverilog -g2012 -o cosim_top.vvp -s cosim_top -P cosim_top.OUTPUT_DELAY_NS=$&sequencer_output_delay_ns $ROOT/rtl/sequencer.sv $ROOT/benches/cosim_top.sv
 .endc
 
 * table edges as breakpoints
@@ -77,7 +91,6 @@ asequencer [rst_n start checks5]
 + sample_signal1_bit sample_signal2_bit sample_signal3_bit sample_signal4_bit
 + sample_reset1_bit sample_reset2_bit sample_reset3_bit sample_reset4_bit
 + clear_bit read1_bit read2_bit read3_bit read4_bit valid_bit] sequencer_rtl
-* The output delay must exceed the run's largest time step (50 ns).
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["cosim_top.vvp"] delay={sequencer_output_delay}
 
 * edges of the timing table as breakpoints
