@@ -49,19 +49,37 @@ ce5 e5 0 5f
 .control
 setplot const
 
-* the first two runs check that the flip lies inside the bracket
-let low = 0
-let high = 0.25
+* bisection on the drop asked of the light
+* The search starts inside the 0 to 250 mV bracket, at 31.25 to 93.75 mV, which the
+* bisection of the whole bracket reaches after its third step for any trip point in it. So
+* the last bracket and the figure are those of the whole search, in 7 runs instead of 11.
+* A bracket end that no decision reached is run after the bisection, and a decision there
+* the wrong way round puts the trip point outside the bracket and fails the search.
+let bracket_low = 0.03125
+let bracket_high = 0.09375
+let bisection_steps = 7
+let low = bracket_low
+let high = bracket_high
+let aboves = 0
+let belows = 0
+let balanced = 0
 let good = 0
 let runs = 0
 let step = 0
-while step < 11
+while step < bisection_steps + 2
   let drop_now = (low + high) / 2
-  if step = 0
-    let drop_now = low
+  let run_now = 1
+  if step = bisection_steps
+    let drop_now = bracket_low
+    let run_now = aboves = 0 and balanced = 0
   end
-  if step = 1
-    let drop_now = high
+  if step = bisection_steps + 1
+    let drop_now = bracket_high
+    let run_now = belows = 0 and balanced = 0
+  end
+  if run_now = 0
+    let step = step + 1
+    continue
   end
   alterparam drop = $&drop_now
   reset
@@ -94,35 +112,40 @@ while step < 11
   if decision_n - decision > 0.5 * supply
     let above = 1
   end
-  if step = 0
+  if step = bisection_steps
     if above = 1
       let good = good + 1
+      let aboves = aboves + 1
       let sense_above = sense_level
     end
   end
-  if step = 1
+  if step = bisection_steps + 1
     if below = 1
       let good = good + 1
+      let belows = belows + 1
       let sense_below = sense_level
     end
   end
   * a balanced latch means the sense level sits on the trip point
-  if step > 1
+  if step < bisection_steps
     if below = 1
       let good = good + 1
+      let belows = belows + 1
       let high = drop_now
       let sense_below = sense_level
     end
     if above = 1
       let good = good + 1
+      let aboves = aboves + 1
       let low = drop_now
       let sense_above = sense_level
     end
     if below + above = 0
       let good = good + 1
+      let balanced = 1
       let sense_above = sense_level
       let sense_below = sense_level
-      let step = 11
+      let step = bisection_steps + 1
     end
   end
   let step = step + 1
