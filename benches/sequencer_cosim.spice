@@ -5,10 +5,11 @@
 
 * largest time step and output delay
 * d_cosim holds every output change for one largest step and 10 ns more, so that no change
-* arrives inside a step and cuts it short (doc/failures/cosim-time-reversal.md). The
-* sequencer is built with the same delay, and its clock rises that much ahead of each mark
-* of the timing table. Both follow cosim_max_step alone.
-.param cosim_max_step=50n
+* arrives inside a step and cuts it short (failure note "Co-simulated recon voided by time
+* reversals"). The sequencer is built with the same delay, and its clock rises that much
+* ahead of each mark of the timing table. 500 ns matched the 50 ns run at tt within
+* 0.02 points of error_pct and 0.05 mV of every mantissa (step comparison record).
+.param cosim_max_step=500n
 .param sequencer_output_delay={cosim_max_step+10n}
 .csparam sequencer_output_delay_ns={nint(sequencer_output_delay*1e9)}
 
@@ -23,8 +24,8 @@
 .param start1={frame1_start-1u-sequencer_clock-sequencer_output_delay}
 .param start2={frame2_start-1u-sequencer_clock-sequencer_output_delay}
 .param checks5_change={frame1_start+30u}
-* rst_n is released 0.5 us into the run, or earlier when a long output delay puts the first
-* start before that
+* rst_n is released 0.5 us into the run, or 200 ns before the first start when a long
+* output delay puts that start earlier. A start taken in reset gives no frame at all.
 .param sequencer_reset_end={min(frame1_start-1.5u, start1-200n)}
 
 * mode of each frame, which must have a generated table
