@@ -1,0 +1,87 @@
+# Step comparison of the co-simulated runs
+
+The co-simulated column benches (recon, recon_five, recon_five_to_three, drx and drx_five) share one largest time step, cosim_max_step in `benches/sequencer_cosim.spice`. d_cosim holds every output change for 10 ns more than that step, so that no change arrives inside a step and cuts it short, and the include builds the sequencer with the same delay, so that its clock rises one delay ahead of each 100 ns mark and the lines still move on the marks of the timing table. The decks first ran at 50 ns with a 60 ns delay, which puts a floor of about 3,000 steps under the 152.5 us of a two-frame recon run. This record counts where a recon run's time points go, compares runs at 50, 200 and 500 ns, and gives the reasons for the 500 ns step that the decks now use.
+
+Every run below was made on this machine with `signoff sim signoff/tidal_snap.toml BENCH --corner tt --samples 0`, on the drawn pixel's extraction with column_bias and sample_hold as schematics, with up to three simulations at once on 8 cores that other work shared. The same trim run took between 18.8 and 22.1 s in these runs, so analysis times carry a spread of about 8%. Time points and Newton iterations do not depend on the load and are the better measure of the work.
+
+## Where a recon run's time points go
+
+The recon deck prints ngspice's accepted and rejected points and iterations after its final run and writes the accepted times (recon_steps.txt), and the trip search prints the points of each trim run. `benches/step_count.py` splits the accepted points by the parts of each frame, taken from the timing table of that frame's mode: the frame reset (-1.0 to 0.1 us from the release), the exposure to the first check, the check cycles (the merged pulses of sleep, strobe, update, the writes and cond_reset, so three checks and the clearing cycle), the quiet time between them, the readout (bias_on rising to read4 falling) and the rest of the frame. A step counts as held at the largest step when it is at least 99% of it.
+
+Run at commit ab05a63 with the 50 ns step (build/step50):
+
+| part | length, each frame | points, frame 1 | points, frame 2 | held at 50 ns, both frames |
+|---|---|---|---|---|
+| start to frame 1's reset | 1.0 us | 276 | | 6 |
+| frame reset | 1.1 us | 139 | 106 | 34 |
+| exposure to check 1 | 31.6 us | 721 | 712 | 1,257 |
+| check cycles | 4.6 us | 1,912 | 1,856 | 81 |
+| between checks and up to the readout | 26.7 us | 847 | 821 | 1,046 |
+| readout | 9.5 us | 2,233 | 2,123 | 181 |
+| after the readout | 2.5 and 2.0 us | 114 | 68 | 80 |
+| whole final run | 152.5 us | 11,928 | | 2,685 |
+
+The final run took 11,930 accepted and 2,116 rejected points and 43,274 Newton iterations, in 146.0 s of analysis. The six trim runs before it took 214 to 217 points each and 20.6 s together. The check cycles and the readout cover 28 us of the run and hold 8,124 of its points, and almost none of their steps reach the largest step, because every table edge is a breakpoint and every latch decision and sample edge is followed by a run of short steps. Only the quiet parts are held at the largest step, and their 2,685 steps are all that a longer step can remove. Those steps are also the cheap ones, at about two iterations each.
+
+## Runs at 200 and 500 ns
+
+The runs at 200 and 500 ns were made at commit c9b5fa9, where cosim_max_step first set the step, the delay and the clock phase, with the parameter set to 200n and 500n (500 ns is the value of commit 2985dfd). Each `signoff sim` of recon at tt also runs the project row at 1.08 V, so both runs are listed. The mantissa column is the largest change of any of the eight mantissas of the recon post script against the 50 ns run of the same supply.
+
+| step (delay) | run | error_pct | change | largest mantissa change | cosim_edge_ns | cosim_high_error_mv | accepted points | iterations | analysis, final run | analysis with trim |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 50 ns (60 ns) | 1.2 V | 0.8287 | | | 0.5 | 0.04 | 11,930 | 43,274 | 146.0 s | 166.6 s |
+| 50 ns (60 ns) | 1.08 V | 0.7453 | | | 0.5 | 0.04 | 11,694 | 42,342 | 145.7 s | 167.1 s |
+| 200 ns (210 ns) | 1.2 V | 0.8168 | -0.012 | 0.03 mV | 0.5 | 0.04 | 9,930 | 39,096 | 149.6 s | 168.5 s |
+| 200 ns (210 ns) | 1.08 V | 0.7464 | +0.001 | 0.05 mV | 0.5 | 0.04 | 9,674 | 38,215 | 152.1 s | 170.9 s |
+| 500 ns (510 ns) | 1.2 V | 0.8086 | -0.020 | 0.04 mV | 0.5 | 0.04 | 9,562 | 38,456 | 138.4 s | 160.5 s |
+| 500 ns (510 ns) | 1.08 V | 0.7463 | +0.001 | 0.05 mV | 0.5 | 0.04 | 9,306 | 37,452 | 137.4 s | 158.9 s |
+
+User and system time of each `signoff sim` (both runs and their post scripts): 350.8 s at 50 ns, 356.5 s at 200 ns, 338.1 s at 500 ns. Every run kept e4_e5_ones and saturated at 0.
+
+Both steps meet the comparison (0.1 points on error_pct, 0.5 mV on every mantissa, and the line checks). The step count of the 500 ns run shows why the gain is small: the quiet parts (the exposure and the time between checks) fall from 3,101 points to 1,046, but the check cycles and the readout still hold 7,916, and the iterations fall by 11% only.
+
+| part, both frames | 50 ns | 200 ns | 500 ns |
+|---|---|---|---|
+| exposure to check 1 | 1,433 | 490 | 305 |
+| check cycles | 3,768 | 3,699 | 3,680 |
+| between checks and up to the readout | 1,668 | 891 | 741 |
+| readout | 4,356 | 4,234 | 4,236 |
+| the rest | 703 | 614 | 598 |
+
+## drx at the new step
+
+drx at tt at commit 4a01515, with cosim_max_step at 50n and at 500n:
+
+| step | extension_db | limit_checked_pa | limit_plain_pa | analysis, final run | analysis with trim | user and system |
+|---|---|---|---|---|---|---|
+| 50 ns | 18.3596 | 967.68 | 116.88 | 71.5 s | 86.2 s | 91.8 s |
+| 500 ns | 18.3602 | 967.76 | 116.89 | 62.8 s | 77.5 s | 82.4 s |
+
+The extension moved by 0.0006 dB against the 0.01 dB allowed, and the final run took 12% less analysis time.
+
+## Chosen step
+
+The decks use 500 ns (commit 2985dfd). It meets the comparison in recon and drx at tt, it removes 20% of recon's time points and 11% of its iterations, and it took 5% off recon's analysis and 12% off drx's in these runs. 200 ns removed almost as many points and no measurable time. recon_five and recon_five_to_three take the same step through the shared include, and no comparison was run on them at 50 ns. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
+
+With a 510 ns delay the first start is taken at 0.39 us, so rst_n is now released 200 ns before the first start (at 0.19 us) where it was released at 0.5 us (see the failure note "A long output delay put the first start inside the sequencer's reset"). d_cosim drives every line low until its first output arrives, so sleep is low for the first 510 ns of the run, of which the last 10 ns fall inside the frame-energy window that begins at 0.5 us. frame_energy rose from 26.51 to 26.67 fJ at tt and pixel_power_nw from 0.6365 to 0.6371.
+
+The largest step is therefore a small lever. The cost of a column run lies in the check cycles and the readout, where the step follows the latch events and the sample edges.
+
+## Short benches
+
+### offset
+
+offset bisects the light's drop for each seed. Each run is a 1.1 us transient of one pixel with its own operating point, of about 325 accepted points and 1,490 iterations, about 1 s of analysis on this machine. A smaller step count per run moved the figure: with a 50 ns largest step (the default is the 10 ns print step) seed 1's offset_mv moved from 38.0696 to 38.4987 mV, so the step was kept.
+
+The cut is in the number of runs. The search ran one run at each end of a 0 to 250 mV bracket and nine bisection steps. The bisection of that bracket reaches the 31.25 to 93.75 mV span after its third step for any trip point inside it, so the search now starts there and runs seven bisection steps, and its last bracket is that of the whole search. A bracket end that no decision reached is run after the bisection, and a wrong decision there fails the search. Over the 30 seeds at tt no end run was needed, and the lowest trip point (seed 21, trip_mv 31.48 mV) still lay inside the bracket.
+
+| run | commit | runs a seed | analysis a seed | offset_mv, seeds 1, 2, 3 | sigma over 30 seeds |
+|---|---|---|---|---|---|
+| before (`--samples 3`, build/offset_base) | ab05a63 | 11 | 10.2 to 11.9 s | 38.0696, 40.1494, 49.6990 | 8.408 mV (datasheet, CI run of commit 7dd0b1e) |
+| after (`--samples 3`, build/offset_new, and 30 seeds, build/offset30) | 4a01515 | 7 | 6.9 to 7.9 s, 7.16 s on average over 30 seeds | 38.0696, 40.1494, 49.6990 | 8.407904 mV |
+
+The figures are the same to the last printed digit. Against CI's 42 s a seed the cut of 35% gives about 27 s, still over the 20 s aim.
+
+### margin
+
+margin at tt at commit ab05a63 (build/margin_base) gave end_drop_mv = 242.71 in 56.3 s of analysis over ten runs, about 5.5 s each: the trim's six runs of about 380 points and the search at the corner's four, of which the last, which also takes the select kick, ran to 566 points and 7.8 s. Within one trim run (0 to 0.95 us) the points fall at the start from rest (103 in the first 50 ns), at the reset release at 0.3 us (84), at the sleep edge at 0.55 us (61) and at the strobe at 0.85 us (93), with few in between. The largest step (1 us) is therefore not the lever here either. Each run costs about 1.7 times a trim run of recon (215 points), because the deck holds chgtol at 1e-15, which it needs against the time-step stall at slow. No cut that keeps end_drop_mv within 0.2 mV was found: fewer search steps move the trip drops by a step of the bisection, and the trim is shared with every column bench. margin is unchanged.
