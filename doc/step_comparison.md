@@ -48,6 +48,15 @@ Both steps meet the comparison (0.1 points on error_pct, 0.5 mV on every mantiss
 | readout | 4,356 | 4,234 | 4,236 |
 | the rest | 703 | 614 | 598 |
 
+recon_five at tt, at commit 2985dfd (500 ns) and at the same commit with cosim_max_step at 50n (build/five500 and build/ref50/build/five50):
+
+| step | error_pct | largest mantissa change | cosim_edge_ns | cosim_high_error_mv | accepted points | analysis, final run | analysis with trim | user and system |
+|---|---|---|---|---|---|---|---|---|
+| 50 ns | 1.089 | | 0.5 | 0.04 | 13,046 | 168.6 s | 189.1 s | 197.3 s |
+| 500 ns | 1.165 | 0.05 mV | 0.5 | 0.04 | 10,708 | 158.0 s | 175.5 s | 184.3 s |
+
+The five-check run moves further on error_pct for the same mantissa change, because pixel 1 of frame 1, reset at all five checks, integrates for 0.7 us only and its mantissa is scaled by about 91. Its 0.05 mV change (51.43 to 51.48 mV) moves the reconstructed value by 0.1%.
+
 ## drx at the new step
 
 drx at tt at commit 4a01515, with cosim_max_step at 50n and at 500n:
@@ -61,7 +70,7 @@ The extension moved by 0.0006 dB against the 0.01 dB allowed, and the final run 
 
 ## Chosen step
 
-The decks use 500 ns (commit 2985dfd). It meets the comparison in recon and drx at tt, it removes 20% of recon's time points and 11% of its iterations, and it took 5% off recon's analysis and 12% off drx's in these runs. 200 ns removed almost as many points and no measurable time. recon_five and recon_five_to_three take the same step through the shared include, and no comparison was run on them at 50 ns. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
+The decks use 500 ns (commit 2985dfd). It meets the comparison in recon, recon_five and drx at tt, it removes 20% of recon's time points and 11% of its iterations, and it took 5% off recon's analysis and 12% off drx's in these runs. 200 ns removed almost as many points and no measurable time. recon_five_to_three takes the same step through the shared include, and no comparison was run on it. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
 
 With a 510 ns delay the first start is taken at 0.39 us, so rst_n is now released 200 ns before the first start (at 0.19 us) where it was released at 0.5 us (see the failure note "A long output delay put the first start inside the sequencer's reset"). d_cosim drives every line low until its first output arrives, so sleep is low for the first 510 ns of the run, of which the last 10 ns fall inside the frame-energy window that begins at 0.5 us. frame_energy rose from 26.51 to 26.67 fJ at tt and pixel_power_nw from 0.6365 to 0.6371.
 
