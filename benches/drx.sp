@@ -4,6 +4,11 @@
 * conditional reset's fall, and its signal sample is pixel 4's (timing table).
 .param checks5_frame1=0 checks5_frame2=0
 .param frame_release=0.1u last_release=57.0u signal_sample=64.9u
+
+* largest time step, which sets d_cosim's output delay
+* 500 ns moved extension_db by less than 0.001 dB at tt against 50 ns and took about a
+* tenth off the run (step comparison record).
+.param cosim_max_step=500n
 .control
 set last_bit = e3_checked
 .endc

@@ -1,15 +1,14 @@
 * Column control lines from the RTL sequencer through d_cosim
 * The including deck sets .param checks5_frame1 and checks5_frame2 (0 or 1). They choose
 * the mode that the sequencer takes at each start and the table whose edges are the run's
-* breakpoints: 0 0 three checks, 1 1 five checks, 1 0 five then three checks.
+* breakpoints: 0 0 three checks, 1 1 five checks, 1 0 five then three checks. It also sets
+* cosim_max_step, the run's largest time step.
 
 * largest time step and output delay
 * d_cosim holds every output change for one largest step and 10 ns more, so that no change
 * arrives inside a step and cuts it short (failure note "Co-simulated recon voided by time
 * reversals"). The sequencer is built with the same delay, and its clock rises that much
-* ahead of each mark of the timing table. 500 ns matched the 50 ns run at tt within
-* 0.02 points of error_pct and 0.05 mV of every mantissa (step comparison record).
-.param cosim_max_step=500n
+* ahead of each mark of the timing table.
 .param sequencer_output_delay={cosim_max_step+10n}
 .csparam sequencer_output_delay_ns={nint(sequencer_output_delay*1e9)}
 
