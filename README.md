@@ -186,7 +186,7 @@ The recon, recon_five, recon_five_to_three, drx and drx_five benches take their 
 
 A deck sets `.param checks5_frame1` and `checks5_frame2` before it includes `benches/sequencer_cosim.spice`: 0 0 for three checks (recon, drx), 1 1 for five (recon_five, drx_five) and 1 0 for the mode change. checks5 sits at the first value from t = 0 and moves to the second 30 us into frame 1, so in the mode-change run it is dropped inside the first frame and takes effect at the second start. The same two values pick the generated table whose edges become the run's breakpoints, and any other pair stops the run.
 
-Each column line has its own dac_bridge (0 to the corner's vdd, 1 ns edges) and 2 kOhm into the column, as the PWL sources of the other benches have, and the power figure takes each line's current from its resistor. valid stays digital. start is high across the clock edge one clock before each frame reset, and rst_n is released 0.5 us into the run, or 200 ns before the first start when the output delay puts that start earlier (at 0.19 us with the present delay). d_cosim holds every output change for 10 ns more than the run's largest time step, because a shorter delay cut steps short and left ngspice behind the Verilog time, which the Icarus shim reports as an error. The clock rises one output delay before each 100 ns mark, so the lines still move on the marks of the table. One parameter of `benches/sequencer_cosim.spice`, cosim_max_step, sets the largest step of every co-simulated deck, and the output delay and the clock's phase follow it, because the include builds the sequencer with iverilog in the run's folder with that delay. It is 500 ns (a 510 ns delay). Against the 50 ns step that the decks first used, recon at tt moved by 0.02 points of error_pct and 0.05 mV in any mantissa, recon_five by 0.08 points and 0.05 mV and drx by 0.001 dB, but the runs took only 5 to 12% less analysis time, because the check cycles and the readout hold most of the time points at any largest step (Step comparison of the co-simulated runs, on the runs of recon and drx at tt that it names). Until its first output arrives, d_cosim drives every line low, so sleep sits low for the first 510 ns of the run, before the first frame reset at 1 us. The table's own PWL sources sit in the deck, tied to nothing, so that every table edge is a breakpoint as in the other benches (`doc/failures/cosim-time-reversal.md`).
+Each column line has its own dac_bridge (0 to the corner's vdd, 1 ns edges) and 2 kOhm into the column, as the PWL sources of the other benches have, and the power figure takes each line's current from its resistor. valid stays digital. start is high across the clock edge one clock before each frame reset, and rst_n is released 0.5 us into the run, or 200 ns before the first start when the output delay puts that start earlier (at 0.19 us in the drx decks). d_cosim holds every output change for 10 ns more than the run's largest time step, because a shorter delay cut steps short and left ngspice behind the Verilog time, which the Icarus shim reports as an error. The clock rises one output delay before each 100 ns mark, so the lines still move on the marks of the table. Each co-simulated deck sets its largest time step, cosim_max_step, before it includes `benches/sequencer_cosim.spice`, and the output delay and the clock's phase follow it, because the include builds the sequencer with iverilog in the run's folder with that delay. The reconstruction decks run at 50 ns (a 60 ns delay) and drx and drx_five at 500 ns (a 510 ns delay). A 500 ns step moved recon at tt by 0.02 points of error_pct and drx by 0.001 dB, but recon at slow, seed 2 by 0.16 points, and it removes only the quiet parts' time points, because the check cycles and the readout hold most of them at any largest step (Step comparison of the co-simulated runs, which names its runs). Until its first output arrives, d_cosim drives every line low, so sleep sits low for the first delay of the run, before the first frame reset at 1 us. The table's own PWL sources sit in the deck, tied to nothing, so that every table edge is a breakpoint as in the other benches (`doc/failures/cosim-time-reversal.md`).
 
 Icarus can run one simulation in a process, so d_cosim is placed in the final run alone. The trim's short runs end before the first frame reset, where the sequencer idles, and get its idle levels from plain sources (sleep at vdd, every other line at 0).
 

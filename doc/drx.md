@@ -43,6 +43,8 @@ Before the five-bit pixel was drawn, the benches were run on the schematic view 
 
 The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE devices are present. With trtol at 1 the same runs took 275 to 330 s at a load of four to five runs and gave the same limits to 0.01%. Side by side at tt, drx_five took 325 s with trtol at 1 and 267 s with 3, for 30.567 and 30.568 dB.
 
+The decks run with a largest step of 500 ns and a 510 ns output delay, where the column's other co-simulated decks keep 50 ns. Against 50 ns at tt, drx gave 18.3602 against 18.3596 dB and drx_five 30.5706 against 30.5701 dB (drx at commit 2348891, drx_five at commit 237ca42, each against a 50 ns run, Step comparison of the co-simulated runs).
+
 The locked row asks 17 dB of drx at every corner, and the project row dr_extension_five asks 29 dB of drx_five.
 
 ## Against a bisection

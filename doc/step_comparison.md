@@ -1,8 +1,8 @@
 # Step comparison of the co-simulated runs
 
-The co-simulated column benches (recon, recon_five, recon_five_to_three, drx and drx_five) share one largest time step, cosim_max_step in `benches/sequencer_cosim.spice`. d_cosim holds every output change for 10 ns more than that step, so that no change arrives inside a step and cuts it short, and the include builds the sequencer with the same delay, so that its clock rises one delay ahead of each 100 ns mark and the lines still move on the marks of the timing table. The decks first ran at 50 ns with a 60 ns delay, which puts a floor of about 3,000 steps under the 152.5 us of a two-frame recon run. This record counts where a recon run's time points go, compares runs at 50, 200 and 500 ns, and gives the reasons for the 500 ns step that the decks now use.
+Each co-simulated column bench (recon, recon_five, recon_five_to_three, drx and drx_five) sets its largest time step, cosim_max_step, before it includes `benches/sequencer_cosim.spice`. d_cosim holds every output change for 10 ns more than that step, so that no change arrives inside a step and cuts it short, and the include builds the sequencer with the same delay, so that its clock rises one delay ahead of each 100 ns mark and the lines still move on the marks of the timing table. The decks first ran at 50 ns with a 60 ns delay, which puts a floor of about 3,000 steps under the 152.5 us of a two-frame recon run. This record counts where a recon run's time points go, compares runs at 50, 200 and 500 ns, and gives the reasons why the drx decks now run at 500 ns and the reconstruction decks stay at 50 ns.
 
-Every run below was made on this machine with `signoff sim signoff/tidal_snap.toml BENCH --corner tt --samples 0`, on the drawn pixel's extraction with column_bias and sample_hold as schematics, with up to three simulations at once on 8 cores that other work shared. The same trim run took between 18.8 and 22.1 s in these runs, so analysis times carry a spread of about 8%. Time points and Newton iterations do not depend on the load and are the better measure of the work.
+Unless a section says otherwise, every run below was made on this machine with `signoff sim signoff/tidal_snap.toml BENCH --corner tt --samples 0`, on the drawn pixel's extraction with column_bias and sample_hold as schematics, with up to three simulations at once on 8 cores that other work shared. The runs are repeatable: the same deck run twice gave the same figures, points and iterations. Their analysis times are not. recon at tt at 500 ns took 138.4 s in one run and 92.5 s when repeated, and recon at tt at 50 ns 134.1 and 114.5 s, so a difference in analysis time below about 30% between two single runs means little here. Time points and Newton iterations do not depend on the load and are the measure of the work used below.
 
 ## Where a recon run's time points go
 
@@ -66,15 +66,45 @@ drx at tt at commit 4a01515, with cosim_max_step at 50n and at 500n:
 | 50 ns | 18.3596 | 967.68 | 116.88 | 71.5 s | 86.2 s | 91.8 s |
 | 500 ns | 18.3602 | 967.76 | 116.89 | 62.8 s | 77.5 s | 82.4 s |
 
-The extension moved by 0.0006 dB against the 0.01 dB allowed, and the final run took 12% less analysis time.
+The extension moved by 0.0006 dB against the 0.01 dB allowed, and the final run took 12% less analysis time in this single pair of runs.
+
+## The other decks at 500 ns
+
+drx_five and recon_five_to_three at tt, at commit 237ca42 (500 ns) and at commit 2985dfd with cosim_max_step at 50n:
+
+| bench | figure at 50 ns | at 500 ns | change | largest mantissa change | accepted points, 50 and 500 ns | analysis, final run, 50 and 500 ns |
+|---|---|---|---|---|---|---|
+| drx_five | extension_db 30.5701 | 30.5706 | +0.0005 dB | | | 60.0 and 56.7 s |
+| recon_five_to_three | error_pct 1.069 | 1.117 | +0.048 | 0.02 mV | 12,626 and 10,274 | 139.7 and 145.0 s |
+
+The comparison asks for tt alone, but CI judges recon at slow and fast with seeds 1 to 3 as well, so recon was also run at slow with its seeds at 500 ns (`signoff sim signoff/tidal_snap.toml recon --corner slow --samples 3 -j 2`, commit 237ca42, build/slow500) against the 50 ns runs of the same command (commit 2985dfd with cosim_max_step at 50n, build/ref50/build/seeds50):
+
+| run | error_pct, 50 ns | 500 ns | change | largest mantissa change | cosim_edge_ns | cosim_high_error_mv | analysis, 50 ns | 500 ns |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0.4219 | 0.4399 | +0.018 | 0.11 mV | 0.5 | 0.02 | 136.4 s | 138.1 s |
+| slow_sample_1 | 0.7023 | 0.6332 | -0.069 | 0.10 mV | 0.5 | 0.02 | 135.9 s | 131.6 s |
+| slow_sample_2 | 0.4564 | 0.6157 | +0.159 | 0.21 mV | 0.5 | 0.02 | 140.6 s | 125.1 s |
+| slow_sample_3 | 0.7892 | 0.7396 | -0.050 | 0.12 mV | 0.5 | 0.02 | 135.9 s | 123.2 s |
+| slow_vdd_1.08 | 0.4219 | 0.4399 | +0.018 | 0.11 mV | 0.5 | 0.02 | 129.1 s | 105.6 s |
+
+Seed 2 moved by 0.159 points, more than the comparison allows, with no mantissa change above 0.21 mV. error_pct is the largest relative error of the six inner currents after a fit through the smallest and the largest, so a shift of a few hundredths of a mV in the smallest current's mantissa (about 43 mV) tilts the fit for every other pixel. In this run the smallest current's mantissa moved by 0.07 mV and the second smallest's by 0.21 mV. For the same reason two 50 ns decks that differ only in how the delay is written (commit ab05a63 and commit 2985dfd with cosim_max_step at 50n) gave 0.8287 and 0.8311 at tt, with the same points, 50 iterations apart and mantissas up to 0.04 mV apart.
 
 ## Chosen step
 
-The decks use 500 ns (commit 2985dfd). It meets the comparison in recon, recon_five and drx at tt, it removes 20% of recon's time points and 11% of its iterations, and it took 5% off recon's analysis and 12% off drx's in these runs. 200 ns removed almost as many points and no measurable time. recon_five_to_three takes the same step through the shared include, and no comparison was run on it. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
+Each co-simulated deck sets its own cosim_max_step before it includes the sequencer (commit 2348891), and the delay and the clock phase follow it.
+
+| deck | largest step | output delay | reason |
+|---|---|---|---|
+| recon, recon_five, recon_five_to_three | 50 ns | 60 ns | 500 ns moved recon at slow, seed 2 by 0.159 points of error_pct |
+| drx, drx_five | 500 ns | 510 ns | extension_db moved by 0.0006 and 0.0005 dB at tt, and the step removes the points of the quiet parts, as in recon |
+
+At commit 2348891, recon at tt gave 0.8311 and 0.7454 (1.2 and 1.08 V) and drx 18.3602 dB, the figures of the runs above at the same steps (build/final_recon, build/final_drx).
+
+200 ns removed almost as many points as 500 ns and took no analysis time off recon at tt, so it was not tried further. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
 
 With a 510 ns delay the first start is taken at 0.39 us, so rst_n is now released 200 ns before the first start (at 0.19 us) where it was released at 0.5 us (see the failure note "A long output delay put the first start inside the sequencer's reset"). d_cosim drives every line low until its first output arrives, so sleep is low for the first 510 ns of the run, of which the last 10 ns fall inside the frame-energy window that begins at 0.5 us. frame_energy rose from 26.51 to 26.67 fJ at tt and pixel_power_nw from 0.6365 to 0.6371.
 
-The largest step is therefore a small lever. The cost of a column run lies in the check cycles and the readout, where the step follows the latch events and the sample edges.
+The largest step is therefore a small lever. The cost of a column run lies in the check cycles and the readout, where the step follows the latch events and the sample edges. Around check 1's strobe, for example, the steps stay between 10 and 230 ps for about 100 points, and each edge of a check cycle or of the readout takes 50 to 130 points at any largest step.
 
 ## trtol at 3 as well
 
@@ -120,3 +150,8 @@ The figures are the same to the last printed digit. Against CI's 42 s a seed the
 ### margin
 
 margin at tt at commit ab05a63 (build/margin_base) gave end_drop_mv = 242.71 in 56.3 s of analysis over ten runs, about 5.5 s each: the trim's six runs of about 380 points and the search at the corner's four, of which the last, which also takes the select kick, ran to 566 points and 7.8 s. Within one trim run (0 to 0.95 us) the points fall at the start from rest (103 in the first 50 ns), at the reset release at 0.3 us (84), at the sleep edge at 0.55 us (61) and at the strobe at 0.85 us (93), with few in between. The largest step (1 us) is therefore not the lever here either. Each run costs about 1.7 times a trim run of recon (215 points), because the deck holds chgtol at 1e-15, which it needs against the time-step stall at slow. No cut that keeps end_drop_mv within 0.2 mV was found: fewer search steps move the trip drops by a step of the bisection, and the trim is shared with every column bench. margin is unchanged.
+
+## What CI gains
+
+Measured here, CI's column runs lose little. recon, recon_five and recon_five_to_three are unchanged. drx and drx_five lose the quiet parts' points, about a tenth of their 1,037 s in the CI run of commit 5e84a64 if the share is as in recon. offset needs 7 runs a seed instead of 11, about 255 of its 730 s. That is about 6 of CI's 181 CPU-minutes, an estimate from these single runs, not a CI run. margin, at 1,055 s, and the reconstruction runs, at 5,927 s, are where the budget is, and for both the time goes into the edges of the frame, not into the quiet parts.
+
