@@ -149,9 +149,25 @@ The figures are the same to the last printed digit. Against CI's 42 s a seed the
 
 ### margin
 
-margin at tt at commit ab05a63 (build/margin_base) gave end_drop_mv = 242.71 in 56.3 s of analysis over ten runs, about 5.5 s each: the trim's six runs of about 380 points and the search at the corner's four, of which the last, which also takes the select kick, ran to 566 points and 7.8 s. Within one trim run (0 to 0.95 us) the points fall at the start from rest (103 in the first 50 ns), at the reset release at 0.3 us (84), at the sleep edge at 0.55 us (61) and at the strobe at 0.85 us (93), with few in between. The largest step (1 us) is therefore not the lever here either. Each run costs about 1.7 times a trim run of recon (215 points), because the deck holds chgtol at 1e-15, which it needs against the time-step stall at slow. No cut that keeps end_drop_mv within 0.2 mV was found: fewer search steps move the trip drops by a step of the bisection, and the trim is shared with every column bench. margin is unchanged.
+margin at tt at commit ab05a63 (build/margin_base) gave end_drop_mv = 242.71 in 56.3 s of analysis over ten runs, about 5.5 s each: the trim's six runs of about 380 points and the search at the corner's four, of which the last, which also takes the select kick, ran to 566 points and 7.8 s. Within one trim run (0 to 0.95 us) the points fall at the start from rest (103 in the first 50 ns), at the reset release at 0.3 us (84), at the sleep edge at 0.55 us (61) and at the strobe at 0.85 us (93), with few in between, so the largest step (1 us) is not the lever. The same trim run takes 215 points in recon, whose deck leaves chgtol at its default, where margin set it to 1e-15 against a time-step stall of its trim runs at slow. The deck has since started its sense nodes at the reset reference, which cleared the stall of its search at slow (failure note "Trim and margin runs stopped by the time step").
+
+Without the option, margin at tt gave the same 242.71 mV in 24.1 s, and slow and fast ran through (250.29 and 233.69 mV). Over the nine seed runs that CI makes (`signoff sim signoff/tidal_snap.toml margin --corner slow,tt,fast --samples 3 -j 3`, commit 2348891 as it is, build/m_base_seeds, and with the option removed, build/refm/build/m_nochg_seeds):
+
+| run | end_drop_mv, chgtol 1e-15 | default chgtol | change | trim and search points, 1e-15 | default | analysis, 1e-15 | default |
+|---|---|---|---|---|---|---|---|
+| fast, seed 1 | 237.972 | 237.838 | -0.134 | 4,115 | 2,445 | 43.1 s | 26.0 s |
+| fast, seed 2 | 230.816 | 230.711 | -0.105 | 4,125 | 2,423 | 48.3 s | 25.0 s |
+| fast, seed 3 | 235.544 | 235.426 | -0.118 | 4,086 | 2,425 | 41.6 s | 25.7 s |
+| slow, seed 1 | 247.489 | 247.482 | -0.007 | 4,646 | 2,609 | 49.3 s | 30.0 s |
+| slow, seed 2 | 259.827 | 259.854 | +0.027 | 4,564 | 2,595 | 51.0 s | 31.0 s |
+| slow, seed 3 | 265.092 | 265.078 | -0.014 | 4,612 | 2,613 | 49.6 s | 28.4 s |
+| tt, seed 1 | 246.737 | 246.713 | -0.024 | 4,243 | 2,483 | 44.0 s | 27.3 s |
+| tt, seed 2 | 239.360 | 239.381 | +0.021 | 4,295 | 2,444 | 46.7 s | 29.4 s |
+| tt, seed 3 | 244.129 | 244.161 | +0.032 | 4,159 | 2,472 | 41.7 s | 28.9 s |
+
+Every run finished with no 'timestep too small', end_drop_mv moved by 0.14 mV at most (0.03 mV at tt, against the 0.2 mV allowed there), the row's worst stayed at slow, seed 3 (265.09 and 265.08 mV), and the points fell by 42%. margin runs at the default chgtol from commit 9eb65ea. The other decks that hold chgtol at 1e-15 (offset, drx, drx_bisection, model_offset) were not changed, except as the next section says for drx.
 
 ## What CI gains
 
-Measured here, CI's column runs lose little. recon, recon_five and recon_five_to_three are unchanged. drx and drx_five lose the quiet parts' points, about a tenth of their 1,037 s in the CI run of commit 5e84a64 if the share is as in recon. offset needs 7 runs a seed instead of 11, about 255 of its 730 s. That is about 6 of CI's 181 CPU-minutes, an estimate from these single runs, not a CI run. margin, at 1,055 s, and the reconstruction runs, at 5,927 s, are where the budget is, and for both the time goes into the edges of the frame, not into the quiet parts.
+Measured here, CI's column runs lose little. recon, recon_five and recon_five_to_three are unchanged. drx and drx_five lose the quiet parts' points, about a tenth of their 1,037 s in the CI run of commit 5e84a64 if the share is as in recon. offset needs 7 runs a seed instead of 11, about 255 of its 730 s, and margin 42% fewer points, about 440 of its 1,055 s. That is about 13 of CI's 181 CPU-minutes, an estimate from these single runs, not a CI run. The reconstruction runs, at 5,927 s, are where the budget is, and their time goes into the edges of the frame, not into the quiet parts.
 
