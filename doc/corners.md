@@ -8,7 +8,7 @@ The recon, drx and margin benches include `benches/trim.spice`, which runs the t
 
 The search itself is `benches/trim_search.spice`, a control block that the margin bench includes a second time for its search at the corner. A shared control block has to be an include, because ngspice's `source` command replaces the loaded circuit. A search whose pixel did not decide both ways inside its bracket stops the run, and so does a trim list of one pixel, because ngspice cannot index a vector of length one. drx therefore trims both of its comparators.
 
-The trim search bisects a drop asked of the light from 40 to 232 mV in six runs, so the trimmed V_t is within about 1.5 mV of its target. The bracket was 55 to 151 mV in five runs until it missed a pixel of seed 10 (see the note on the trim's bracket). The margin deck starts its sense nodes at 1.0 V, because its trim runs stalled the time step at slow otherwise (see the note on trim time-step stops). It set chgtol to 1e-15 against the same stall until its nine seed runs were shown to finish, within 0.14 mV of end_drop_mv, without it (Step comparison of the co-simulated runs, section margin).
+The trim search bisects a drop asked of the light from 40 to 232 mV in six runs, so the trimmed V_t is within about 1.5 mV of its target. The bracket was 55 to 151 mV in five runs until it missed a pixel of seed 10 (see the note on the trim's bracket). The margin deck starts its sense nodes at 1.0 V, because its trim runs stalled the time step at slow otherwise (see the note on trim time-step stops). It and the drx decks set chgtol to 1e-15 against the same stall until their CI runs were shown to finish without it, within 0.14 mV of end_drop_mv and 0.0001 dB of extension_db (Step comparison of the co-simulated runs, sections margin and drx and drx_five).
 
 ## Target V_t
 

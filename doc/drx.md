@@ -45,6 +45,8 @@ The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE 
 
 The decks run with a largest step of 500 ns and a 510 ns output delay, where the column's other co-simulated decks keep 50 ns. Against 50 ns at tt, drx gave 18.3602 against 18.3596 dB and drx_five 30.5706 against 30.5701 dB (drx at commit 2348891, drx_five at commit 237ca42, each against a 50 ns run, Step comparison of the co-simulated runs).
 
+They also run at ngspice's default chgtol, where they held it at 1e-15 against a trim stall at slow. Without the option every corner ran through with the same extension within 0.0001 dB, in about 40% less analysis time (commit 42e9b54, same record).
+
 The locked row asks 17 dB of drx at every corner, and the project row dr_extension_five asks 29 dB of drx_five.
 
 ## Against a bisection

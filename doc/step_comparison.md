@@ -165,9 +165,24 @@ Without the option, margin at tt gave the same 242.71 mV in 24.1 s, and slow and
 | tt, seed 2 | 239.360 | 239.381 | +0.021 | 4,295 | 2,444 | 46.7 s | 29.4 s |
 | tt, seed 3 | 244.129 | 244.161 | +0.032 | 4,159 | 2,472 | 41.7 s | 28.9 s |
 
-Every run finished with no 'timestep too small', end_drop_mv moved by 0.14 mV at most (0.03 mV at tt, against the 0.2 mV allowed there), the row's worst stayed at slow, seed 3 (265.09 and 265.08 mV), and the points fell by 42%. margin runs at the default chgtol from commit 9eb65ea. The other decks that hold chgtol at 1e-15 (offset, drx, drx_bisection, model_offset) were not changed, except as the next section says for drx.
+Every run finished with no 'timestep too small', end_drop_mv moved by 0.14 mV at most (0.03 mV at tt, against the 0.2 mV allowed there), the row's worst stayed at slow, seed 3 (265.09 and 265.08 mV), and the points fell by 42%. margin runs at the default chgtol from commit 9eb65ea. Of the other decks that held chgtol at 1e-15, drx and drx_five were changed as the next section says, and drx_bisection and model_offset, which CI does not run, were not.
+
+### drx and drx_five
+
+The drx decks also held chgtol at 1e-15, for the same stall. Without it (commit 2348891 with the option removed, build/refm/build/drx_nochg and drxfive_nochg) against the decks as they were at 500 ns (build/final_drx, build/drx_base_sf, build/drxfive500, build/drxfive_base_sf), every corner that CI runs:
+
+| bench | corner | extension_db, chgtol 1e-15 | default chgtol | analysis, final run, 1e-15 | with trim | default chgtol, final run | with trim | stops |
+|---|---|---|---|---|---|---|---|---|
+| drx | tt | 18.3602 | 18.3602 | 39.1 s | 50.0 s | 23.7 s | 30.1 s | 0 |
+| drx | slow | 18.3622 | 18.3623 | 40.8 s | 52.6 s | 24.2 s | 31.0 s | 0 |
+| drx | fast | 18.3139 | 18.3139 | 38.2 s | 49.0 s | 24.2 s | 30.2 s | 0 |
+| drx_five | tt | 30.5706 | 30.5705 | 56.7 s | 68.7 s | 29.8 s | 36.3 s | 0 |
+| drx_five | slow | 30.5685 | 30.5686 | 49.5 s | 61.5 s | 28.0 s | 34.8 s | 0 |
+| drx_five | fast | 30.5512 | 30.5511 | 46.0 s | 57.1 s | 30.3 s | 36.5 s | 0 |
+
+The extension moved by 0.0001 dB at most, and the analysis fell by about 40%, more than the spread of this machine. drx and drx_five run at the default chgtol from commit 42e9b54. The 1e-15 runs of drx at tt took 62.8 s and 39.1 s in two runs of the same deck, so the drx times of the earlier sections carry the same spread.
 
 ## What CI gains
 
-Measured here, CI's column runs lose little. recon, recon_five and recon_five_to_three are unchanged. drx and drx_five lose the quiet parts' points, about a tenth of their 1,037 s in the CI run of commit 5e84a64 if the share is as in recon. offset needs 7 runs a seed instead of 11, about 255 of its 730 s, and margin 42% fewer points, about 440 of its 1,055 s. That is about 13 of CI's 181 CPU-minutes, an estimate from these single runs, not a CI run. The reconstruction runs, at 5,927 s, are where the budget is, and their time goes into the edges of the frame, not into the quiet parts.
+recon, recon_five and recon_five_to_three are unchanged. drx and drx_five take about 40% less analysis at the default chgtol and lose the quiet parts' points to the 500 ns step, so about 450 of their 1,037 s in the CI run of commit 5e84a64. offset needs 7 runs a seed instead of 11, about 255 of its 730 s, and margin 42% fewer points, about 440 of its 1,055 s. That is about 19 of CI's 181 CPU-minutes, an estimate from these single runs, not a CI run. The reconstruction runs, at 5,927 s, are where the budget is, and their time goes into the edges of the frame, not into the quiet parts.
 
