@@ -145,7 +145,7 @@ The cut is in the number of runs. The search ran one run at each end of a 0 to 2
 | before (`--samples 3`, build/offset_base) | ab05a63 | 11 | 10.2 to 11.9 s | 38.0696, 40.1494, 49.6990 | 8.408 mV (datasheet, CI run of commit 7dd0b1e) |
 | after (`--samples 3`, build/offset_new, and 30 seeds, build/offset30) | 4a01515 | 7 | 6.9 to 7.9 s, 7.16 s on average over 30 seeds | 38.0696, 40.1494, 49.6990 | 8.407904 mV |
 
-The figures are the same to the last printed digit. Against CI's 42 s a seed the cut of 35% gives about 27 s, still over the 20 s aim.
+The figures are the same to the last printed digit. Against CI's 42 s a seed the cut of 35% gives about 27 s, still over the 20 s aim. offset also holds chgtol at 1e-15, and without it the 30 seeds took 4.3 s a seed instead of 7.2 s, but offset_mv moved by up to 1 mV (seed 1 from 38.0696 to 38.5508 mV, build/refm/build/offset_nochg), so the option stays.
 
 ### margin
 
