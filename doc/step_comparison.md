@@ -102,7 +102,7 @@ At commit 2348891, recon at tt gave 0.8311 and 0.7454 (1.2 and 1.08 V) and drx 1
 
 200 ns removed almost as many points as 500 ns and took no analysis time off recon at tt, so it was not tried further. The PWL decks (recon_pwl and its kin, drx_bisection, droop) keep their 50 ns, because the comparison does not cover them.
 
-With a 510 ns delay the first start is taken at 0.39 us, so rst_n is now released 200 ns before the first start (at 0.19 us) where it was released at 0.5 us (see the failure note "A long output delay put the first start inside the sequencer's reset"). d_cosim drives every line low until its first output arrives, so sleep is low for the first 510 ns of the run, of which the last 10 ns fall inside the frame-energy window that begins at 0.5 us. frame_energy rose from 26.51 to 26.67 fJ at tt and pixel_power_nw from 0.6365 to 0.6371.
+With a 510 ns delay the first start is taken at 0.39 us, so rst_n is now released 200 ns before the first start (at 0.19 us) where it was released at 0.5 us (see the failure note "A long output delay put the first start inside the sequencer's reset"). d_cosim drives every line low until its first output arrives, so in the drx decks sleep is low for the first 510 ns of the run. In a recon deck at that step the last 10 ns of it would fall inside the frame-energy window that begins at 0.5 us. In the 500 ns run of recon at tt, frame_energy rose from 26.51 to 26.67 pJ and pixel_power_nw from 0.6365 to 0.6371.
 
 The largest step is therefore a small lever. The cost of a column run lies in the check cycles and the readout, where the step follows the latch events and the sample edges. Around check 1's strobe, for example, the steps stay between 10 and 230 ps for about 100 points, and each edge of a check cycle or of the readout takes 50 to 130 points at any largest step.
 
@@ -129,8 +129,6 @@ ngspice holds trtol at 1 once XSPICE devices are present, where the PWL decks ru
 | tt_vdd_1.08 | 0.7454 | 0.736 | -0.009 | 0.13 mV | 0.5 | 0.04 | 121.0 s | 90.6 s |
 
 Every run finished, with no 'timestep too small', and the iterations over the 15 runs fell from 649,865 to 432,775 (33%) and the analysis from 2,171 to 1,725 s. But three slow runs missed the comparison, on error_pct or on a mantissa, and recon_five at tt moved by 0.20 points (1.089 to 0.887, with a 0.21 mV mantissa change, commit 618a78e with the option added, build/refx/build/five500x). The column decks keep trtol at 1 (failure note "Column runs moved by up to 0.2 points of error_pct with trtol at 3").
-
-The two 50 ns runs of recon at tt, at commit ab05a63 and at commit 2985dfd with cosim_max_step at 50n, gave 0.8287 and 0.8311 with the same points and 50 iterations apart, although their decks differ only in how the delay is written.
 
 ## Short benches
 
