@@ -2,9 +2,10 @@
 
 .include benches/photodiode.spice
 
-* The sense node moves by fC. With the default chgtol the trim runs stalled the time
-* step at a sense junction at slow, as the offset bench did.
-.option chgtol=1e-15
+* default chgtol
+* chgtol was set to 1e-15 against a time-step stall of the trim runs at slow. Without it
+* drx and drx_five ran through at tt, slow and fast, with extension_db within 0.0001 dB, in
+* about 40% less analysis time.
 
 * ngspice sets trtol to xtrtol, 1 by default, once XSPICE devices are present. We allow 3,
 * which took about a fifth off the co-simulated run at tt and moved extension_db by 0.001 dB.
@@ -32,7 +33,7 @@
 + v(e4_checked) v(e5_checked) v(e1_plain)
 * Start from rest: the frame reset sets both pixels long before the checks, and
 * the operating point of two undecided latches is hard to find at gmin 1e-15.
-.tran 5n {frame2_start+signal_sample+0.2u} 0 50n uic
+.tran 5n {frame2_start+signal_sample+0.2u} 0 {cosim_max_step} uic
 
 .control
 run

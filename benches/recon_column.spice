@@ -113,12 +113,16 @@ set trim_senses = ( sense1 sense2 sense3 sense4 )
 .csparam idle_end={timing_end+1u}
 * Start from rest, because the operating point of sixteen undecided latches at
 * gmin 1e-15 is often not found. The frame reset sets every pixel at 1 us.
-.tran 5n {timing_end+1u} 0 50n uic
+.tran 5n {timing_end+1u} 0 {cosim_max_step} uic
 
 .control
 run
 set recon_plot = $curplot
 rusage time
+
+* accepted time points, for the step count of each part of the run
+rusage accept rejected traniter
+wrdata recon_steps.txt v(vdd)
 
 * power from every source, control lines included
 let power = -v(vdd_source)*i(vsupply) - v(vrst_source)*i(vreset_ref) - v(vth_source)*i(vthreshold)
