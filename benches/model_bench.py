@@ -46,16 +46,32 @@ def environment():
 
 
 def compose(deck, header, netlist):
-    """A deck with the corner's header and netlist under its title line. The deck's own
+    """A deck with the corner's header and netlist under its title line, and the project's
+    own includes written in with $ROOT replaced, as signoff does for a plain deck, because
+    ngspice reads an included file's control lines before any of the deck's own. The
     includes of library cells are dropped, because the netlist carries those cells."""
     lines = pathlib.Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}",
+                      *expand(lines[1:], [pathlib.Path(deck).resolve()])]) + "\n"
+
+
+def expand(lines, parents):
     body = []
-    for line in lines[1:]:
+    for line in lines:
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and pathlib.Path(words[1].strip("\"'")).stem in LIBRARY:
-            continue
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = pathlib.Path(words[1].strip("\"'"))
+            if name.stem in LIBRARY:
+                continue
+            found = name if name.is_absolute() else ROOT / name
+            if found.is_relative_to(ROOT) and found.exists():
+                if found.resolve() in parents:
+                    raise BenchError(f"{found} includes itself")
+                text = found.read_text().replace("$ROOT", str(ROOT)).splitlines()
+                body += expand(text, [*parents, found.resolve()])
+                continue
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    return body
 
 
 def mismatch(header_text, seed):

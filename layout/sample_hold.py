@@ -251,8 +251,16 @@ def draw():
     plate_bottom = shields_y[0] - SHIELD / 2 - TOP_VIA_METAL5
     plate_top = shields_y[-1] + SHIELD / 2 + TOP_VIA_METAL5
     bottom_plate = pya.Region(pya.DBox(plate_left, plate_bottom, plate_right, plate_top).to_itype(drawing.layout.dbu))
+
+    # Every riser runs up to the top row's island, past its own where it is shorter. The
+    # wiring adds to the hold that the read shares with the output load, so risers of
+    # their own row's length gave each row its own readout gain (7.7 to 16.6 fF).
+    def island_at(row):
+        return shields_y[row] + SHIELD / 2 + SHIELD + TOP_VIA_TOPMETAL + TOP_VIA / 2
+    riser_top = island_at(len(ROWS) - 1) + PAD / 2
+
     for row, pair in enumerate(ROWS):
-        island_y = shields_y[row] + SHIELD / 2 + SHIELD + TOP_VIA_TOPMETAL + TOP_VIA / 2
+        island_y = island_at(row)
         mim_bottom = island_y + island + PLATE_GAP + PLATE_ENCLOSURE
         for column, hold in zip(columns, pair):
             width = HOLD[hold]
@@ -268,7 +276,7 @@ def draw():
             drawing.via("topvia1", x, island_y, TOP_VIA)
             drawing.pad("metal5", x, island_y, 2 * island, 2 * island)
             drawing.via("via4", x, island_y)
-            drawing.box("metal4", x - PAD / 2, terminal_y - PAD / 2, x + PAD / 2, island_y + PAD / 2)
+            drawing.box("metal4", x - PAD / 2, terminal_y - PAD / 2, x + PAD / 2, riser_top)
             cut = island + PLATE_GAP
             bottom_plate -= pya.Region(pya.DBox(x - cut, island_y - cut, x + cut, island_y + cut).to_itype(drawing.layout.dbu))
     drawing.top.shapes(drawing.layers["metal5"]).insert(bottom_plate)

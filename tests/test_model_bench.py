@@ -153,8 +153,27 @@ def test_composed_deck_has_the_header_under_its_title(tmp_path):
     lines = model_bench.compose(deck, "HEADER", "NETLIST").splitlines()
     assert lines[:3] == ["my title", ".include HEADER", ".include NETLIST"]
     assert ".include cells/pixel.spice" not in lines
-    assert ".include benches/photodiode.spice" in lines
+    assert ".include benches/photodiode.spice" not in lines
+    assert any(line.startswith(".subckt photodiode") for line in lines)
     assert f"x {ROOT}/rtl" in lines
+
+
+def test_composed_deck_writes_root_into_an_included_file(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("my title\n.include benches/sequencer_cosim.spice\n.end\n")
+    text = model_bench.compose(deck, "HEADER", "NETLIST")
+    assert "$ROOT" not in text and f"{ROOT}/rtl/sequencer.sv" in text
+
+
+def test_deck_that_includes_itself_fails(tmp_path):
+    deck = ROOT / "build" / "test_self_include.sp"
+    deck.parent.mkdir(exist_ok=True)
+    deck.write_text("my title\n.include build/test_self_include.sp\n.end\n")
+    try:
+        with pytest.raises(model_bench.BenchError):
+            model_bench.compose(deck, "HEADER", "NETLIST")
+    finally:
+        deck.unlink()
 
 
 def test_mismatch_header():
