@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times. The first review (DR1 to DR14) worked
+The plan was reviewed five times. The first review (DR1 to DR14) worked
 concrete cases through the plan by arithmetic, and its fixes went into the plan
 before any circuit was drawn. The second (R1 to R5) came in as cases read from
 the plan and the specification, again without simulation, while the first
@@ -9,16 +9,19 @@ transistor column was built. The third (R6 to R16) read the plan's sections on
 trim, reset release, layout, model and sequencer against the built column and
 its measured figures. The fourth (T3-1 to T3-6) read the plan's five-check
 mode, the co-simulated final column run and the drawn readout against the
-built column, the sequencer and the datasheet's figures. Each case below names
-the test or run that covers it and what that run gave. The pixel is drawn, and
-every column bench simulates its extraction with column_bias and sample_hold as
-schematics. A figure says which view it came from.
+built column, the sequencer and the datasheet's figures. The fifth (T4-1 to
+T4-7) read the drawn readout, the CPU budget and the model in both modes. Each
+case below names the test or run that covers it and what that run gave. The
+pixel, column_bias and sample_hold are drawn, and every column bench
+simulates their extractions. Figures of earlier rounds name the view of their
+own run, which had column_bias and sample_hold as schematics.
 
 Two kinds of run are named:
 
-* the CI run is ``.ci/run``, which calls ``signoff run signoff/tidal_snap.toml``
-  (typical, slow and fast corners, and three or thirty fixed-seed mismatch
-  samples at tt where a row asks for them). Its figures are in the README.
+* the CI run is ``.ci/run``, which calls ``signoff run`` on every configuration
+  in ``signoff/`` (typical, slow and fast corners, and three or thirty
+  fixed-seed mismatch samples where a row asks for them). Its figures are in
+  the README.
 * ``signoff sim`` is a single bench at one corner, run outside CI while the
   blocks were designed.
 
@@ -434,8 +437,11 @@ Fourth review
        previous frame's reset level as droop.
      - Each hold is measured from the end of its own sample, with unequal
        levels in both orders.
-     - Not built. The drawn sample-and-hold and its row are on the pending
-       list (readout-layout).
+     - Met. hold_droop_mv takes each hold from the end of its own sample to
+       the start of its own read, with pixels 1 and 3 holding their signal
+       below the reset level and pixels 2 and 4 above it, on the drawn
+       sample_hold. 0.059, 0.053 and 0.096 mV at tt, slow and fast in the
+       CI run of commit a3cf72b, against 0.3 mV.
    * - T3-6
      - minor
      - Two more check cycles add their shift to the droop at fast and
@@ -448,3 +454,98 @@ Fourth review
        and the reset device leaks more (the failure note on the five-check
        droop).
 
+
+Fifth review
+------------
+
+The fifth review (T4-1 to T4-7) read the plan's sections on the drawn readout,
+the CPU budget of CI and the model in both modes against the built netlists
+and decks, and one case (T4-3) was checked by a short run of the schematic
+block before the plan was fixed. Since then column_bias and sample_hold are
+drawn, each with its own configuration, and every column bench simulates the
+extractions of all three blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and result
+   * - T4-1
+     - serious
+     - Once sample_hold is drawn, the narrow-reset-hold fault patched into
+       the schematic alone moves no simulated figure, and hold_droop_mv does
+       not see it. Only the read shows a pair with unequal holds, and only
+       whole column runs read it.
+     - A short bench on the drawn sample_hold with its 50 fF loads prints
+       read_memory_mv. The fault patches the cell and its layout script as
+       one slip and is aimed at that row.
+     - Met. read_memory_mv was 0.117, 0.123 and 0.125 mV at tt, slow and fast
+       in the CI run of commit a3cf72b (drawn sample_hold). The fault keeps
+       LVS matched and moved read_memory_mv to 40.5 to 42.8 mV in the same
+       run, so it is caught at every corner without a column run. The model's block run takes its read ratio
+       from pair 2, which the fault narrows; the model bench was not run
+       with the fault.
+   * - T4-2
+     - serious
+     - The CPU budget counted only the runs of the time, and the largest
+       time step was taken for the lever without a count of where a column
+       run's steps go.
+     - Step counts of each part of a run, a comparison of runs at longer
+       steps, and the budget recounted with the drawn readout.
+     - The count (doc/step_comparison.md) puts 68% of a recon run's
+       time points in the check cycles and the readout, where every table
+       edge and latch decision sets short steps whatever the largest step.
+       500 ns missed the comparison at slow in recon and stays in drx and
+       drx_five alone. offset's search runs 7 runs a seed in place of 11,
+       and margin, drx and drx_five run at the default chgtol, each with
+       the same figures. Met: the CI run of commit a3cf72b in a clean clone
+       with an empty HOME took 10.2 minutes on 8 cores and 70.5 CPU-minutes
+       (user and system of ``time bash .ci/run``), against 30 minutes and
+       2 CPU-hours. That run's analysis times were about a third of the
+       earlier runs' for the same benches, so the cut did not all come from
+       the changes above.
+   * - T4-3
+     - minor
+     - A sink still settling during pixel 1's signal sample would give
+       pixel 1 alone an offset.
+     - None in the schematic. bias_settle_ns holds 500 ns on the drawn block
+       loaded by the column.
+     - Met. bias_settle_ns was 179.5, 225.5 and 147.5 ns at tt, slow and
+       fast in the CI run of commit a3cf72b, on the drawn block loaded by
+       four schematic pixels at 1.0 V with pixel 1 selected, the 40 fF
+       column wire and sample_hold.
+   * - T4-4
+     - minor
+     - A short bias resistor only speeds up the sink's settling, so the
+       fault cannot fail bias_settle_ns.
+     - The fault stays aimed at swing and patches the cell and its layout
+       script together.
+     - Met. The patched copy matches in LVS, and swing at slow fell to
+       275.5 mV (``signoff sim`` of swing at slow on the folded block, with
+       the fault applied in a copy). In the CI run of commit a3cf72b the
+       fault failed swing at every corner (172.2 to 275.5 mV).
+   * - T4-5
+     - minor
+     - The threshold rule took tr(k) = tk + 1.0 us for every check, while
+       checks 4 and 5 release 0.5 us after their strobe.
+     - tr(n) from each mode's table.
+     - Not built. The model still covers the three-check mode alone
+       (pending 'model-five').
+   * - T4-6
+     - minor
+     - The sense node carries about 25 fF, so 300 mV takes about 117 pA and
+       not the 94 pA that the benches take as full scale.
+     - The datasheet states the capacitance, the conversion gain and the
+       full well, and that the benches keep 94 pA as their unit.
+     - Not built (pending 'sensor-table').
+   * - T4-7
+     - minor
+     - A model with each mode's own ceiling as V_t would sit above the
+       chip's one V_t.
+     - The model takes the trim target in both modes and each mode's
+       ceiling at its worst check.
+     - Not built (pending 'model-five').

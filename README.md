@@ -16,11 +16,12 @@ tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machin
    |                F, e1 .. e5 latch --> reset enable            |  |
    +--------------------------------------------------------------+  |
                                                                      |
-   column_bias: 1 uA sink while bias_on  ----------------------------+
-   sample_hold: signal and reset holds per pixel, clear, read[p] ----+--> vsig, vrst_out
+   column_bias (drawn): 1 uA sink while bias_on  --------------------+
+   sample_hold (drawn): signal and reset holds per pixel, clear,     |
+                        read[p]  ------------------------------------+--> vsig, vrst_out
 ```
 
-The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. The pixel and sample_hold are drawn by `layout/pixel.py` and `layout/sample_hold.py`, short klayout.db scripts that place the kit's PCells, and every column bench simulates their extractions. column_bias stays a schematic. sample_hold has its own configuration (`signoff/sample_hold.toml`) with two rows on the drawn block: hold_droop_mv (0.3 mV) and read_memory_mv (0.5 mV), the change of one pixel's output difference when the slot before it goes from dark to full scale. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
+The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. All three blocks are drawn, by short klayout.db scripts that place the kit's PCells one at a time (`layout/pixel.py`, `layout/column_bias.py`, `layout/sample_hold.py`), and each is no wider than the pixel's 41.8 um pitch, so the readout sits below the four pixels. Every column bench simulates the three extractions. What joins them stays a schematic: `cells/column.spice` places the blocks with the vth decoupling capacitor and the estimated wire loads of the lines that run the whole column, and those loads stay estimates until the column is assembled. Each drawn block has its own configuration of kind analog, with DRC, LVS and a row on the block alone. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
 
 The control lines come from `rtl/sequencer.sv`, a synthesisable SystemVerilog sequencer on a 10 MHz clock with every output registered. It passes its Icarus testbench against the timing tables of both modes and the stock ORFS flow on ihp-sg13g2. Every column bench that the specification's reconstruction, saturation and power rows read (recon), the five-check column benches (recon_five, recon_five_to_three) and the extension benches (drx, drx_five) drive the column from the RTL through ngspice's d_cosim and Icarus Verilog, and check every control line's first edge and high level (see Sequencer co-simulation below). The Python model in `model/` predicts the exponent, mantissa, reconstruction, threshold rule and SNR of any photocurrent in the three-check mode from block runs at the same corner (doc/model.md, doc/model_records.md).
 
@@ -52,52 +53,63 @@ t_int = ts(p) - tr(n) - dt, with ts(p) = 63.7 + 0.3 p us the end of pixel p's si
 
 ## Results
 
-The figures are from the CI run of 2026-12-21 on commit 7dd0b1e (`.ci/run` in a fresh clone with an empty HOME, which calls `signoff run` on `signoff/pixel.toml` and `signoff/tidal_snap.toml`; both ended in SIGNOFF PASS). "Extracted" means the drawn pixel's capacitance extraction with column_bias and sample_hold as schematics, which signoff labels "schematic" in its tables because those two blocks are not drawn. The datasheet (doc/datasheet.md) lists every row at every corner.
+The figures are from the CI run of 2026-12-21 on commit a3cf72b (`.ci/run` in a fresh clone with an empty HOME, which calls `signoff run` on every configuration in `signoff/`; all four ended in SIGNOFF PASS). "Extracted" means the capacitance extraction of all three drawn blocks (pixel, column_bias and sample_hold), joined by the column's schematic with its estimated wire loads. signoff labels these column benches "configured" in its tables, because their decks include the column's schematic around the drawn blocks. The datasheet (doc/datasheet.md) lists every row at every corner.
 
 Three-check mode, the specification's rows and the project rows that go with them:
 
 | row | limit | result | where | view | bench, longest analysis time in CI |
 |---|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.83% | tt | extracted, co-simulated | recon, 561 s |
-| the same with mismatch, three fixed seeds at each corner | 5% at most | 2.12% worst | fast, seed 2 (0.51 to 2.12% over the nine runs) | extracted, co-simulated | recon |
+| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 1.19% | tt | extracted, co-simulated | recon, 162 s |
+| the same with mismatch, three fixed seeds at each corner | 5% at most | 2.18% worst | fast, seed 3 (0.92 to 2.18% over the nine runs) | extracted, co-simulated | recon |
 | saturated pixels, the same runs | 0 | 0 in every run | tt, slow, fast with their seeds | extracted, co-simulated | recon |
-| average power per pixel | 2 nW at most | 0.64 nW | tt | extracted, co-simulated | recon |
-| dynamic-range extension | 17 dB at least | 18.32 dB worst | fast (18.36 dB at tt and slow) | extracted, co-simulated | drx, 299 s |
-| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 37 s |
-| dark droop over one exposure | 15 mV at most | 5.19 mV | fast | extracted | droop, 22 s |
-| wake-up to a correct decision | 200 ns at most | 45.8 ns worst | slow | extracted | wakeup, 91 s |
-| net shift of a check cycle, clearing cycle included (both configurations) | 5 mV at most | 1.45 mV worst | fast | extracted | shift, 187 s |
-| sleep current per pixel, five exponent bits | 5 nA at most | 3.90 nA | fast | extracted | sleep, 26 s |
-| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.45% | tt | model, extracted | model |
+| average power per pixel | 2 nW at most | 0.69 nW | tt | extracted, co-simulated | recon |
+| dynamic-range extension | 17 dB at least | 18.31 dB worst | fast (18.36 dB at tt and slow) | extracted, co-simulated | drx, 35 s |
+| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 10 s |
+| dark droop over one exposure | 15 mV at most | 5.19 mV | fast | extracted | droop, 6 s |
+| wake-up to a correct decision | 200 ns at most | 45.8 ns worst | slow | extracted pixel | wakeup, 21 s |
+| net shift of a check cycle, clearing cycle included (both configurations) | 5 mV at most | 1.45 mV worst | fast | extracted pixel | shift, 47 s |
+| sleep current per pixel, five exponent bits | 5 nA at most | 3.90 nA | fast | extracted pixel | sleep, 8 s |
+| model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.80% | tt | model, extracted | model |
 | sequencer testbench failures, both modes | 0 | 0 | | RTL | sequencer |
 | worst setup and hold slack at slow and fast, 5% derate | 0 ns at least | 0.108 ns (hold at fast) | | routed | flow |
 | routing violations and DRC markers | 0 | 0 | | routed | flow |
-| end drop at the worst check of either mode, trimmed (project row) | 300 mV at most | 265.1 mV worst | slow, seed 3, check 5 of the five-check mode (244.2 mV at check 3) | extracted | margin, 188 s |
-| reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 3.33% | fast, 1.08 V | extracted, co-simulated | recon |
+| end drop at the worst check of either mode, trimmed (project row) | 300 mV at most | 265.1 mV worst | slow, seed 3, check 5 of the five-check mode (244.2 mV at check 3) | extracted | margin, 42 s |
+| reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 3.09% | fast, 1.08 V | extracted, co-simulated | recon |
 | swing at fast, 85 C and 1.08 V (project row) | 300 mV at least | 578 mV | fast, 1.08 V | extracted | swing |
 | dark droop at fast, 85 C and 1.08 V (project row) | 15 mV at most | 12.6 mV | fast, 1.08 V | extracted | droop |
 | control lines' first edges against the table, and high levels (project rows) | 5 ns, 5 mV at most | 0.5 ns, 0.05 mV worst | every recon run | extracted, co-simulated | recon |
 | ones in e4 or e5 in a three-check output slot, every pixel started at e4 = e5 = 1 (project row) | 0 | 0 in every run | every recon run | extracted, co-simulated | recon |
-| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.76, 0.82, 0.89 mV, missed at tt and fast | slow, tt, fast | extracted | noise, 71 s |
-| comparator offset sigma before trim (stretch) | 5 mV at most | 8.4 mV, missed | tt, 30 seeds | extracted | offset, 57 s a seed |
+| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.81, 0.75, 0.88 mV, missed at tt and fast | tt, slow, fast | extracted | noise, 7 s |
+| comparator offset sigma before trim (stretch) | 5 mV at most | 8.4 mV, missed | tt, 30 seeds | extracted pixel | offset, 9 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff |
 
 Five-check mode (checks5 high), project rows:
 
 | row | limit | result | where | view | bench, longest analysis time in CI |
 |---|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 28 times full scale, two-point fit | 3% at tt, 5% at slow and fast | 1.09, 0.82, 1.36% | tt, slow, fast | extracted, co-simulated | recon_five, 521 s |
+| reconstruction, eight currents from 0.25 to 28 times full scale, two-point fit | 3% at tt, 5% at slow and fast | 0.59, 0.42, 0.83% | tt, slow, fast | extracted, co-simulated | recon_five, 206 s |
 | saturated pixels, the same runs | 0 | 0 | tt, slow, fast | extracted, co-simulated | recon_five |
-| average power per pixel | 2 nW at most | 0.65 nW | tt | extracted, co-simulated | recon_five |
-| dynamic-range extension | 29 dB at least | 30.55 dB worst | fast (30.57 dB at tt and slow) | extracted, co-simulated | drx_five, 274 s |
-| dark droop over one exposure | 15 mV at most | 5.75 mV, and 13.2 mV at 1.08 V | fast, and fast at 1.08 V | extracted | droop_five, 19 s |
-| ones in e4 or e5 in the three-check frame after a five-check frame, checks5 dropped inside the first | 0 | 0 | tt | extracted, co-simulated | recon_five_to_three, 497 s |
+| average power per pixel | 2 nW at most | 0.71 nW | tt | extracted, co-simulated | recon_five |
+| dynamic-range extension | 29 dB at least | 30.55 dB worst | fast (30.57 dB at tt and slow) | extracted, co-simulated | drx_five, 52 s |
+| dark droop over one exposure | 15 mV at most | 5.74 mV, and 13.2 mV at 1.08 V | fast, and fast at 1.08 V | extracted | droop_five, 6 s |
+| ones in e4 or e5 in the three-check frame after a five-check frame, checks5 dropped inside the first | 0 | 0 | tt | extracted, co-simulated | recon_five_to_three, 192 s |
 
-The recon bench also prints post_reset_spread_mv (0.34 mV) and select_kick_mv (3.0 mV) at tt, and vth_trim_v (from 0.890 to 0.907 V over the corners and seeds of the CI run). Power at fast is printed too (5.7 to 6.2 nW), but the specification binds power at tt alone. In the mode-change run frame 1 left 11111 in pixels 1 and 3, and frame 2 read them as 11100 and 11000. The faults check replayed three planted faults, each caught by its row: the column bias resistor drawn short (swing), pixel 2's reset hold drawn a tenth as wide (reconstruction_typical) and each exponent write decoded two clocks late (sequencer_bench). signoff/pixel.toml replayed the fourth, the input pair's dummies tied to the tail (LVS).
+The readout's own configurations, each on its drawn block alone:
 
-The analysis time is the time ngspice reports for its analyses, summed over one run and taken with up to eight runs sharing the machine, so it is an upper bound on the CPU time. The whole `.ci/run` took 46 minutes on 8 cores, over the 30 minutes aimed for. ngspice's analyses added up to about 13,900 s, 6,360 s of it in the twelve recon runs (the locked rows with their seeds, the fast 1.08 V row and the replay of the reset-hold fault), 2,020 s in recon_five and the mode change, 1,650 s in drx and drx_five, 1,540 s in margin and 1,170 s in the offset bench's 30 seeds. The replay of the reset-hold fault, a whole recon run, comes after the rows and runs almost alone. A second CI run, on commit 36ae15e, after the project rows on long runs were moved to the head of the configuration so that they start early, the drx brackets were centred on the extracted limits and the model's parameter files were remade, ended in SIGNOFF PASS on both configurations with the same value for every row but drx and drx_five (within 0.003 dB: 18.31 to 18.36 dB and 30.55 to 30.57 dB), and took 39 minutes, with drx and drx_five at 233 s a run at most. That is still over the 30 minutes aimed for, and the pending list keeps it.
+| row | limit | result | where | configuration |
+|---|---|---|---|---|
+| bias_settle_ns, bias_on to the sink current within 1% of its final value, into the column at the post-reset level | 500 ns at most | 179.5, 225.5, 147.5 ns | tt, slow, fast | signoff/column_bias.toml (drawn column_bias, schematic pixels) |
+| hold_droop_mv, the largest difference between the changes of one pixel's two holds from their own samples to the read, both orders | 0.3 mV at most | 0.059, 0.053, 0.096 mV | tt, slow, fast | signoff/sample_hold.toml |
+| read_memory_mv, one pixel's output difference after a dark and after a full-scale slot | 0.5 mV at most | 0.117, 0.123, 0.125 mV | tt, slow, fast | signoff/sample_hold.toml |
+| DRC and LVS of each block | zero errors, a match | 0 errors, a match | | both |
 
-CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner. Its record on the drawn five-bit pixel (doc/recon_five_seeds.md, made after the CI run above with the same circuits) has all nine runs finished, none saturated and the worst error 2.01% at fast, seed 2 (0.51 to 2.01%), against 5%. An earlier record on the schematic is doc/recon_five_seeds_schematic.md. The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel.
+With all three blocks extracted the reconstruction error at tt is 1.19%, against 0.83% in the CI run of commit 7dd0b1e with the readout as schematics, and the worst seed at fast is 2.18% against 2.12%. A first drawing of sample_hold gave each row of holds its own riser length, and so its own readout gain, and recon read 1.69% at tt (failure note "Each row of holds read with its own gain"). With equal risers the holds carry 16.55 to 17.01 fF of wiring each. The power per pixel rose from 0.64 to 0.69 nW at tt with the readout's wiring. The model row takes its parameters from block runs in the same CI run, while the parameter files in `model/params/` and the model's records (doc/model_records.md) were made before the readout was drawn, and their read ratio is that of the schematic sample_hold.
+
+The recon bench also prints post_reset_spread_mv (0.34 mV) and select_kick_mv (3.1 mV) at tt, and vth_trim_v (from 0.888 to 0.907 V over the corners and seeds of the CI run). Power at fast is printed too (5.4 to 6.2 nW), but the specification binds power at tt alone. The faults check replayed four planted faults, each caught by its row on a short bench: the column bias resistor drawn short in the cell and its layout script (swing, 172 to 276 mV at the three corners), pixel 2's reset hold drawn a tenth as wide in the cell and its layout script (read_memory_mv in signoff/sample_hold.toml, 40.5 to 42.8 mV), each exponent write decoded two clocks late (sequencer_bench, 58 failures) and, in signoff/pixel.toml, the input pair's dummies tied to the tail (LVS). No fault replays a column run.
+
+The whole `.ci/run` took 10.2 minutes on 8 cores and 70.5 CPU-minutes (user 70 min 12 s and system 18 s, from `time bash .ci/run`, which the run also prints with the shell's `times`). The analysis times in the table are the time that ngspice reports for its analyses in one run, with up to eight runs sharing the machine. In signoff/tidal_snap.toml they add up to about 3,400 s, 1,540 s of it in the eleven recon runs (the locked rows with their seeds and the fast 1.08 V row), 800 s in recon_five and the mode change, 340 s in margin's nine runs, 250 s in drx and drx_five and 220 s in the offset bench's 30 seeds. Earlier CI runs took 30 to 46 minutes, and their analysis times for the same benches were two to three times longer, more than the changes below account for. doc/step_comparison.md counts where a column run's time points go (68% in the check cycles and the readout) and records the changes made for CPU time: drx and drx_five at a 500 ns largest step, offset's search in 7 runs a seed in place of 11, and margin, drx and drx_five at ngspice's default chgtol, each with the same figures. The reconstruction decks keep their 50 ns step, because 500 ns moved a slow seed by 0.16 points.
+
+CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner. Its record on the drawn five-bit pixel (doc/recon_five_seeds.md, made after the CI run of commit 7dd0b1e with the readout as schematics) has all nine runs finished, none saturated and the worst error 2.01% at fast, seed 2 (0.51 to 2.01%), against 5%. An earlier record on the schematic is doc/recon_five_seeds_schematic.md. The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel. No seed record has been made with the drawn readout.
 
 ![recon at tt](doc/recon.png)
 
@@ -109,7 +121,13 @@ The plot is made from the CI run's recon folder at tt by `python3 benches/plot_r
 
 The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel, with 188 transistors in nine rows, counting the input pair's fingers and dummies. Exponent bit 4 and most of bit 5 sit right of the comparator, and bit 5's PMOS sit in the reset row, more than 9 um from the sense track. It passes the kit's KLayout DRC and signoff's LVS, and its extraction (`signoff extract signoff/pixel.toml pixel` on the layout of commit 7dd0b1e, read from build/extracted/pixel.spice) adds 2.64 fF of wiring to the sense node (1.66 fF of it to vss, 0.41 fF to vdd and 0.39 fF to vth). The sense node runs on one short track with an empty level on each side. Nets that step for good (flag, flag_n, e1 to e5 and each bit's inverted output) keep their risers 5 um from it and never run a track beside it, so the extraction writes no capacitor from sense to flag, e1 to e5, update or write1 to write5, 5 aF to flag_n and 7 aF to strobe. The whole pixel carries 455 fF of wiring, and the comparator's above output couples 1 aF to sense. The comparator's input pair is drawn vth-sense-sense-vth with a dummy at each end, and its cascodes, cross-coupled pairs and precharge devices are mirrored about one axis. The dummy load of the comparator's below output sits beside that output's buffer, so below carries 5 fF of wiring (doc/failures/layout-below-load.md). `make layout` builds build/layout/pixel.gds in about 4 s, and `make layout-plot` redraws the plot above.
 
-## The drawn sample-and-hold
+## The drawn readout
+
+![column_bias layout](doc/column_bias_layout.png)
+
+column_bias is drawn in three rows. The mirror's diode and sink (8/8 um each, drawn as two 4/8 um halves) form a common-centroid pair over the lower two rows, diode and sink in the bottom row and sink and diode above them, with a 4/8 um dummy at each row end. The top row holds the enables, the pull-down, the keeper, the PMOS pair in its own well and the rhigh reference, one serpentine of ten 20 um stripes between two dummy stripes. The block is 38.3 by 41.2 um (1577 um2), and its extraction puts 10.3 fF of wiring on the column and 36.1 fF on the mirror's gate (`signoff extract signoff/column_bias.toml column_bias`, failure note "Column bias wider than the column pitch").
+
+The row on the block alone is bias_settle_ns, from bias_on rising to the sink current within 1% of its final value (the mean from 2.8 to 3.0 us after bias_on). Its bench (`benches/bias_settle.sp`) loads the drawn block with the real column at the post-reset level: four pixels (schematic, since the configuration holds column_bias alone) with their sense nodes at 1.0 V and pixel 1 selected, the 40 fF column wire and sample_hold. The first signal sample starts 0.8 us after bias_on, so a sink still settling then would give pixel 1 alone an offset. In the CI run of commit a3cf72b it settled in 179.5, 225.5 and 147.5 ns at tt, slow and fast, with the sink's final current at about 1.5 uA at tt, against 500 ns, and the block passed DRC and LVS.
 
 The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows, so that the block fits under the pixel's 41.8 um pitch. Each row holds one pixel's signal and reset side by side, and the pairs swap sides from row to row:
 
@@ -122,9 +140,22 @@ The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows,
 
 The signal holds and the reset holds therefore share one centroid in both directions. A TopMetal1 vss grid surrounds every hold, because 1.0 fF between neighbouring top plates was enough to break read memory (failure note "Neighbouring holds coupled through their top plates"). Each top plate drops to a Metal5 island cut out of the common bottom plate, and a Metal4 riser takes it down under the bottom plate to its switch pair, with a vss strip between every two risers. The 17 switches sit in one row below the array, each column's four pairs under that column and the output clear between them, and every track runs below the switch row. vsig and vrst_out run the block's full width between two vss tracks.
 
-The block is 36.9 by 92.2 um (3402 um2). `signoff run signoff/sample_hold.toml -j 2` passes DRC and LVS, and gives hold_droop_mv of 0.060, 0.054 and 0.100 mV and read_memory_mv of 0.118, 0.126 and 0.127 mV at tt, slow and fast. The narrow-reset-hold fault moves read_memory_mv to 43.6 to 46.0 mV. The block's extraction (`signoff extract signoff/sample_hold.toml sample_hold`) puts 9.6 fF of wiring on vsig and 10.0 fF on vrst_out (1.9 fF of it between them), and 7.7 to 16.6 fF on each hold, growing with the riser from row 1 to row 4, the same for both holds of a row. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
+The block is 36.9 by 92.2 um (3402 um2). In the CI run of commit a3cf72b it passed DRC and LVS and gave hold_droop_mv of 0.059, 0.053 and 0.096 mV and read_memory_mv of 0.117, 0.123 and 0.125 mV at tt, slow and fast, and the narrow-reset-hold fault moved read_memory_mv to 40.5 to 42.8 mV. Every hold's riser runs up to the top row's island, past its own where it is shorter, because risers of their own row's length gave the rows 7.7 to 16.6 fF of wiring and so four readout gains 0.7% apart (failure note "Each row of holds read with its own gain"). The block's extraction (`signoff extract signoff/sample_hold.toml sample_hold` on the layout of commit a3cf72b) puts 16.55 to 17.01 fF of wiring on the eight holds, 9.6 fF on vsig and 10.0 fF on vrst_out. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
 
 ![sample_hold layout](doc/sample_hold_layout.png)
+
+### Areas
+
+| block | width x height | area |
+|---|---|---|
+| pixel | 41.82 x 69.31 um | 2899 um2 |
+| column_bias | 38.26 x 41.22 um | 1577 um2 |
+| sample_hold | 36.88 x 92.23 um | 3402 um2 |
+| vth decoupling capacitor (cap_cmim, 18 x 18 um, not drawn) | 18 x 18 um plate | 324 um2 |
+| column: four pixels, the readout and the capacitor, as a sum | | 16,897 um2 |
+| column, the blocks stacked at the pixel's pitch | 41.8 x about 430 um | about 18,000 um2 |
+
+The areas of the drawn blocks are signoff's area figures (CELL.area_um2) of the layouts of this commit. The column has not been assembled, so its rows are a sum and an outline of the blocks stacked below one another with the capacitor's plate, before any wiring between them.
 
 ## The sequencer
 
@@ -146,7 +177,7 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from both timing tables
 
 | row | limit | result | run |
 |---|---|---|---|
-| sequencer bench failures, both modes | 0 | 0 | the CI run of commit 7dd0b1e |
+| sequencer bench failures, both modes | 0 | 0 | the CI run of commit a3cf72b |
 | worst setup and hold slack at slow and fast | 0 ns at least | 0.108 ns, hold at fast (setup 3.51 ns at slow) | the same run |
 | routing violations and DRC markers | 0 | 0 | the same run |
 
@@ -158,7 +189,7 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from both timing tables
 | `make recon`, `make recon-five`, `make recon-five-to-three` | quick PWL-driven runs of the whole column for two frames at one corner (`CORNER=tt` by default), in the three-check mode, the five-check mode and the mode change; CI runs the co-simulated decks instead |
 | `make bench BENCH=recon CORNER=slow` | runs any one bench of `signoff/tidal_snap.toml` at one corner, the co-simulated recon included |
 | `make datasheet` | the datasheet's figure table from the values of the last `make test` (`RUN="..."` names the run) |
-| `make layout`, `make layout-plot` | draws the pixel into build/layout/pixel.gds, and plots it into doc/pixel_layout.png |
+| `make layout`, `make layout-plot` | draws the three blocks into build/layout/ (`make layout-pixel` draws one), and plots them into doc/BLOCK_layout.png |
 | `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
 | `make recon-five-seeds` | recon_five with seeds 1 to 3 at tt, slow and fast, recorded in doc/recon_five_seeds.md; it fails on an error over 5%, a saturated pixel or a stop |
 | `make drx-bisection` | both modes' extension limits by bisection with the PWL drivers, outside CI, against the two-frame figure of drx and drx_five (doc/drx.md) |
@@ -175,7 +206,7 @@ The project needs ngspice with its Icarus Verilog bridge (`ivlng.so` and `ivlng.
 | folder | contents |
 |---|---|
 | `cells/` | pixel, column_bias, sample_hold and the column that joins them |
-| `layout/` | the pixel's klayout.db script and its plot script |
+| `layout/` | the klayout.db script of each drawn block and the plot script |
 | `rtl/`, `tb/` | the sequencer, its testbench and the generator of its reference |
 | `flow/` | the sequencer's ORFS configuration, constraints and timing script |
 | `benches/` | one ngspice deck per bench, the shared column, drx and droop bodies, the model bench and its block decks, the trim, the co-simulation top and its ngspice side, the photodiode bench model, both modes' timing tables and their generator, the recon post script, the seed record, the crossing configuration |
