@@ -1,7 +1,11 @@
 # Draws column_bias of cells/column_bias.spice into build/layout/column_bias.gds (klayout -zz -r layout/column_bias.py).
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, LayoutError, micron  # noqa: E402
 
 GDS = "build/layout/column_bias.gds"
 
@@ -67,49 +71,6 @@ LAYERS = {
 }
 
 
-class LayoutError(Exception):
-    pass
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("column_bias")
-        self.cell = self.top
-        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.pcells = {}
-
-    def box(self, layer, left, bottom, right, top):
-        self.cell.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
-
-    def pad(self, layer, x, y, width=PAD, height=PAD):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise LayoutError(f"the kit has no PCell {name}")
-            shapes = {}
-            for layer in ("activ", "gatpoly", "metal1"):
-                region = pya.Region(cell.begin_shapes_rec(self.layers[layer]))
-                shapes[layer] = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
-            self.pcells[key] = (cell, shapes)
-        return self.pcells[key]
-
-    def place(self, cell, x, y=0.0):
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def micron(value):
-    return f"{value:.3f}u"
-
-
 def draw():
     if os.path.exists(GDS):
         os.remove(GDS)
@@ -117,7 +78,7 @@ def draw():
     placed = [slot.lstrip("~") for row in ROWS for slot in row if slot.lstrip("~") in devices]
     if sorted(placed) != sorted(devices):
         raise LayoutError("every device must sit in the rows exactly once")
-    drawing = Drawing()
+    drawing = Drawing("column_bias", LAYERS, PAD)
 
     # Each row is drawn in a cell of its own, active bottoms at y = 0, and moved up into
     # place once the tracks between the rows are known. A terminal is (net, x, y, channel),

@@ -1,8 +1,12 @@
 # Draws the pixel of cells/pixel.spice into build/layout/pixel.gds (klayout -zz -r layout/pixel.py).
 import fnmatch
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, LayoutError, micron  # noqa: E402
 
 # input pair, w and l (um) of each of the two devices
 PAIR = (1.2, 0.6)
@@ -191,10 +195,6 @@ LAYERS = {
 }
 
 
-class LayoutError(Exception):
-    pass
-
-
 def expand(table, prefix, nets):
     devices = []
     for name, kind, width, length, drain, gate, source in table:
@@ -240,49 +240,11 @@ def row_order(devices, kind, patterns):
     return order
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("pixel")
-        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.pcells = {}
-
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
-
-    def pad(self, layer, x, y, width=PAD, height=PAD):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise LayoutError(f"the kit has no PCell {name}")
-            shapes = {}
-            for layer in ("activ", "gatpoly", "metal1"):
-                region = pya.Region(cell.begin_shapes_rec(self.layers[layer]))
-                shapes[layer] = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
-            self.pcells[key] = (cell, shapes)
-        return self.pcells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def micron(value):
-    return f"{value:.3f}u"
-
-
 def draw():
     if os.path.exists(GDS):
         os.remove(GDS)
     devices = netlist()
-    drawing = Drawing()
+    drawing = Drawing("pixel", LAYERS, PAD)
     rows = []
     for row_name, kind, axis, patterns in ROWS:
         order = row_order(devices, kind, patterns)

@@ -1,7 +1,11 @@
 # Draws the sample-and-hold of cells/sample_hold.spice into build/layout/sample_hold.gds (klayout -zz -r layout/sample_hold.py).
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, LayoutError, micron  # noqa: E402
 
 # hold sizes (um), as in the schematic
 HOLD = {"signal1": 12.5, "reset1": 12.5, "signal2": 12.5, "reset2": 12.5,
@@ -57,58 +61,12 @@ LAYERS = {
 }
 
 
-class LayoutError(Exception):
-    pass
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("sample_hold")
-        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.pcells = {}
-
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layers[layer]).insert(pya.DBox(left, bottom, right, top))
-
-    def pad(self, layer, x, y, width=PAD, height=PAD):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(self, layer, x, y, size=0.19):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise LayoutError(f"the kit has no PCell {name}")
-            shapes = {}
-            for layer in ("activ", "gatpoly", "metal1", "metal5", "topmetal1"):
-                region = pya.Region(cell.begin_shapes_rec(self.layers[layer]))
-                shapes[layer] = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
-            self.pcells[key] = (cell, shapes)
-        return self.pcells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-    def label(self, net, x, y, port):
-        layer = "metal3_pin" if port else "metal3_text"
-        self.top.shapes(self.layers[layer]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
-
-
-def micron(value):
-    return f"{value:.3f}u"
-
-
 def draw():
     if os.path.exists(GDS):
         os.remove(GDS)
     if sorted(hold for row in ROWS for hold in row) != sorted(HOLD):
         raise LayoutError("the array rows must name every hold once")
-    drawing = Drawing()
+    drawing = Drawing("sample_hold", LAYERS, PAD, captured=("activ", "gatpoly", "metal1", "metal5", "topmetal1"))
     switch, switch_shapes = drawing.pcell("nmos", {"w": micron(SWITCH[0]), "l": micron(SWITCH[1]), "ng": "1"})
     active = switch_shapes["activ"][0]
     stripes = sorted(switch_shapes["metal1"], key=lambda box: box.left)
@@ -197,7 +155,7 @@ def draw():
         drawing.via("via2", centre, terminal_y)
         drawing.pad("metal3", centre, terminal_y, LANDING, LANDING)
         drawing.via("via3", centre, terminal_y)
-        drawing.label(hold, centre, terminal_y, False)
+        drawing.label(hold, centre, terminal_y, "metal3_text")
 
         # outer stripes down to the column and the output track
         column_x = sample_offset + stripes[0].center().x
@@ -324,7 +282,7 @@ def draw():
             raise LayoutError(f"net {net} has no track to label")
         _, left, right, y = found[0]
         drawing.box("metal3_pin", left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
-        drawing.label(net, (left + right) / 2, y, True)
+        drawing.label(net, (left + right) / 2, y, "metal3_pin")
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
