@@ -5,7 +5,9 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, LayoutError, micron  # noqa: E402
+from drawing import (  # noqa: E402
+    Drawing, LayoutError, micron, DEVICE_GAP, TAP_GAP, PAD, PAD_LONG, STUB, PITCH, GATE_DROP,
+    FIRST_TRACK, TRACK_GAP, RISER_PITCH)
 
 GDS = "build/layout/column_bias.gds"
 
@@ -46,18 +48,8 @@ ROWS = [
 
 PORTS = ["vdd", "vss", "bias_on", "column"]
 
-# drawing rules, um
-DEVICE_GAP = 0.42
-TAP_GAP = 0.8
+# drawing rules of this block, um
 WELL_GAP = 1.5
-PAD = 0.29
-PAD_LONG = 0.34
-STUB = 0.2
-PITCH = 0.52
-GATE_DROP = 0.36
-FIRST_TRACK = 0.9
-TRACK_GAP = 0.6
-RISER_PITCH = 0.52
 # The dummy stripes stand as close to the serpentine as the SalBlock spacing rules
 # allow. At the serpentine's own 0.18 um their heads would sit under its SalBlock.
 STRIPE_SPACE = 0.4

@@ -1,7 +1,18 @@
 # Boxes, vias and the kit's PCells, shared by the block scripts in this folder
 import pya
 
+# drawing rules shared by the blocks, um
 VIA = 0.19
+DEVICE_GAP = 0.42
+TAP_GAP = 0.8
+PAD = 0.29
+PAD_LONG = 0.34
+STUB = 0.2
+PITCH = 0.52
+GATE_DROP = 0.36
+FIRST_TRACK = 0.9
+TRACK_GAP = 0.6
+RISER_PITCH = 0.52
 
 
 class LayoutError(Exception):

@@ -6,7 +6,9 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, LayoutError, micron  # noqa: E402
+from drawing import (  # noqa: E402
+    Drawing, LayoutError, micron, DEVICE_GAP, TAP_GAP, PAD, PAD_LONG, STUB, PITCH, GATE_DROP,
+    FIRST_TRACK, TRACK_GAP, RISER_PITCH)
 
 # input pair, w and l (um) of each of the two devices
 PAIR = (1.2, 0.6)
@@ -170,17 +172,7 @@ MIRRORED_NETS = [("drain_sense", "drain_vth"), ("regen_sense", "regen_vth"), ("d
 # nets shared by both sides, with a riser on either side of the axis
 SYMMETRIC = ["vdd", "vss", "tail", "strobe"]
 
-# drawing rules, um
-DEVICE_GAP = 0.42
-TAP_GAP = 0.8
-PAD = 0.29
-PAD_LONG = 0.34
-STUB = 0.2
-PITCH = 0.52
-GATE_DROP = 0.36
-FIRST_TRACK = 0.9
-TRACK_GAP = 0.6
-RISER_PITCH = 0.52
+# drawing rules of this block, um
 # the two sides' risers stand far enough apart for their tracks to share one level
 MIRROR_GAP = 2.0
 KEEP_OUT = 2.5

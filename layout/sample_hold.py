@@ -5,7 +5,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, LayoutError, micron  # noqa: E402
+from drawing import (  # noqa: E402
+    Drawing, LayoutError, micron, DEVICE_GAP, PAD, PAD_LONG, STUB, GATE_DROP, FIRST_TRACK)
 
 # hold sizes (um), as in the schematic
 HOLD = {"signal1": 12.5, "reset1": 12.5, "signal2": 12.5, "reset2": 12.5,
@@ -26,17 +27,11 @@ PORTS = ("vdd vss column sample_signal1 sample_signal2 sample_signal3 sample_sig
          "sample_reset1 sample_reset2 sample_reset3 sample_reset4 read1 read2 read3 read4 "
          "clear vsig vrst_out").split()
 
-# drawing rules, um
+# drawing rules of this block, um
 SHIELD = 1.64                # TopMetal1 width and space (TM1.a, TM1.b)
 PLATE_OVERHANG = 0.05        # the PCell's TopMetal1 beyond its MIM
 PITCH = HOLD_LENGTH + 2 * PLATE_OVERHANG + 3 * SHIELD
-DEVICE_GAP = 0.42
-PAD = 0.29
-PAD_LONG = 0.34
 LANDING = 0.4                # a lone Metal2 or Metal3 pad needs 0.144 um2 (Mn.d)
-STUB = 0.2
-GATE_DROP = 0.36
-FIRST_TRACK = 0.9
 TRACK_PITCH = 0.52
 OUTPUT_PITCH = 1.29
 SWITCH_PITCH = 3.4
