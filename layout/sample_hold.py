@@ -121,6 +121,14 @@ def draw():
         stub(x, y, to_y)
         return x
 
+    # A vsig stub goes on past its track to the vrst_out track's level, without a via, so
+    # that both outputs cross the same tracks. vrst_out's stubs cross vsig on their way
+    # down, and without this tail vrst_out carried 0.4 fF more, which left the output
+    # difference 0.1% of the cleared level.
+    def tail(x):
+        drawing.box("metal2", x - STUB / 2, track_y["vrst_out"], x + STUB / 2, track_y["vsig"])
+        drawing.pad("metal2", x, track_y["vrst_out"])
+
     def substrate_tie(x):
         tap_offset = x - tap_active.center().x
         drawing.place(tap, tap_offset, 0)
@@ -159,6 +167,8 @@ def draw():
         drawing.pad("metal1", output_x, pad_y, PAD, PAD_LONG)
         stub(column_x, pad_y, track_y["column"])
         stub(output_x, pad_y, track_y[output])
+        if output == "vsig":
+            tail(output_x)
 
         gate_x[f"sample_{kind}{pixel}"] = [gate(sample_offset, "right", track_y["gates"])]
         gate_x.setdefault(f"read{pixel}", []).append(gate(read_offset, "left", track_y[f"read{pixel}"]))
@@ -177,6 +187,8 @@ def draw():
         jog = x + side * CLEAR_JOG
         drawing.box("metal1", min(x, jog) - PAD / 2, pad_y - PAD_LONG / 2, max(x, jog) + PAD / 2, pad_y + PAD_LONG / 2)
         stub(jog, pad_y, track_y[net])
+        if net == "vsig":
+            tail(jog)
     gate_x["clear"] = [gate(clear_offset, "centre", track_y["gates"])]
 
     # Metal3 tracks; vsig and vrst_out run the same length
