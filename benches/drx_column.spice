@@ -2,10 +2,9 @@
 
 .include benches/photodiode.spice
 
-* default chgtol
-* chgtol was set to 1e-15 against a time-step stall of the trim runs at slow. Without it
-* drx and drx_five ran through at tt, slow and fast, with extension_db within 0.0001 dB, in
-* about 40% less analysis time.
+* The sense node moves by fC. With the default chgtol the trim runs stalled the time
+* step at a sense junction at slow, as the offset bench did.
+.option chgtol=1e-15
 
 * ngspice sets trtol to xtrtol, 1 by default, once XSPICE devices are present. We allow 3,
 * which took about a fifth off the co-simulated run at tt and moved extension_db by 0.001 dB.

@@ -6,9 +6,9 @@
 .param frame_release=0.1u last_release=62.9u signal_sample=64.9u
 
 * largest time step, which sets d_cosim's output delay
-* 500 ns moved extension_db by less than 0.001 dB at tt against 50 ns and took about a
-* tenth off the run (step comparison record).
-.param cosim_max_step=500n
+* At 500 ns drx_five at slow stalled at the co-simulation's first output, 0.51 us into the
+* run, so the drx decks keep 50 ns like the reconstruction decks (step comparison record).
+.param cosim_max_step=50n
 .control
 set last_bit = e5_checked
 .endc

@@ -43,9 +43,7 @@ Before the five-bit pixel was drawn, the benches were run on the schematic view 
 
 The decks allow ngspice a trtol of 3 in place of the 1 that it sets once XSPICE devices are present. With trtol at 1 the same runs took 275 to 330 s at a load of four to five runs and gave the same limits to 0.01%. Side by side at tt, drx_five took 325 s with trtol at 1 and 267 s with 3, for 30.567 and 30.568 dB.
 
-The decks run with a largest step of 500 ns and a 510 ns output delay, where the column's other co-simulated decks keep 50 ns. Against 50 ns at tt, drx gave 18.3602 against 18.3596 dB and drx_five 30.5706 against 30.5701 dB (drx at commit 2348891, drx_five at commit 237ca42, each against a 50 ns run, Step comparison of the co-simulated runs).
-
-They also run at ngspice's default chgtol, where they held it at 1e-15 against a trim stall at slow. Without the option every corner ran through with the same extension within 0.0001 dB, in about 40% less analysis time (commit 42e9b54, same record).
+The decks ran for a while with a largest step of 500 ns and ngspice's default chgtol, which gave the same extension within 0.001 dB at every corner in less analysis time (Step comparison of the co-simulated runs). In the CI run of commit 128aa03 drx_five at slow then stopped on the co-simulation's first output at 0.51 us, so both decks are back at 50 ns and chgtol at 1e-15 (failure note "drx_five stalled at slow on the co-simulation's first output").
 
 The locked row asks 17 dB of drx at every corner, and the project row dr_extension_five asks 29 dB of drx_five.
 

@@ -96,7 +96,7 @@ Each co-simulated deck sets its own cosim_max_step before it includes the sequen
 | deck | largest step | output delay | reason |
 |---|---|---|---|
 | recon, recon_five, recon_five_to_three | 50 ns | 60 ns | 500 ns moved recon at slow, seed 2 by 0.159 points of error_pct |
-| drx, drx_five | 500 ns | 510 ns | extension_db moved by 0.0006 and 0.0005 dB at tt, and the step removes the points of the quiet parts, as in recon |
+| drx, drx_five | 50 ns | 60 ns | 500 ns moved extension_db by 0.0006 and 0.0005 dB at tt, but drx_five at slow later stopped at the co-simulation's first output at 0.51 us (see "After the record" below) |
 
 At commit 2348891, recon at tt gave 0.8311 and 0.7454 (1.2 and 1.08 V) and drx 18.3602 dB, the figures of the runs above at the same steps (build/final_recon, build/final_drx).
 
@@ -179,6 +179,10 @@ The drx decks also held chgtol at 1e-15, for the same stall. Without it (commit 
 | drx_five | fast | 30.5512 | 30.5511 | 46.0 s | 57.1 s | 30.3 s | 36.5 s | 0 |
 
 The extension moved by 0.0001 dB at most, and the analysis fell by about 40%, more than the spread of this machine. drx and drx_five run at the default chgtol from commit 42e9b54. The 1e-15 runs of drx at tt took 62.8 s and 39.1 s in two runs of the same deck, so the drx times of the earlier sections carry the same spread.
+
+## After the record
+
+The drx decks ran at 500 ns and the default chgtol in the CI run of commit a3cf72b, which passed. In the CI run of commit 128aa03, which differed from it only in the wiring of sample_hold's output stubs, drx_five at slow stopped with 'timestep too small' at 0.51 us, when d_cosim's first outputs arrive after the 510 ns delay and every line steps at once. With chgtol at 1e-15 again it stopped at the same instant, and at 50 ns with chgtol at 1e-15 both decks ran through at every corner. The drx decks are therefore back at 50 ns and 1e-15, and what this record gained there is given back. The estimate below predates that.
 
 ## What CI gains
 

@@ -10,4 +10,4 @@ error_pct is the largest relative error of the six inner currents after a two-po
 
 ## Fix
 
-The reconstruction decks (recon, recon_five, recon_five_to_three) set their own cosim_max_step and stay at 50 ns, and drx and drx_five, whose figure moved by 0.0006 dB at most, run at 500 ns. The step comparison record lists every run.
+The reconstruction decks (recon, recon_five, recon_five_to_three) set their own cosim_max_step and stay at 50 ns, and drx and drx_five, whose figure moved by 0.0006 dB at most, ran at 500 ns until drx_five at slow stopped on the co-simulation's first output in a later CI run (failure note "drx_five stalled at slow on the co-simulation's first output"); they are back at 50 ns. The step comparison record lists every run.
