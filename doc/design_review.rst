@@ -441,7 +441,7 @@ Fourth review
        the start of its own read, with pixels 1 and 3 holding their signal
        below the reset level and pixels 2 and 4 above it, on the drawn
        sample_hold. 0.059, 0.053 and 0.096 mV at tt, slow and fast in the
-       CI run of commit a3cf72b, against 0.3 mV.
+       CI run of commit 4500c96, against 0.3 mV.
    * - T3-6
      - minor
      - Two more check cycles add their shift to the droop at fast and
@@ -483,10 +483,12 @@ extractions of all three blocks.
      - A short bench on the drawn sample_hold with its 50 fF loads prints
        read_memory_mv. The fault patches the cell and its layout script as
        one slip and is aimed at that row.
-     - Met. read_memory_mv was 0.117, 0.123 and 0.125 mV at tt, slow and fast
-       in the CI run of commit a3cf72b (drawn sample_hold). The fault keeps
-       LVS matched and moved read_memory_mv to 40.5 to 42.8 mV in the same
-       run, so it is caught at every corner without a column run. The model's block run takes its read ratio
+     - Met. read_memory_mv was 0.007, 0.018 and 0.012 mV at tt, slow and fast
+       in the CI run of commit 4500c96 (drawn sample_hold), after the two
+       outputs were given the same wiring (0.12 mV before, with 0.4 fF
+       between them). The fault keeps LVS matched and moved read_memory_mv
+       to 40.3 to 42.6 mV in the same run, so it is caught at every corner
+       without a column run. The model's block run takes its read ratio
        from pair 2, which the fault narrows; the model bench was not run
        with the fault.
    * - T4-2
@@ -499,11 +501,12 @@ extractions of all three blocks.
      - The count (doc/step_comparison.md) puts 68% of a recon run's
        time points in the check cycles and the readout, where every table
        edge and latch decision sets short steps whatever the largest step.
-       500 ns missed the comparison at slow in recon and stays in drx and
-       drx_five alone. offset's search runs 7 runs a seed in place of 11,
-       and margin, drx and drx_five run at the default chgtol, each with
-       the same figures. Met: the CI run of commit a3cf72b in a clean clone
-       with an empty HOME took 10.2 minutes on 8 cores and 70.5 CPU-minutes
+       500 ns missed the comparison at slow in recon, and drx_five at slow
+       later stopped at it, so every co-simulated deck keeps 50 ns.
+       offset's search runs 7 runs a seed in place of 11 and margin runs at
+       the default chgtol, each with the same figures. Met: the CI run of
+       commit 4500c96 in a clean clone with an empty HOME took 9.5 minutes
+       on 8 cores and 64.6 CPU-minutes
        (user and system of ``time bash .ci/run``), against 30 minutes and
        2 CPU-hours. That run's analysis times were about a third of the
        earlier runs' for the same benches, so the cut did not all come from
@@ -515,7 +518,7 @@ extractions of all three blocks.
      - None in the schematic. bias_settle_ns holds 500 ns on the drawn block
        loaded by the column.
      - Met. bias_settle_ns was 179.5, 225.5 and 147.5 ns at tt, slow and
-       fast in the CI run of commit a3cf72b, on the drawn block loaded by
+       fast in the CI run of commit 4500c96, on the drawn block loaded by
        four schematic pixels at 1.0 V with pixel 1 selected, the 40 fF
        column wire and sample_hold.
    * - T4-4
@@ -526,7 +529,7 @@ extractions of all three blocks.
        script together.
      - Met. The patched copy matches in LVS, and swing at slow fell to
        275.5 mV (``signoff sim`` of swing at slow on the folded block, with
-       the fault applied in a copy). In the CI run of commit a3cf72b the
+       the fault applied in a copy). In the CI run of commit 4500c96 the
        fault failed swing at every corner (172.2 to 275.5 mV).
    * - T4-5
      - minor
