@@ -125,7 +125,7 @@ The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel
 
 ![column_bias layout](doc/column_bias_layout.png)
 
-column_bias is drawn in three rows. The mirror's diode and sink (8/8 um each, drawn as two 4/8 um halves) form a common-centroid pair over the lower two rows, diode and sink in the bottom row and sink and diode above them, with a 4/8 um dummy at each row end. The top row holds the enables, the pull-down, the keeper, the PMOS pair in its own well and the rhigh reference, one serpentine of ten 20 um stripes between two dummy stripes. The block is 38.3 by 41.2 um (1577 um2), and its extraction puts 10.3 fF of wiring on the column and 36.1 fF on the mirror's gate (`signoff extract signoff/column_bias.toml column_bias`, failure note "Column bias wider than the column pitch").
+column_bias is drawn in three rows. The mirror's diode and sink (8/8 um each, drawn as two 4/8 um halves) form a common-centroid pair over the lower two rows, diode and sink in the bottom row and sink and diode above them, with a 4/8 um dummy at each row end. The top row holds the enables, the pull-down, the keeper, the PMOS pair in its own well and the rhigh reference, one serpentine of ten 20 um stripes between two dummy stripes. The block is 38.3 by 41.2 um (1577 um2), and its extraction puts 10.3 fF of wiring on the column and 36.1 fF on the mirror's gate (`signoff extract signoff/column_bias.toml column_bias` on the layout of commit 4500c96, failure note "Column bias wider than the column pitch").
 
 The row on the block alone is bias_settle_ns, from bias_on rising to the sink current within 1% of its final value (the mean from 2.8 to 3.0 us after bias_on). Its bench (`benches/bias_settle.sp`) loads the drawn block with the real column at the post-reset level: four pixels (schematic, since the configuration holds column_bias alone) with their sense nodes at 1.0 V and pixel 1 selected, the 40 fF column wire and sample_hold. The first signal sample starts 0.8 us after bias_on, so a sink still settling then would give pixel 1 alone an offset. In the CI run of commit 4500c96 it settled in 179.5, 225.5 and 147.5 ns at tt, slow and fast, with the sink's final current at about 1.5 uA at tt, against 500 ns, and the block passed DRC and LVS.
 
