@@ -47,16 +47,20 @@ sequencer:
 flow:
 	bash flow/run.sh
 
-# recon over 30 mismatch seeds at tt, slow and fast, with the drawn pixel's extraction
+# recon over 30 mismatch seeds at tt, slow and fast, with all three blocks drawn and extracted
+# (SEED_CORNERS=tt,slow runs some corners; SEED_COLLECT=--collect only remakes the record)
 SEED_JOBS ?= 1
+SEED_CORNERS ?= tt,slow,fast
+SEED_COLLECT ?=
 recon-seeds: layout
-	$(PYTHON) benches/recon_seeds.py --netlist extraction --jobs $(SEED_JOBS) --out build/recon_seeds_extracted --record doc/recon_seeds_extracted.md
+	$(PYTHON) benches/recon_seeds.py --netlist extraction --jobs $(SEED_JOBS) --corners $(SEED_CORNERS) $(SEED_COLLECT) \
+		--max-error 5 --out build/recon_seeds_extracted --record doc/recon_seeds_extracted.md
 
-# recon_five over seeds 1 to 3 at tt, slow and fast, 5% at most and no saturated pixel
+# recon_five over 10 mismatch seeds at tt, slow and fast, 5% at most and no saturated pixel
 recon-five-seeds: layout
-	$(PYTHON) benches/recon_seeds.py --bench recon_five --seeds 3 --max-error 5 --netlist extraction \
-		--jobs $(SEED_JOBS) --out build/recon_five_seeds --record doc/recon_five_seeds.md \
-		--target "make recon-five-seeds"
+	$(PYTHON) benches/recon_seeds.py --bench recon_five --seeds 10 --max-error 5 --netlist extraction \
+		--config benches/recon_five_seeds.toml --jobs $(SEED_JOBS) --corners $(SEED_CORNERS) $(SEED_COLLECT) \
+		--out build/recon_five_seeds --record doc/recon_five_seeds.md --target "make recon-five-seeds"
 
 # the drawn blocks' GDS, each from its own script of the kit's PCells (make layout-pixel draws one)
 BLOCKS := pixel column_bias sample_hold

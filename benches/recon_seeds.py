@@ -61,7 +61,12 @@ def read_corner(out, corner, bench="recon"):
     for folder in sorted((out / "spec" / bench).glob(f"{corner}_sample_*")):
         match = SEED_FOLDER.search(folder.name)
         if match and folder.is_dir():
-            runs[int(match.group(1))] = read_run(folder)
+            try:
+                runs[int(match.group(1))] = read_run(folder)
+            except (OSError, ValueError) as error:
+                # a run that left no stop, no figure or no log is listed as failed, never skipped
+                runs[int(match.group(1))] = {"stop_us": None, "message": None, "analysis_s": None,
+                                             "failed": str(error)}
     return runs
 
 
@@ -132,17 +137,22 @@ def main():
     parser.add_argument("--seeds", default=SEEDS, type=int)
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--target", default="make recon-seeds", help="the make target, for the record")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="run only these corners (commas); the record still lists all three")
     parser.add_argument("--max-error", type=float, help="error limit in %%; a seed above it, saturated, "
                         "stopped or without a figure fails the command")
     args = parser.parse_args()
 
+    unknown = set(args.corners.split(",")) - set(CORNERS)
+    if unknown:
+        parser.error(f"unknown corner {', '.join(sorted(unknown))}; the record's corners are {', '.join(CORNERS)}")
     if not args.collect:
         args.out.mkdir(parents=True, exist_ok=True)
         jobs = [subprocess.Popen(command(corner, args.out / corner, args.jobs, args.bench, args.seeds,
                                          args.config),
                                  stdout=open(args.out / f"{corner}.log", "w"),
                                  stderr=subprocess.STDOUT)
-                for corner in CORNERS]
+                for corner in args.corners.split(",")]
         for job in jobs:
             job.wait()
 

@@ -64,10 +64,14 @@ def test_record_counts_each_seed_once(tmp_path):
     assert "pixel as its schematic" in text
 
 
-def test_garbled_seed_fails_the_record(tmp_path):
+def test_garbled_seed_is_listed_as_a_miss(tmp_path):
     make_corner(tmp_path, "tt", {1: "recon_seeds_normal", 2: "recon_seeds_garbled"})
-    with pytest.raises(ValueError):
-        read_corner(tmp_path / "tt", "tt")
+    runs = read_corner(tmp_path / "tt", "tt")
+    assert runs[2]["failed"] and runs[2]["stop_us"] is None
+    assert totals(runs) == (1, 1, 28)
+    assert misses(runs, 5) == [1, 2]  # seed 1 saturated two pixels, seed 2 gave no figure
+    text, _ = record(tmp_path, "extraction", "2026-01-01")
+    assert "| 2 | | | | | no figure: " in text
 
 
 def test_note_goes_before_the_totals(tmp_path):
