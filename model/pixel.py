@@ -95,25 +95,46 @@ class PixelModel:
         return float(fit(self.reading(current, pixel)["scaled"]))
 
     # threshold margin
-    def end_drop(self, trip_drop, pixel):
-        """Drop at the signal sample of a pixel reset at checks 1 and 2 that sits at a
-        trip-point drop at check 3, with the select kick that lands in its sample."""
+    def charge_ratio(self, pixel, check):
+        """Charge at a pixel's signal sample over that at a check, for a pixel reset at every
+        check before it and not at this one."""
         timing = self.timing
+        release = timing.reset_release[check - 1]
+        return (timing.signal_sample[pixel - 1] - release) / (timing.checks[check - 1] - release)
+
+    def worst_check(self, pixel):
+        """Check whose trip point leaves a pixel the largest drop at its signal sample."""
+        return max(range(1, len(self.timing.checks) + 1), key=lambda check: self.charge_ratio(pixel, check))
+
+    def end_drop(self, trip_drop, pixel, check=None):
+        """Drop at the signal sample of a pixel reset at every check before a check, where it sits
+        at a trip-point drop, with the select kick that lands in its sample. The check is the
+        mode's worst for that pixel unless one is given."""
+        if check is None:
+            check = self.worst_check(pixel)
         start = self.charge_at(self.parameters.post_reset_v)
         taken = self.charge_at(self.parameters.post_reset_v - np.asarray(trip_drop)) - start
-        ratio = (timing.signal_sample[pixel - 1] - timing.reset_release[2]) / (timing.checks[2] - timing.reset_release[2])
-        level = extrapolated(start + taken * ratio, self.charge, self.level)
+        level = extrapolated(start + taken * self.charge_ratio(pixel, check), self.charge, self.level)
         return self.parameters.post_reset_v - level + self.parameters.select_kick_v
 
+    def ceiling(self):
+        """Largest trip-point drop that leaves every pixel within FULL_SCALE_V at its sample,
+        with the check and pixel that set it."""
+        found = []
+        for pixel in range(1, len(self.timing.signal_sample) + 1):
+            for check in range(1, len(self.timing.checks) + 1):
+                drop = brentq(lambda d: self.end_drop(d, pixel, check) - FULL_SCALE_V, 1e-3, FULL_SCALE_V)
+                found.append((drop, check, pixel))
+        drop, check, pixel = min(found)
+        return dict(ceiling_v=float(drop), check=check, pixel=pixel)
+
     def ceiling_v(self):
-        """Largest trip-point drop that leaves every pixel within FULL_SCALE_V at its sample."""
-        return min(brentq(lambda drop: self.end_drop(drop, pixel) - FULL_SCALE_V, 1e-3, FULL_SCALE_V)
-                   for pixel in range(1, len(self.timing.signal_sample) + 1))
+        return self.ceiling()["ceiling_v"]
 
     def threshold_rule(self):
-        ceiling = self.ceiling_v()
-        return dict(ceiling_v=ceiling, vt_target_v=self.parameters.vt_target_v,
-                    margin_v=ceiling - self.parameters.vt_target_v)
+        ceiling = self.ceiling()
+        return dict(ceiling, vt_target_v=self.parameters.vt_target_v,
+                    margin_v=ceiling["ceiling_v"] - self.parameters.vt_target_v)
 
     # dynamic range
     def largest_current(self, pixel, resets):
@@ -126,6 +147,19 @@ class PixelModel:
     def extension_db(self, pixel):
         checks = len(self.timing.checks)
         return 20 * np.log10(self.largest_current(pixel, checks) / self.largest_current(pixel, 0))
+
+    def boundary_current(self, check):
+        """Current whose drop since the release before a check reaches the trip point at it."""
+        timing = self.timing
+        elapsed = (timing.checks[check - 1] - timing.reset_release[check - 1]) * US
+        return brentq(lambda current: self.drop(current, elapsed) - self.trip_drop_v, 1e-18, 1e-6,
+                      xtol=1e-24, rtol=1e-12)
+
+    def segments(self, pixel):
+        """Lowest and highest current of each reset count, the highest capped at saturation."""
+        checks = len(self.timing.checks)
+        bounds = [0.0] + [self.boundary_current(k) for k in range(1, checks + 1)] + [np.inf]
+        return [(bounds[n], min(bounds[n + 1], self.largest_current(pixel, n))) for n in range(checks + 1)]
 
     # noise
     def noise_electrons(self, current, pixel):
@@ -143,4 +177,20 @@ class PixelModel:
     def snr_db(self, current, pixel):
         signal = current * self.integration_us(current, pixel) * US / constants.e
         return float(20 * np.log10(signal / self.noise_electrons(current, pixel)))
+
+    def darkest_current(self, pixel):
+        """Current at which the SNR is 1, with the whole exposure."""
+        return brentq(lambda current: self.snr_db(current, pixel), 1e-18, self.boundary_current(1),
+                      xtol=1e-27, rtol=1e-12)
+
+    def dynamic_range_db(self, pixel):
+        """Largest unsaturated current over the current at an SNR of 1 (EMVA 1288's definition)."""
+        checks = len(self.timing.checks)
+        return float(20 * np.log10(self.largest_current(pixel, checks) / self.darkest_current(pixel)))
+
+    def largest_snr_db(self, pixel):
+        """SNR at the top of the reset count that reaches highest; it rises with the current
+        within every count."""
+        # Just below each top, so that the current keeps its own reset count.
+        return max(self.snr_db(top * (1 - 1e-9), pixel) for low, top in self.segments(pixel) if top > low)
 

@@ -1,5 +1,6 @@
 """Photocurrent reconstruction from a pixel's exponent and mantissa."""
 
+import errno
 import pathlib
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +13,9 @@ FULL_SCALE_V = 0.300
 TIMING_TABLE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "frame_timing.toml"
 TIMING_TABLE_FIVE = TIMING_TABLE.with_name("frame_timing_five.toml")
 EXPONENT_BITS = 5
+# timing table of each mode, by its name in the model's options
+MODES = {"three": TIMING_TABLE, "five": TIMING_TABLE_FIVE}
+MODE_CHECKS = {"three": 3, "five": 5}
 
 
 @dataclass(frozen=True)
@@ -35,8 +39,13 @@ def load_timing(path=TIMING_TABLE):
     # Every reset ends when the pixel's own device turns off, which is when its
     # enable falls (row_reset, or cond_reset for a check). The mid-node hold keeps
     # mid at vrst until then, so the reset_n edges do not set any release time.
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise FileNotFoundError(errno.ENOENT, "no timing table", str(path)) from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: not a readable timing table ({error})") from None
     try:
         marks = table["marks"]
         signals = table["signals"]
@@ -69,6 +78,16 @@ def load_timing(path=TIMING_TABLE):
     delta = tuple(float(samples[-1][1]) - release_after(pulses, start, "row_reset")
                   for samples, pulses, start in zip(reset_samples, row_resets, delta_starts))
     return FrameTiming(checks, reset_release, signal_sample, delta)
+
+
+def mode_timing(mode):
+    """Timing of a mode by name, from its own table only."""
+    if mode not in MODES:
+        raise ValueError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    timing = load_timing(MODES[mode])
+    if len(timing.checks) != MODE_CHECKS[mode]:
+        raise ValueError(f"{MODES[mode]}: {len(timing.checks)} checks, the {mode}-check mode has {MODE_CHECKS[mode]}")
+    return timing
 
 
 def reset_count(bits):
