@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the model's block runs at one corner, one recon run, and their agreement."""
+"""Model bench: the model's block runs at one corner, one recon run of either mode, and their agreement."""
 
 import argparse
 import json
@@ -7,8 +7,10 @@ import os
 import pathlib
 import re
 import resource
+import shlex
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -18,13 +20,14 @@ sys.path.insert(0, str(ROOT))
 from model.blocks import Waves, pixel_parameters, read_values, read_waves  # noqa: E402
 from model.parameters import ParameterError, Parameters, design_inputs, load_parameters  # noqa: E402
 from model.pixel import PixelModel  # noqa: E402
-from model.reconstruction import fit_two_point, load_timing  # noqa: E402
+from model.reconstruction import MODES, fit_two_point, mode_timing  # noqa: E402
 
 PIXEL_DECK = ROOT / "benches" / "model_pixel.sp"
 OFFSET_DECK = ROOT / "benches" / "model_offset.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-RECON_DECK = ROOT / "benches" / "recon.sp"
-RECON_POST = ROOT / "benches" / "recon_post.py"
+CONFIG = ROOT / "signoff" / "tidal_snap.toml"
+# the recon bench of each mode, whose deck and post script the bench runs as the configuration does
+RECON_BENCH = {"three": "recon", "five": "recon_five"}
 LIBRARY = {"pixel", "column_bias", "sample_hold"}
 OFFSET_SEED = 11
 PARAMETER_FILE = "model_params.json"
@@ -144,27 +147,53 @@ def block_runs(env, whole):
     return fields, extras, [str(deck.relative_to(ROOT)) for deck in decks]
 
 
-def recon_run(env):
-    folder = env["folder"] / "recon"
-    run(compose(RECON_DECK, env["header"], env["netlist"]), folder, "recon")
+def recon_bench(mode, config=CONFIG):
+    """Deck and post command of the mode's recon bench in the configuration."""
+    if mode not in RECON_BENCH:
+        raise BenchError(f"mode {mode!r} is not one of {', '.join(RECON_BENCH)}")
+    name = RECON_BENCH[mode]
+    try:
+        with open(config, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{config}: {error}") from None
+    found = [bench for bench in benches if isinstance(bench, dict) and bench.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("deck"), str) or not isinstance(found[0].get("post"), str):
+        raise BenchError(f"{config}: no single bench {name} with a deck and a post script")
+    return ROOT / found[0]["deck"], shlex.split(found[0]["post"])
+
+
+def recon_run(env, mode):
+    deck, post = recon_bench(mode)
+    folder = env["folder"] / deck.stem
+    run(compose(deck, env["header"], env["netlist"]), folder, deck.stem)
     post_env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(RECON_POST)], cwd=ROOT, env=post_env, capture_output=True, text=True)
+    result = subprocess.run(post, cwd=ROOT, env=post_env, capture_output=True, text=True)
     (folder / "recon_post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"recon_post failed: {result.stderr.strip()}")
-    return parse_recon_post(result.stdout)
+        raise BenchError(f"{shlex.join(post)} failed: {result.stderr.strip()}")
+    return parse_recon_post(result.stdout, cosim="--cosim" in post)
 
 
-def parse_recon_post(text):
-    """Readings and figures from the recon post script's printed table."""
+def parse_recon_post(text, cosim=False):
+    """Readings and figures from the recon post script's printed table, and with cosim the
+    figures of its control-line section."""
     lines = text.splitlines()
     columns = "frame pixel current_pa exponent mantissa_mv drop_mv scaled_mv".split()
     try:
         start = next(i for i, line in enumerate(lines) if line.split() == columns)
     except StopIteration:
         raise BenchError("the recon post script printed no reading table") from None
+    lines = lines[start + 1:]
+    line_start = next((i for i, line in enumerate(lines) if line.split() == ["line", "first_edge_ns"]), None)
+    if cosim != (line_start is not None):
+        raise BenchError("the recon post script's control-line section is " + ("missing" if cosim else "unexpected"))
+    line_figures = {}
+    if cosim:
+        line_figures = parse_line_section(lines[line_start + 1:])
+        lines = lines[:line_start]
     readings, figures = [], {}
-    for line in lines[start + 1:]:
+    for line in lines:
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             try:
@@ -182,7 +211,28 @@ def parse_recon_post(text):
             raise BenchError(f"cannot read recon line {line!r}")
     if len(readings) < 3 or "error_pct" not in figures:
         raise BenchError("the recon post script printed too few readings or no error_pct")
-    return readings, figures
+    return readings, {**figures, **line_figures}
+
+
+def parse_line_section(lines):
+    """Figures under the control-line table: edges, one note line, then the figures."""
+    figures, notes = {}, 0
+    for line in lines:
+        words = line.split()
+        try:
+            if len(words) == 3 and words[1] == "=":
+                figures[words[0]] = float(words[2])
+            elif words[:2] == ["worst", "edge"] and not figures:
+                notes += 1
+            elif len(words) == 2 and not notes:
+                float(words[1])
+            elif words:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"cannot read recon line {line!r}") from None
+    if notes != 1 or not figures:
+        raise BenchError("the recon post script's control-line section has no note or no figures")
+    return figures
 
 
 def agreement(model, readings):
@@ -201,11 +251,18 @@ def agreement(model, readings):
     return 100 * max(differences), rows
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters", action="store_true",
                         help="no recon run; add the trip-point spread and the noise bench to the block runs")
-    args = parser.parse_args()
+    parser.add_argument("--mode", default="three", choices=list(MODES),
+                        help="timing table, threshold rule and recon bench of this mode (default three)")
+    return parser.parse_args(argv)
+
+
+def main():
+    args = arguments()
+    timing = mode_timing(args.mode)
     env = environment()
     inputs = design_inputs()
 
@@ -220,19 +277,20 @@ def main():
     parameters = Parameters(corner=env["corner"], vdd=env["vdd"], temp=env["temp"], **fields, **inputs, source=source)
     path = env["folder"] / PARAMETER_FILE
     parameters.save(path)
-    model = PixelModel(load_parameters(path))
+    model = PixelModel(load_parameters(path), timing=timing)
 
     rule = model.threshold_rule()
     figures = dict(sense_capacitance_ff=1e15 * parameters.sense_capacitance_f, readout_gain=parameters.readout_gain,
                    swing_mv=1e3 * parameters.swing_v, post_reset_mv=1e3 * parameters.post_reset_v,
                    leakage_fa=1e15 * parameters.leakage_a, select_kick_mv=1e3 * parameters.select_kick_v,
-                   ceiling_mv=1e3 * rule["ceiling_v"], margin_mv=1e3 * rule["margin_v"],
+                   ceiling_mv=1e3 * rule["ceiling_v"], ceiling_check=rule["check"], ceiling_pixel=rule["pixel"],
+                   margin_mv=1e3 * rule["margin_v"],
                    extension_db=model.extension_db(4), block_cpu_s=block_cpu)
     if args.parameters:
         figures.update(offset_sigma_mv=1e3 * parameters.offset_sigma_v,
                        reset_noise_mv=1e3 * parameters.reset_noise_v, chain_noise_mv=1e3 * parameters.chain_noise_v)
     else:
-        readings, recon_figures = recon_run(env)
+        readings, recon_figures = recon_run(env, args.mode)
         difference, rows = agreement(model, readings)
         print("frame pixel current_pa resets_transistor resets_model transistor_pa model_pa difference_pct")
         for row in rows:
@@ -242,7 +300,7 @@ def main():
         figures.update(recon_error_pct=recon_figures["error_pct"],
                        exponent_mismatches=sum(r["transistor_resets"] != r["model_resets"] for r in rows),
                        agreement_pct=difference)
-        (env["folder"] / "model_agreement.json").write_text(json.dumps(rows, indent=1) + "\n")
+        (env["folder"] / f"model_agreement_{args.mode}.json").write_text(json.dumps(rows, indent=1) + "\n")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -116,6 +116,69 @@ def test_garbled_recon_printout_fails(text):
         model_bench.parse_recon_post(text)
 
 
+def test_recon_five_printout_with_its_line_section_is_read():
+    readings, figures = model_bench.parse_recon_post((CASES / "recon_five_post.txt").read_text(), cosim=True)
+    assert [r["resets"] for r in readings] == [5, 0, 4, 0, 3, 1, 2, 3]
+    assert readings[0]["current"] == pytest.approx(2632e-12)
+    assert figures["error_pct"] == 1.1
+    assert figures["cosim_edge_ns"] == 1.0
+
+
+@pytest.mark.parametrize("old, new", [("clear -0.50", "clear -O.50"), ("cosim_high_v = 1.2\n", "cosim_high_v 1.2\n"),
+                                      ("worst edge cond_reset, lowest high level strobe, worst high level strobe\n", ""),
+                                      ("cosim_edge_ns = 1\ncosim_high_v = 1.2\ncosim_high_error_mv = 0.04\n", "")])
+def test_garbled_line_section_fails(old, new):
+    text = (CASES / "recon_five_post.txt").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_recon_post(text.replace(old, new), cosim=True)
+
+
+def test_line_section_must_match_the_post_command():
+    text = (CASES / "recon_five_post.txt").read_text()
+    with pytest.raises(model_bench.BenchError, match="unexpected"):
+        model_bench.parse_recon_post(text)
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.parse_recon_post(RECON_PRINTOUT, cosim=True)
+
+
+def test_recon_bench_of_each_mode_from_the_configuration():
+    deck, post = model_bench.recon_bench("five")
+    assert deck == ROOT / "benches" / "recon_five.sp"
+    assert post == ["python3", "benches/recon_post.py", "--cosim"]
+    deck, post = model_bench.recon_bench("three")
+    assert deck == ROOT / "benches" / "recon.sp"
+
+
+def test_recon_bench_missing_from_the_configuration_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "recon"\ndeck = "benches/recon.sp"\n')
+    with pytest.raises(model_bench.BenchError, match="no single bench recon_five"):
+        model_bench.recon_bench("five", config)
+    with pytest.raises(model_bench.BenchError, match="no single bench recon with a deck and a post"):
+        model_bench.recon_bench("three", config)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.recon_bench("five", tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("name", ["seven", "Five", "", "5"])
+def test_bad_mode_name_of_the_bench_fails(name):
+    with pytest.raises(model_bench.BenchError, match="is not one of three, five"):
+        model_bench.recon_bench(name)
+
+
+def test_bad_mode_option_of_the_bench_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        model_bench.arguments(["--mode", "seven"])
+    assert stop.value.code != 0
+    assert "invalid choice: 'seven'" in capsys.readouterr().err
+
+
+def test_mode_option_of_the_bench():
+    assert model_bench.arguments([]).mode == "three"
+    assert model_bench.arguments(["--mode", "five"]).mode == "five"
+
+
 class FixedModel:
     """Stands in for PixelModel with given scaled mantissas."""
 
