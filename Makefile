@@ -94,7 +94,7 @@ model-params: layout
 	signoff sim $(CONFIG) model_params --corner tt,slow,fast --samples 0 -j 2 --out build/model_params
 	$(PYTHON) benches/model_records.py --collect build/model_params/spec/model_params
 
-# the model's records in doc/model_records.md, from model/params/
+# the model's records of both modes in doc/model_records.md and its plots, from model/params/
 model-records:
 	$(PYTHON) benches/model_records.py
 

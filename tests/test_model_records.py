@@ -7,6 +7,7 @@ import pytest
 
 from model.parameters import load_parameters
 from model.pixel import PixelModel
+from model.reconstruction import mode_timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -15,14 +16,14 @@ import model_records  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def linear_model(**changes):
+def linear_model(mode="three", **changes):
     parameters = dataclasses.replace(load_parameters(CASES / "model_params_linear.json"), **changes)
-    return PixelModel(parameters)
+    return PixelModel(parameters, timing=mode_timing(mode))
 
 
 def test_trim_resolution_from_the_trim_deck():
-    # 55 to 151 mV in five steps
-    assert model_records.trim_resolution() == pytest.approx(0.096 / 32)
+    # 40 to 232 mV in six steps
+    assert model_records.trim_resolution() == pytest.approx(0.192 / 64)
 
 
 def test_trim_without_spread_puts_pixel_4_at_its_end_drop():
@@ -62,3 +63,34 @@ def test_reconstruction_sweep_of_a_linear_pixel_is_exact():
     assert limit == pytest.approx(0.300 * 25e-15 / 7.9e-6)
     assert np.max(np.abs(errors)) < 1e-9
     assert list(np.unique(resets)) == [0, 1, 2, 3]
+
+
+def test_five_check_sweep_of_a_linear_pixel_is_exact():
+    currents, errors, resets, limit = model_records.reconstruction_sweep(linear_model("five"))
+    # pixel 4 samples 2.0 us after the fifth release
+    assert limit == pytest.approx(0.300 * 25e-15 / 2.0e-6)
+    assert np.max(np.abs(errors)) < 1e-9
+    assert list(np.unique(resets)) == [0, 1, 2, 3, 4, 5]
+
+
+def test_fit_points_of_each_mode_from_its_recon_deck():
+    assert model_records.fit_points_fs("three") == (0.25, 7.0)
+    assert model_records.fit_points_fs("five") == (0.25, 28.0)
+
+
+def test_snr_dips_one_a_check():
+    assert len(model_records.snr_dips(linear_model("three"))) == 3
+    dips = model_records.snr_dips(linear_model("five"))
+    assert len(dips) == 5 and min(dips) > 1.0
+
+
+def test_five_check_trim_ends_at_check_five():
+    model = linear_model("five", offset_sigma_v=0.0)
+    worst = model_records.trim_draws(model, draws=50)
+    # 100 mV at check 5 ends at 100 mV 4.2 / 1.7 on pixel 4
+    assert worst["untrimmed"] == pytest.approx(np.full(50, 0.1 * 4.2 / 1.7))
+
+
+def test_mode_of_a_model():
+    assert model_records.mode_of(linear_model("three")) == "three"
+    assert model_records.mode_of(linear_model("five")) == "five"
