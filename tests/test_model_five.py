@@ -136,7 +136,7 @@ def test_end_drop_follows_the_mode(three, five):
 
 def test_worst_check_and_pixel_picked_in_a_five_check_table():
     # check 5 at 62.6 us: 4.2 / 1.9 = 2.21 against 7.9 / 3.2 = 2.47 at check 4, and pixel 1 last
-    model = linear(load_timing(CASES / "timing_five_worst_check_four.toml"))
+    model = linear(load_timing(CASES / "model_timing_five_worst_check_four.toml"))
     rule = model.threshold_rule()
     assert (rule["check"], rule["pixel"]) == (4, 1)
     assert rule["ceiling_v"] == pytest.approx(0.300 * 3.2 / 7.9, rel=1e-6)
@@ -144,7 +144,7 @@ def test_worst_check_and_pixel_picked_in_a_five_check_table():
 
 def test_worst_check_and_pixel_picked_in_a_three_check_table():
     # check 3 at 56.6 us: 15.9 / 7.6 = 2.09 against 31.9 / 15.0 = 2.13 at check 2, and pixel 1 last
-    model = linear(load_timing(CASES / "timing_three_worst_check_two.toml"))
+    model = linear(load_timing(CASES / "model_timing_three_worst_check_two.toml"))
     rule = model.threshold_rule()
     assert (rule["check"], rule["pixel"]) == (2, 1)
     assert rule["ceiling_v"] == pytest.approx(0.300 * 15.0 / 31.9, rel=1e-6)
@@ -168,27 +168,27 @@ def test_real_parameters_give_the_tighter_five_check_ceiling():
 
 def test_missing_timing_table_fails():
     with pytest.raises(FileNotFoundError, match="no timing table"):
-        load_timing(CASES / "timing_five_absent.toml")
+        load_timing(CASES / "model_timing_five_absent.toml")
 
 
 def test_garbled_timing_table_fails():
     with pytest.raises(ValueError, match="not a readable timing table"):
-        load_timing(CASES / "timing_five_garbled.toml")
+        load_timing(CASES / "model_timing_five_garbled.toml")
 
 
 def test_five_check_table_without_a_fifth_reset_fails():
     with pytest.raises(ValueError, match="no cond_reset pulse after 62.4 us"):
-        load_timing(CASES / "timing_five_four_resets.toml")
+        load_timing(CASES / "model_timing_five_four_resets.toml")
 
 
 def test_missing_mode_table_falls_back_to_nothing(monkeypatch):
-    monkeypatch.setitem(reconstruction.MODES, "five", CASES / "timing_five_absent.toml")
+    monkeypatch.setitem(reconstruction.MODES, "five", CASES / "model_timing_five_absent.toml")
     with pytest.raises(FileNotFoundError, match="no timing table"):
         mode_timing("five")
 
 
 def test_garbled_mode_table_falls_back_to_nothing(monkeypatch):
-    monkeypatch.setitem(reconstruction.MODES, "five", CASES / "timing_five_garbled.toml")
+    monkeypatch.setitem(reconstruction.MODES, "five", CASES / "model_timing_five_garbled.toml")
     with pytest.raises(ValueError, match="not a readable timing table"):
         mode_timing("five")
 
