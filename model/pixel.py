@@ -107,9 +107,9 @@ class PixelModel:
         return max(range(1, len(self.timing.checks) + 1), key=lambda check: self.charge_ratio(pixel, check))
 
     def end_drop(self, trip_drop, pixel, check=None):
-        """Drop at the signal sample of a pixel reset at every check before a check, where it sits
-        at a trip-point drop, with the select kick that lands in its sample. The check is the
-        mode's worst for that pixel unless one is given."""
+        """Drop at the signal sample of a pixel that sits at a trip-point drop at a check after
+        a reset at every check before it, with the select kick that lands in its sample.
+        Without a check, the mode's worst for that pixel is taken."""
         if check is None:
             check = self.worst_check(pixel)
         start = self.charge_at(self.parameters.post_reset_v)
@@ -193,4 +193,3 @@ class PixelModel:
         within every count."""
         # Just below each top, so that the current keeps its own reset count.
         return max(self.snr_db(top * (1 - 1e-9), pixel) for low, top in self.segments(pixel) if top > low)
-
