@@ -316,9 +316,10 @@ Third review
      - The sense-node capacitance is a model parameter from a block run.
      - The model takes a discharge table from its pixel run, 25.0 fF at the
        post-reset level at tt and rising as the node falls. All eight recon
-       exponents agree with the transistors and model_agreement is 0.63% at tt
+       exponents agree with the transistors and model_agreement was 0.63% at tt
        (``signoff sim signoff/tidal_snap.toml model --corner tt --samples 0 -j 2``,
-       extracted), doc/model.md.
+       pixel extracted, readout as schematics), doc/model.md. With all three
+       blocks extracted it was 0.41% in the CI run of commit 4500c96.
    * - R14
      - minor
      - An unregistered decoder output can glitch while the frame counter
@@ -536,8 +537,14 @@ extractions of all three blocks.
      - The threshold rule took tr(k) = tk + 1.0 us for every check, while
        checks 4 and 5 release 0.5 us after their strobe.
      - tr(n) from each mode's table.
-     - Not built. The model still covers the three-check mode alone
-       (pending 'model-five').
+     - Met. The model reads each mode's table, and its tests check the
+       five-check t_int of every pixel and reset count against
+       ``benches/frame_timing_five.toml`` (pixel 1 integrates 0.7 us after
+       its fifth reset). The model_five bench compares the model with the
+       co-simulated recon_five at tt: agreement_pct 0.599% against the
+       project's 2%, with every exponent equal
+       (``signoff sim signoff/tidal_snap.toml model_five --corner tt
+       --samples 0 -j 1``, commit fa5d6be, all three blocks extracted).
    * - T4-6
      - minor
      - The sense node carries about 25 fF, so 300 mV takes about 117 pA and
@@ -551,4 +558,10 @@ extractions of all three blocks.
        chip's one V_t.
      - The model takes the trim target in both modes and each mode's
        ceiling at its worst check.
-     - Not built (pending 'model-five').
+     - Met. The model searches every check and pixel of the mode's table
+       for the lowest ceiling at V_t = 94 mV in both modes: 132.7 mV at
+       check 3 (margin 38.7 mV) and 122.1 mV at check 5 (margin 28.1 mV),
+       both on pixel 4 at tt (``make model-records`` at commit f739d2c,
+       doc/model_records.md). Its tests pin the worst check and pixel in
+       each mode's own table and in made-up tables of both modes where
+       neither the last check nor pixel 4 is the worst.
