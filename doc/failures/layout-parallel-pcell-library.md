@@ -10,4 +10,4 @@ The kit's PCell library writes a helper file under the fixed name /tmp/bondpad_c
 
 ## Fix
 
-None in the kit, which we do not edit. We never start two layout builds on one machine at the same time: a second long target is started with `make -o layout` once the GDS files exist. `make test` and CI build the three blocks one after the other, so they do not meet the race.
+None in the kit, which we do not edit. We never start two layout builds on one machine at the same time: a second long target is started with `make -o layout` once the GDS files exist. `make test` builds the three blocks one after the other. We have not looked at whether a fault's layout build inside signoff can meet the race, and no CI run so far has shown it.
