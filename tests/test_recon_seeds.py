@@ -77,7 +77,7 @@ def test_garbled_seed_is_listed_as_a_miss(tmp_path):
 def test_note_goes_before_the_totals(tmp_path):
     text, _ = record(tmp_path, "extraction", "2026-01-01", "Seed 1 at fast timed out.")
     assert text.index("Seed 1 at fast timed out.") < text.index("| corner | ran through")
-    assert "pixel as its extraction" in text
+    assert "pixel, column_bias and sample_hold) as their extractions" in text
     assert "wire load" not in text
 
 
@@ -107,3 +107,11 @@ def test_record_of_another_bench_and_seed_count(tmp_path):
 def test_analysis_time_counts_the_trim_runs():
     # a trim run of 9.5 s ahead of a column run of 446 s
     assert read_run(CASES / "recon_seeds_trimmed")["analysis_s"] == pytest.approx(455.5)
+
+
+def test_record_names_its_commit_and_each_corner_worst(tmp_path):
+    make_corner(tmp_path, "tt", {1: "recon_seeds_normal", 2: "recon_seeds_stop"})
+    text, _ = record(tmp_path, "extraction", "2026-01-01", revision="abc1234")
+    assert "Recorded on 2026-01-01 at commit abc1234, with all three drawn blocks" in text
+    assert "| tt | 1 | 1 | 28 | 0.844% |" in text
+    assert "| slow | 0 | 0 | 30 | none |" in text
