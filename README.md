@@ -109,7 +109,7 @@ The recon bench also prints post_reset_spread_mv (0.33 mV) and select_kick_mv (3
 
 The whole `.ci/run` took 9.5 minutes on 8 cores and 64.6 CPU-minutes (user 64 min 21 s and system 15 s, from `time bash .ci/run`, which the run also prints with the shell's `times`), against the 30 minutes and 2 CPU-hours aimed for. The analysis times in the table are the time that ngspice reports for its analyses in one run, with up to eight runs sharing the machine. In signoff/tidal_snap.toml they add up to about 3,200 s, 1,510 s of it in the eleven recon runs (the locked rows with their seeds and the fast 1.08 V row), 570 s in recon_five and the mode change, 390 s in drx and drx_five, 270 s in margin's nine runs and 190 s in the offset bench's 30 seeds. Earlier CI runs took 30 to 46 minutes, and their analysis times for the same benches were two to three times longer, more than the changes below account for. doc/step_comparison.md counts where a column run's time points go (68% in the check cycles and the readout, which a longer largest step cannot remove) and records the changes made for CPU time: offset's search in 7 runs a seed in place of 11 and margin at ngspice's default chgtol, each with the same figures, and the narrow-hold fault on a short bench in place of a whole recon run. Every co-simulated deck keeps its 50 ns step: 500 ns moved a slow recon seed by 0.16 points, and drx_five at slow stopped at it once (failure note "drx_five stalled at slow on the co-simulation's first output").
 
-CI runs seeds 1 to 3 at each corner in the three-check mode, and none of them stopped. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` runs seeds 1 to 3 of recon_five at each corner. Its record on the drawn five-bit pixel (doc/recon_five_seeds.md, made after the CI run of commit 7dd0b1e with the readout as schematics) has all nine runs finished, none saturated and the worst error 2.01% at fast, seed 2 (0.51 to 2.01%), against 5%. An earlier record on the schematic is doc/recon_five_seeds_schematic.md. The three-check records (doc/recon_seeds_schematic.md, doc/recon_seeds_extracted.md) were made with the three-bit pixel and the PWL-driven recon, before the five-check mode was added. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow. With the drawn pixel's extraction (stopped after 49 of the 90 seeds) none stopped, and the worst errors were 1.29% at tt, 1.25% at slow and 1.86% at fast with no saturated pixel. No seed record has been made with the drawn readout.
+CI runs seeds 1 to 3 at each corner in the three-check mode. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` 10 seeds of recon_five at each corner, both with all three blocks drawn and extracted and the column driven by the sequencer RTL. Their records (doc/recon_seeds_extracted.md and doc/recon_five_seeds.md, made at commit 9d8820b, which has the column of the CI run below) hold every one of the 90 and 30 runs. None stopped and none saturated a pixel. The worst errors were 1.02%, 0.90% and 2.25% at tt, slow and fast in the three-check mode (seeds 3, 29 and 24) and 1.40%, 1.46% and 2.60% in the five-check mode (seeds 5, 5 and 6), against 5%. Earlier records on the schematic are doc/recon_seeds_schematic.md and doc/recon_five_seeds_schematic.md. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, and the cause of those stops is still open on the pending list.
 
 ![recon at tt](doc/recon.png)
 
@@ -190,8 +190,8 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from both timing tables
 | `make bench BENCH=recon CORNER=slow` | runs any one bench of `signoff/tidal_snap.toml` at one corner, the co-simulated recon included |
 | `make datasheet` | the datasheet's figure table from the values of the last `make test` (`RUN="..."` names the run) |
 | `make layout`, `make layout-plot` | draws the three blocks into build/layout/ (`make layout-pixel` draws one), and plots them into doc/BLOCK_layout.png |
-| `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (about 90 recon runs; `SEED_JOBS=2` gives each corner two cores) |
-| `make recon-five-seeds` | recon_five with seeds 1 to 3 at tt, slow and fast, recorded in doc/recon_five_seeds.md; it fails on an error over 5%, a saturated pixel or a stop |
+| `make recon-seeds` | recon over 30 mismatch seeds at tt, slow and fast, recorded in doc/recon_seeds_extracted.md (96 recon runs with each corner's nominal and 1.08 V runs; `SEED_JOBS=2` gives each corner two cores, `SEED_CORNERS=tt,slow` runs some corners, `SEED_COLLECT=--collect` only remakes the record); it fails on an error over 5%, a saturated pixel or a stop |
+| `make recon-five-seeds` | recon_five with 10 seeds at tt, slow and fast, recorded in doc/recon_five_seeds.md; it fails on an error over 5%, a saturated pixel or a stop |
 | `make drx-bisection` | both modes' extension limits by bisection with the PWL drivers, outside CI, against the two-frame figure of drx and drx_five (doc/drx.md) |
 | `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |

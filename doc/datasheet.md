@@ -185,7 +185,7 @@ Figures of the CI run of 2026-12-21 on commit 4500c96.
 
 The sequencer's rows come from its Icarus testbench (RTL) and from the stock ORFS flow (routed netlist), which times the slow and fast digital corners itself, so they carry the tt label of a row with no analog corner. The model row compares the Python model, fed from block runs at tt, with the transistors' recon run at tt in the three-check mode. The five-check mode has no model row yet.
 
-The five-check reconstruction with seeds 1 to 3 at tt, slow and fast is a recorded make target outside CI (`make recon-five-seeds`, doc/recon_five_seeds.md). On the drawn pixel every one of its nine runs finished, none saturated a pixel, and the worst error was 2.01% at fast, seed 2, against 5%.
+Mismatch seeds beyond CI's three are recorded make targets: 30 seeds of recon and 10 of recon_five at each of tt, slow and fast, with all three blocks extracted (`make recon-seeds`, `make recon-five-seeds`, at commit 9d8820b). Every one of the 120 runs finished with no saturated pixel. The worst errors were 1.02, 0.90 and 2.25% at tt, slow and fast with three checks (doc/recon_seeds_extracted.md) and 1.40, 1.46 and 2.60% with five (doc/recon_five_seeds.md), against 5%.
 
 ## Power
 
