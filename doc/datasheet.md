@@ -183,7 +183,7 @@ Figures of the CI run of 2026-12-21 on commit 4500c96.
 
 <!-- end of figures -->
 
-The sequencer's rows come from its Icarus testbench (RTL) and from the stock ORFS flow (routed netlist), which times the slow and fast digital corners itself, so they carry the tt label of a row with no analog corner. The model row compares the Python model, fed from block runs at tt, with the transistors' recon run at tt in the three-check mode. The five-check mode has no model row yet.
+The sequencer's rows come from its Icarus testbench (RTL) and from the stock ORFS flow (routed netlist), which times the slow and fast digital corners itself, so they carry the tt label of a row with no analog corner. The model rows compare the Python model, fed from block runs at tt, with the transistors' recon run (three checks) and recon_five run (five checks) at tt.
 
 Mismatch seeds beyond CI's three are recorded make targets: 30 seeds of recon and 10 of recon_five at each of tt, slow and fast, with all three blocks extracted (`make recon-seeds`, `make recon-five-seeds`, at commit 9d8820b). Every one of the 120 runs finished with no saturated pixel. The worst errors were 1.02, 0.90 and 2.25% at tt, slow and fast with three checks (doc/recon_seeds_extracted.md) and 1.40, 1.46 and 2.60% with five (doc/recon_five_seeds.md), against 5%.
 
@@ -204,11 +204,11 @@ The figures are from the CI run of 2026-12-21 on commit 4500c96, with all three 
 
 ![reconstruction error against photocurrent, model](model_reconstruction.png)
 
-The model's reconstruction error of pixel 4 in the three-check mode over 60 currents from 0.1 full scale to the extension limit at tt, slow and fast, with the recon bench's two-point fit at 0.25 and 7 full scale (doc/model_records.md, made by `make model-records` from the parameter files of `make model-params`, which ran its block runs on the drawn five-bit pixel after the CI run of commit 7dd0b1e). The steps fall at the exponent boundaries, where t_int changes by the integration ratio. On the eight recon currents at tt the model and the co-simulated transistor-level recon (doc/recon.png) agreed within 0.41% in the CI run of commit 4500c96, with all three blocks extracted. The parameter files behind these curves were made before the readout was drawn, so their read ratio is that of the schematic sample_hold.
+The model's reconstruction error of pixel 4 in both modes, side by side, over 200 currents from 0.1 full scale to each mode's extension limit (971 pA with three checks and 3834 pA with five at tt), at tt, slow and fast. Each mode is fitted at its recon bench's two points, 0.25 and 7 full scale with three checks and 0.25 and 28 full scale with five. The steps fall at the exponent boundaries, where t_int changes by the integration ratio. The curves come from `make model-records` at commit f739d2c (doc/model_records.md), on the parameter files of `make model-params` at commit 3f64323, whose block runs simulate all three drawn blocks extracted. On the eight recon currents at tt the model and the co-simulated transistors agreed within 0.41% with three checks (the CI run of commit 4500c96) and 0.60% with five (`signoff sim signoff/tidal_snap.toml model_five --corner tt --samples 0 -j 1` at commit fa5d6be).
 
 ![SNR against photocurrent, model](model_snr.png)
 
-The SNR of pixel 4 in the three-check mode from the model, with shot noise of the signal and dark drift, the two resets' kT/C noise and the readout chain's noise. It dips by about 4.3 dB at each reset boundary, because a pixel just past a boundary integrates for a shorter time. The noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
+The SNR of pixel 4 from the model in both modes, from the same records, with the shot noise of the signal and the dark drift, the two resets' noise and the readout chain's noise of two samples. It dips by 4 to 5.5 dB at each reset boundary, three times with three checks and five times with five, because a pixel just past a boundary integrates for a shorter time. The noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
 
 ![pixel layout](pixel_layout.png)
 
@@ -230,7 +230,7 @@ Each chip is trimmed once, at 27 C and 1.2 V, and then keeps its vth over the wh
 2. Bisect each pixel's drop until its comparator flips, in six steps over 40 to 232 mV of light, which leaves the trip point within 1.5 mV. Read each trip-point drop as the pixel's post-reset level less its sense level at the flip.
 3. Set vth = vth_start + (largest trip-point drop) - V_t, with the target V_t = 94 mV.
 
-The target follows from the threshold rule. A pixel that was reset at every check before check k and lies just under its own trip point at check k is not reset there, and it ends its exposure with its drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)). That ratio is 2.27 at check 3 and 2.47 at checks 4 and 5 of the five-check mode. With the select kick and the check shift, the trip-point drop must therefore stay under about 130 mV in the three-check mode and about 119 mV in the five-check mode. vth is an analog input that the host could change inside a five-check frame, while the mode changes only at a start, so one target serves both modes and is set by the tighter ceiling. The trim measures each comparator's own trip point, so the offset spread enters only through the largest of the four, and V_t = 94 mV keeps 25 mV for the drift of the trip point from the trim point to each corner. The margin bench checks it on transistors at every corner with three seeds: the worst end drop was 265.1 mV at check 5 of the five-check mode (slow, seed 3), and 244.2 mV at check 3 in the same run, against 300 mV, in the CI run of commit 4500c96. The model's trim record over 1000 offset draws, for the three-check mode with the 94 mV target, finds no column whose worst pixel would end above 300 mV (doc/model_records.md).
+The target follows from the threshold rule. A pixel that was reset at every check before check k and lies just under its own trip point at check k is not reset there, and it ends its exposure with its drop times (ts(4) - tr(k-1)) / (tk - tr(k-1)). That ratio is 2.27 at check 3 and 2.47 at checks 4 and 5 of the five-check mode. With the select kick and the check shift, the trip-point drop must therefore stay under about 130 mV in the three-check mode and about 119 mV in the five-check mode. vth is an analog input that the host could change inside a five-check frame, while the mode changes only at a start, so one target serves both modes and is set by the tighter ceiling. The trim measures each comparator's own trip point, so the offset spread enters only through the largest of the four, and V_t = 94 mV keeps 25 mV for the drift of the trip point from the trim point to each corner. The margin bench checks it on transistors at every corner with three seeds: the worst end drop was 265.1 mV at check 5 of the five-check mode (slow, seed 3), and 244.2 mV at check 3 in the same run, against 300 mV, in the CI run of commit 4500c96. The model's trim record over 1000 offset draws with the one 94 mV target finds no trimmed column whose worst pixel would end above 300 mV in either mode, with a largest end drop of 217 mV at check 3 and 236 mV at check 5 at tt (doc/model_records.md). The model puts the ceiling at 132.7 mV at check 3 and 122.1 mV at check 5, both on pixel 4, so V_t keeps 38.7 and 28.1 mV of margin at tt before the trip point's drift.
 
 Worked example, from the recon run at tt, seed 2, of the CI run of 2026-12-21 on commit 4500c96: the search started with vth at 0.875 V and found the four trip-point drops at 115.1, 115.0, 120.3 and 106.9 mV, so the offsets of this column spread over 13.3 mV. The largest drop, 120.3 mV, sets vth = 0.875 + 0.1203 - 0.094 = 0.9013 V (the run prints vth_trim_v = 0.901259). Pixel 3 then trips at a drop of 94 mV and pixels 1, 2 and 4 at 88.8, 88.7 and 80.7 mV, all below the 119 mV ceiling of the five-check mode. Over the corners and seeds of the CI run vth_trim_v lay between 0.888 and 0.907 V.
 
@@ -240,10 +240,9 @@ Every binding row of the specification and every project row is met at every cor
 
 - Read noise (stretch, 0.8 mV rms) is missed at tt (0.82 mV) and fast (0.89 mV). At fast each reset's kT/C gives 0.58 mV, so the two resets of a delta-reset read give 0.82 mV before the readout chain adds its share. The figure is an estimate from .noise. At slow the chain run's operating point was found only by ngspice's transient fallback in earlier CI runs. In the run above, with the drawn readout, gmin stepping found it at every corner, but the bench itself was not changed, so this stays open.
 - Comparator offset sigma before trim (stretch, 5 mV) is 8.4 mV over 30 seeds at tt. Three recorded attempts did not reach it without moving the trip point too far between the trim point and slow (doc/failures/pixel-offset.md). The trim measures each comparator, so the offset costs margin, not function.
-- The model covers the three-check mode alone. Its five-check agreement is not built.
 - The dark droop in the five-check mode at fast and 1.08 V is 13.2 mV against 15 mV. Its margin rests on the wiring of the reset enable and hold nets, which slows their edges and lowers the post-reset level, and the schematic without that wiring gives 22.9 mV (doc/failures/droop-five-low-supply-schematic.md).
 - The column is not assembled. The blocks are drawn and extracted one by one, and the wiring between them (the column line, vth, vrst and the control lines that run the whole column) is an estimate in the column's schematic.
-- Some recon runs of the schematic with estimated wire loads stopped with 'timestep too small' (2 of 30 seeds at tt and at slow). No run of the drawn pixel's extraction has stopped so far, but the three-check seed record was cut short at 49 of 90 seeds (doc/recon_seeds_extracted.md).
+- Some runs of the schematic stopped with 'timestep too small' (2 of 30 recon seeds at tt and at slow with estimated wire loads, and one PWL-driven drx bisection run), and the cause is not traced. None of the 120 seed runs with all three blocks extracted stopped.
 - The datasheet gives no sensor table in EMVA 1288's terms yet (sense-node capacitance, conversion gain, full well, dark noise in electrons).
 - Power at fast and 85 C is 5.4 to 6.2 nW a pixel. The specification binds power at tt alone.
 - The sequencer's DRC in its flow runs without the kit's global density rules, which the chip's own fill must meet.
