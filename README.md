@@ -23,7 +23,7 @@ tidal-snap is a four-pixel snapshot wide-dynamic-range pixel column for a machin
 
 The column is hand-written SPICE in sg13_lv MOS with the kit's cap_cmim and rhigh. Each block is one file in `cells/`, with the reason for every device size beside it. All three blocks are drawn, by short klayout.db scripts that place the kit's PCells one at a time (`layout/pixel.py`, `layout/column_bias.py`, `layout/sample_hold.py`), and each is no wider than the pixel's 41.8 um pitch, so the readout sits below the four pixels. Every column bench simulates the three extractions. What joins them stays a schematic: `cells/column.spice` places the blocks with the vth decoupling capacitor and the estimated wire loads of the lines that run the whole column, and those loads stay estimates until the column is assembled. Each drawn block has its own configuration of kind analog, with DRC, LVS and a row on the block alone. A reset ends when the pixel's enable falls (row_reset, or cond_reset with F set). A short PMOS holds the mid node of the reset pair at vrst until then, so there is no global reset device and no reset_n line.
 
-The control lines come from `rtl/sequencer.sv`, a synthesisable SystemVerilog sequencer on a 10 MHz clock with every output registered. It passes its Icarus testbench against the timing tables of both modes and the stock ORFS flow on ihp-sg13g2. Every column bench that the specification's reconstruction, saturation and power rows read (recon), the five-check column benches (recon_five, recon_five_to_three) and the extension benches (drx, drx_five) drive the column from the RTL through ngspice's d_cosim and Icarus Verilog, and check every control line's first edge and high level (see Sequencer co-simulation below). The Python model in `model/` predicts the exponent, mantissa, reconstruction, threshold rule and SNR of any photocurrent in the three-check mode from block runs at the same corner (doc/model.md, doc/model_records.md).
+The control lines come from `rtl/sequencer.sv`, a synthesisable SystemVerilog sequencer on a 10 MHz clock with every output registered. It passes its Icarus testbench against the timing tables of both modes and the stock ORFS flow on ihp-sg13g2. Every column bench that the specification's reconstruction, saturation and power rows read (recon), the five-check column benches (recon_five, recon_five_to_three) and the extension benches (drx, drx_five) drive the column from the RTL through ngspice's d_cosim and Icarus Verilog, and check every control line's first edge and high level (see Sequencer co-simulation below). The Python model in `model/` predicts the exponent, t_int, mantissa, reconstruction, threshold rule and SNR of any photocurrent in either mode, from block runs at the same corner and the mode's timing table (doc/model.md, doc/model_records.md).
 
 A chip is trimmed once, for both modes. At 27 C and 1.2 V the four comparators' trip points are found against their own post-reset levels, and vth is set so that the pixel with the largest trip-point drop sits at V_t = 94 mV. The column benches run that trim inside the deck for each corner's process and mismatch sample and then hold vth at the corner's own supply and temperature (doc/corners.md). The frame timing of each mode is a table (`benches/frame_timing.toml`, `benches/frame_timing_five.toml`) that `benches/frame_timing.py` turns into the PWL sources of the one-pixel benches and into the breakpoints of the co-simulated runs. The reconstruction that the benches use is `model/reconstruction.py`.
 
@@ -103,7 +103,7 @@ The readout's own configurations, each on its drawn block alone:
 | read_memory_mv, one pixel's output difference after a dark and after a full-scale slot | 0.5 mV at most | 0.007, 0.018, 0.012 mV | tt, slow, fast | signoff/sample_hold.toml |
 | DRC and LVS of each block | zero errors, a match | 0 errors, a match | | both |
 
-With all three blocks extracted the reconstruction error at tt is 0.81%, against 0.83% in the CI run of commit 7dd0b1e with the readout as schematics, and the worst seed at fast is 2.04% against 2.12%. The five-check mode reads 1.12% at tt against 1.09% then, and fast at 1.08 V 3.43% against 3.33%. The drawn sample_hold cost two layout mends on the way. Its first drawing gave each row of holds its own riser length, and so its own readout gain, and recon read 1.69% at tt (failure note "Each row of holds read with its own gain"). With equal risers it still read 1.18%, because vrst_out's stubs crossed the vsig track and the outputs differed by 0.4 fF, so the first slot of a frame kept a share of the idle outputs' level (failure note "Outputs of unequal capacitance kept a share of the cleared level"). The power per pixel rose from 0.64 to 0.69 nW at tt with the readout's wiring. The model row takes its parameters from block runs in the same CI run, while the parameter files in `model/params/` and the model's records (doc/model_records.md) were made before the readout was drawn, and their read ratio is that of the schematic sample_hold.
+With all three blocks extracted the reconstruction error at tt is 0.81%, against 0.83% in the CI run of commit 7dd0b1e with the readout as schematics, and the worst seed at fast is 2.04% against 2.12%. The five-check mode reads 1.12% at tt against 1.09% then, and fast at 1.08 V 3.43% against 3.33%. The drawn sample_hold cost two layout mends on the way. Its first drawing gave each row of holds its own riser length, and so its own readout gain, and recon read 1.69% at tt (failure note "Each row of holds read with its own gain"). With equal risers it still read 1.18%, because vrst_out's stubs crossed the vsig track and the outputs differed by 0.4 fF, so the first slot of a frame kept a share of the idle outputs' level (failure note "Outputs of unequal capacitance kept a share of the cleared level"). The power per pixel rose from 0.64 to 0.69 nW at tt with the readout's wiring. The model rows take their parameters from block runs in the same CI run. The parameter files in `model/params/` and the model's records of both modes (doc/model_records.md) come from block runs on all three drawn blocks (`make model-params` at commit 3f64323), which give the sense node 25.0 fF at tt.
 
 The recon bench also prints post_reset_spread_mv (0.33 mV) and select_kick_mv (3.1 mV) at tt, and vth_trim_v (from 0.888 to 0.907 V over the corners and seeds of the CI run). Power at fast is printed too (5.4 to 6.2 nW), but the specification binds power at tt alone. The faults check replayed four planted faults, each caught by its row on a short bench: the column bias resistor drawn short in the cell and its layout script (swing, 172 to 276 mV at the three corners), pixel 2's reset hold drawn a tenth as wide in the cell and its layout script (read_memory_mv in signoff/sample_hold.toml, 40.3 to 42.6 mV), each exponent write decoded two clocks late (sequencer_bench, 58 failures) and, in signoff/pixel.toml, the input pair's dummies tied to the tail (LVS). No fault replays a column run.
 
