@@ -20,12 +20,13 @@ vthreshold vth_drive 0 0.9
 rthreshold vth_drive vth 1k
 
 * controls
-* row_reset hangs from both levels, and alter swaps the open resistor between
-* the reset run and the chain run.
+* row_reset hangs from both levels, and chain_run (0 in the reset run, 1 in the
+* chain run) opens one of the two resistors.
+.param chain_run=0
 von on_drive 0 {vdd}
 voff off_drive 0 0
-rrow_reset_on on_drive row_reset 2k
-rrow_reset_off off_drive row_reset 1e12 noisy=0
+rrow_reset_on on_drive row_reset {chain_run ? 1e12 : 2k}
+rrow_reset_off off_drive row_reset {chain_run ? 2k : 1e12} noisy=0
 ron on_drive on 2k
 vlow low 0 0
 
@@ -50,7 +51,7 @@ cobserve settled 0 0.53p
 
 * sense drive for the chain run, open during the reset run
 vsense sense_drive 0 dc 1.05 ac 1
-rsense sense_drive sense 1e12 noisy=0
+rsense sense_drive sense {chain_run ? 1k : 1e12} noisy=0
 
 * readout
 xbias vdd 0 on column column_bias
@@ -67,18 +68,51 @@ cload_reset vrst_out 0 50f
 rbleed_signal vsig 0 1g
 rbleed_reset vrst_out 0 1g
 
+* hold bleed
+* The seven holds that the bench does not sample sit behind open switches, and at
+* slow Newton swung them by 10 uV from one iteration to the next and never converged.
+* Each gets a noiseless 1 GOhm bleed to vss. The noise runs see them only through
+* the open switches' overlap capacitance.
+rbleed_hold_signal2 xhold.signal2 0 1g noisy=0
+rbleed_hold_signal3 xhold.signal3 0 1g noisy=0
+rbleed_hold_signal4 xhold.signal4 0 1g noisy=0
+rbleed_hold_reset1 xhold.reset1 0 1g noisy=0
+rbleed_hold_reset2 xhold.reset2 0 1g noisy=0
+rbleed_hold_reset3 xhold.reset3 0 1g noisy=0
+rbleed_hold_reset4 xhold.reset4 0 1g noisy=0
+
 * kit poly resistor probe
 vprobe probe_drive 0 dc 0.5 ac 1
 xprobe probe_drive probe 0 rhigh w=0.5u l=20u b=9
 cprobe probe 0 1p
 
-* latch states as after a frame reset
-.nodeset v(e1)=0 v(e2)=0 v(e3)=0 v(xpixel.flag)={vdd} v(xpixel.flag_n)=0
+* operating points
+* From zero, Newton's first steps run away at every corner, and only gmin stepping
+* found the points. Each run therefore starts from the pixel's levels by design,
+* asleep and deselected, with F set. The two runs share them except for the reset
+* path, which the chain run holds open. The exponent bits start at one, because from
+* zeros the first step ran away as well, and their state does not reach sense.
+.nodeset v(e1)={vdd} v(e2)={vdd} v(e3)={vdd} v(e4)={vdd} v(e5)={vdd}
+.nodeset v(xpixel.flag)={vdd} v(xpixel.flag_n)=0 v(xpixel.flag_clear_b)=0 v(xpixel.flag_clear_c)=0
+.nodeset v(sense)={chain_run ? 1.05 : 1.0} v(xpixel.mid)=1.0
+.nodeset v(xpixel.reset_enable)={chain_run ? 0 : vdd} v(xpixel.reset_enable_n)={chain_run ? vdd : 0}
+.nodeset v(xpixel.reset_hold_n)={chain_run ? vdd : 0}
+.nodeset v(xpixel.awake)=0 v(xpixel.awake_n1)=0 v(xpixel.awake_n2)=0
+.nodeset v(xpixel.awake_p1)={vdd} v(xpixel.awake_p2)={vdd}
+.nodeset v(xpixel.tail)={vdd} v(xpixel.sleep_top)=0 v(xpixel.sleep_bottom)=0
+.nodeset v(xpixel.dec)={vdd} v(xpixel.dec_n)={vdd} v(xpixel.regen_sense)={vdd} v(xpixel.regen_vth)={vdd}
+.nodeset v(xpixel.drain_sense)={vdd} v(xpixel.drain_vth)={vdd}
+.nodeset v(xpixel.above)=0 v(xpixel.above_p1)={vdd} v(xpixel.above_p2)={vdd}
+.nodeset v(xpixel.below)=0 v(xpixel.below_p1)={vdd} v(xpixel.below_p2)={vdd}
 
 * The project's KLU solver breaks .noise, so this deck goes back to Sparse.
 .options sparse
 
 .control
+* Gmin stepping, source stepping and the transient op are turned off, so that a run
+* whose operating point Newton does not find from the nodesets fails instead of
+* resting on a fallback. reset restores them, so the chain run turns them off again.
+optran 1 0 0 0 1u 0
 let kelvin_now = $temp + 273.15
 let kt = boltz*kelvin_now
 
@@ -114,11 +148,11 @@ noise v(settled) vreset_level dec 20 10k 100G
 rusage time
 set reset_rms = "$&onoise_total"
 
-alter rrow_reset_on = 1e12
-alter rrow_reset_off = 2k
-alter rsense = 1k
-
-* operating point of the chain run
+* chain run
+* reset parses the deck again, with the chain run's resistors and nodesets.
+alterparam chain_run = 1
+reset
+optran 1 0 0 0 1u 0
 op
 let chain_sense_op_v = v(sense)
 let chain_column_op_v = v(column)
