@@ -1,10 +1,9 @@
 tidal-snap dark current of one pixel's sense node
-* One dark pixel, asleep and deselected, for one 64 us exposure after a frame reset,
-* then a 1 nA test current that gives the node's capacitance at its own level.
 
 .include benches/photodiode.spice
 
-* The sense node moves by microvolts here, as in the sleep bench.
+* The node drifts by a few hundred microvolts over the exposure, so the charge and
+* current tolerances are tightened.
 .option abstol=1e-15 chgtol=1e-16
 
 * events, in s
@@ -50,7 +49,6 @@ cwire_column column 0 40f
 .csparam at_64={release+exposure}
 .csparam light_from={light_from}
 .csparam light_span={light_to-light_from}
-.csparam light_to={light_to}
 
 .control
 run
