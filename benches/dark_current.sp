@@ -49,6 +49,7 @@ cwire_column column 0 40f
 .csparam at_64={release+exposure}
 .csparam light_from={light_from}
 .csparam light_span={light_to-light_from}
+.csparam light_to={light_to}
 
 .control
 run
