@@ -5,7 +5,7 @@ CONFIG := signoff/tidal_snap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test recon recon-five recon-five-to-three recon-five-seeds datasheet bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records drx-bisection
+.PHONY: test recon recon-five recon-five-to-three recon-five-seeds datasheet sensor-table sensor-table-runs bench timing leakage-sweep layout layout-plot signoff clean crossings margin-edge recon-seeds sequencer flow model-params model-records drx-bisection
 
 # the tests that CI runs
 test: layout
@@ -106,3 +106,18 @@ datasheet:
 		--config signoff/pixel.toml=build/signoff/pixel/spec/values.csv \
 		--config signoff/column_bias.toml=build/signoff/column_bias/spec/values.csv \
 		--config signoff/sample_hold.toml=build/signoff/sample_hold/spec/values.csv
+
+# the two bench runs at tt behind the datasheet's sensor table: read noise, and dark current at 27 and 85 C
+sensor-table-runs: layout
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out build/sensor_table/noise
+	signoff sim benches/sensor_table.toml dark_current --corner tt --at temp=27,85 --samples 0 -j 1 --out build/sensor_table/dark
+
+# the datasheet's sensor table from model/params/tt.json and those two runs
+SENSOR_NOISE ?= build/sensor_table/noise/spec/values.csv
+SENSOR_NOISE_RUN ?= signoff sim signoff/tidal_snap.toml noise --corner tt --samples 0 -j 1 (make sensor-table-runs) of this checkout
+SENSOR_DARK ?= build/sensor_table/dark/spec/values.csv
+SENSOR_DARK_RUN ?= signoff sim benches/sensor_table.toml dark_current --corner tt --at temp=27,85 --samples 0 -j 1 (make sensor-table-runs) of this checkout
+sensor-table:
+	$(PYTHON) benches/sensor_table.py --params model/params/tt.json \
+		--noise $(SENSOR_NOISE) --noise-run "$(SENSOR_NOISE_RUN)" \
+		--dark $(SENSOR_DARK) --dark-run "$(SENSOR_DARK_RUN)"

@@ -1,0 +1,3 @@
+# a datasheet
+
+Text without the sensor table's markers.
