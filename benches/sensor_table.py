@@ -203,8 +203,8 @@ def section(figures, runs):
         f"{f['dark_shot_e']:.0f} e- rms over the exposure at 27 C. The largest SNR is the model's, "
         "with the shot noise of the signal and the dark current and the noise of the resets and the "
         "chain from its parameter file, over currents up to each pixel's largest, for the pixel whose "
-        "best is lowest. The model is held to the transistors in the three-check mode alone, so the "
-        "five-check figures are the model's own.",
+        "best is lowest. The model is held to the transistors at tt in both modes, on the "
+        "reconstructed value of the recon and recon_five currents (the model and model_five rows).",
         "",
         f"The benches keep the specification's {1e12 * f['full_scale_a']:.0f} pA as their unit of "
         f"full scale. The node's own 300 mV over the 64 us exposure takes "
