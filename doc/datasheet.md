@@ -208,17 +208,17 @@ The pixel's figures in the terms of EMVA 1288, at tt (typical process, 1.2 V) an
 
 The capacitance is the slope of the discharge table at the post-reset level, and the full well is the charge that the table takes from the post-reset level down to 300 mV below it. C times 300 mV gives 46,900 e-, and the two differ because the junction's capacitance changes with the node's level. The dark noise is the read noise of a delta-reset read, two resets' kT/C and two samples of the readout chain, referred to the sense node with C.
 
-The dark current is the net current onto the sense node at the end of an exposure: the photodiode's junction together with the pixel's own leakage onto the node. It is positive when it discharges the node, as light does. Here it is negative, so the dark node rises. The model's block run gives -87 fA at 27 C from its 20 us dark phase, continued to the end of the exposure by its fit. The 85 C figure is at the tt process and 1.2 V.
+The dark current is the net current onto the sense node at the end of an exposure: the photodiode's junction together with the pixel's own leakage onto the node. It is positive when it discharges the node, as light does. Here it is negative, so the dark node rises. The model's block run gives -86 fA at 27 C from its 20 us dark phase, continued to the end of the exposure by its fit. The 85 C figure is at the tt process and 1.2 V.
 
-The dynamic range is taken as EMVA 1288 takes it, stretched to a pixel that resets itself: the largest photocurrent that the mode reads without saturation, over the smallest detectable one. The largest is the model's for the pixel that saturates first, 971 pA with three checks (pixel 4) and 3834 pA with five (pixel 4). The smallest gives a signal equal to the temporal dark noise over the 64 us exposure, 0.318 pA. That noise leaves out the dark current's shot noise, 5 e- rms over the exposure at 27 C. The largest SNR is the model's, with the shot noise of the signal and the dark current and the noise of the resets and the chain from its parameter file, over currents up to each pixel's largest, for the pixel whose best is lowest. The model is held to the transistors in the three-check mode alone, so the five-check figures are the model's own.
+The dynamic range is taken as EMVA 1288 takes it, stretched to a pixel that resets itself: the largest photocurrent that the mode reads without saturation, over the smallest detectable one. The largest is the model's for the pixel that saturates first, 971 pA with three checks (pixel 4) and 3834 pA with five (pixel 4). The smallest gives a signal equal to the temporal dark noise over the 64 us exposure, 0.318 pA. That noise leaves out the dark current's shot noise, 5 e- rms over the exposure at 27 C. The largest SNR is the model's, with the shot noise of the signal and the dark current and the noise of the resets and the chain from its parameter file, over currents up to each pixel's largest, for the pixel whose best is lowest. The model is held to the transistors at tt in both modes, on the reconstructed value of the recon and recon_five currents (the model and model_five rows).
 
 The benches keep the specification's 94 pA as their unit of full scale. The node's own 300 mV over the 64 us exposure takes 117.3 pA (C times 300 mV over 64 us), because the node carries 25.0 fF and not the 20 fF of the bare photodiode.
 
 | run | what it is |
 |---|---|
-| model | the model's block run, `signoff sim signoff/tidal_snap.toml model_params --corner tt,slow,fast --samples 0 --out build/model_params` at tt, drawn pixel extracted, column_bias and sample_hold schematic, model/params/tt.json as recorded in commit 36ae15e of 2026-12-21; dynamic range and SNR from `model/pixel.py` with the timing tables of both modes |
-| noise | the noise bench, read_noise at tt, signoff sim signoff/tidal_snap.toml noise --corner tt --samples 0 -j 1 --out build/sensor_table/noise on commit ab6d321 of 2026-12-21, all three blocks extracted |
-| dark | the dark-current bench, signoff sim benches/sensor_table.toml dark_current --corner tt --at temp=27,85 --samples 0 -j 1 --out build/sensor_table/dark on commit ab6d321 of 2026-12-21, pixel and column_bias extracted |
+| model | the model's block run, `signoff sim signoff/tidal_snap.toml model_params --corner tt,slow,fast --samples 0 -j 2 --out build/model_params` at tt, pixel, column_bias and sample_hold extracted, model/params/tt.json as recorded in commit f739d2c of 2026-12-21; dynamic range and SNR from `model/pixel.py` with the timing tables of both modes |
+| noise | the noise bench, read_noise at tt, signoff sim signoff/tidal_snap.toml noise --corner tt --samples 0 -j 1 (make sensor-table-runs) at commit 406bfd3 on 2026-12-21, all three blocks extracted |
+| dark | the dark-current bench, signoff sim benches/sensor_table.toml dark_current --corner tt --at temp=27,85 --samples 0 -j 1 (make sensor-table-runs) at commit 406bfd3 on 2026-12-21, pixel and column_bias extracted |
 
 <!-- end of sensor table -->
 
