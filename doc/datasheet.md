@@ -273,12 +273,11 @@ Worked example, from the recon run at tt, seed 2, of the CI run of 2026-12-21 on
 
 Every binding row of the specification and every project row is met at every corner it names in the CI run above. What is not met or not finished:
 
-- Read noise (stretch, 0.8 mV rms) is missed at tt (0.82 mV) and fast (0.89 mV). At fast each reset's kT/C gives 0.58 mV, so the two resets of a delta-reset read give 0.82 mV before the readout chain adds its share. The figure is an estimate from .noise. At slow the chain run's operating point was found only by ngspice's transient fallback in earlier CI runs. In the run above, with the drawn readout, gmin stepping found it at every corner, but the bench itself was not changed, so this stays open.
+- Read noise (stretch, 0.8 mV rms) is missed at tt (0.81 mV) and fast (0.88 mV). At fast each reset's kT/C gives 0.58 mV, so the two resets of a delta-reset read give 0.82 mV before the readout chain adds its share. The figure is an estimate from .noise. Both of the bench's operating points start from nodesets of the pixel's levels and are found directly, with gmin stepping and the transient fallback turned off (failure note "Noise bench without an operating point of its own").
 - Comparator offset sigma before trim (stretch, 5 mV) is 8.4 mV over 30 seeds at tt. Three recorded attempts did not reach it without moving the trip point too far between the trim point and slow (doc/failures/pixel-offset.md). The trim measures each comparator, so the offset costs margin, not function.
 - The dark droop in the five-check mode at fast and 1.08 V is 13.2 mV against 15 mV. Its margin rests on the wiring of the reset enable and hold nets, which slows their edges and lowers the post-reset level, and the schematic without that wiring gives 22.9 mV (doc/failures/droop-five-low-supply-schematic.md).
 - The column is not assembled. The blocks are drawn and extracted one by one, and the wiring between them (the column line, vth, vrst and the control lines that run the whole column) is an estimate in the column's schematic.
 - Some runs of the schematic stopped with 'timestep too small' (2 of 30 recon seeds at tt and at slow with estimated wire loads, and one PWL-driven drx bisection run), and the cause is not traced. None of the 120 seed runs with all three blocks extracted stopped.
-- The datasheet gives no sensor table in EMVA 1288's terms yet (sense-node capacitance, conversion gain, full well, dark noise in electrons).
 - Power at fast and 85 C is 5.4 to 6.2 nW a pixel. The specification binds power at tt alone.
 - The sequencer's DRC in its flow runs without the kit's global density rules, which the chip's own fill must meet.
 
