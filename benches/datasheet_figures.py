@@ -99,11 +99,11 @@ VIEWS = {
     "extracted pixel": ["wakeup", "shift", "sleep", "offset"],
     "extracted column_bias, schematic pixels": ["bias_settle"],
     "extracted sample_hold": ["hold_droop", "read_memory"],
-    "model against the extracted column": ["model"],
+    "model against the extracted column": ["model", "model_five"],
     "RTL": ["sequencer"],
     "routed netlist": ["flow"],
 }
-COMMAND_BENCHES = {"model", "sequencer", "flow"}
+COMMAND_BENCHES = {"model", "model_five", "sequencer", "flow"}
 BENCH_VIEWS = {bench: name for name, benches in VIEWS.items() for bench in benches}
 
 
