@@ -53,46 +53,49 @@ t_int = ts(p) - tr(n) - dt, with ts(p) = 63.7 + 0.3 p us the end of pixel p's si
 
 ## Results
 
-The figures are from the CI run of 2026-12-21 on commit 4500c96 (`.ci/run` in a fresh clone with an empty HOME, which calls `signoff run` on every configuration in `signoff/`; all four ended in SIGNOFF PASS). "Extracted" means the capacitance extraction of all three drawn blocks (pixel, column_bias and sample_hold), joined by the column's schematic with its estimated wire loads. signoff labels these column benches "configured" in its tables, because their decks include the column's schematic around the drawn blocks. The datasheet (doc/datasheet.md) lists every row at every corner.
+The figures are from the CI run of 2026-12-21 on commit c49e850 (`.ci/run` in a fresh clone with an empty HOME, which calls `signoff run` on every configuration in `signoff/`; all four ended in SIGNOFF PASS). "Extracted" means the capacitance extraction of all three drawn blocks (pixel, column_bias and sample_hold), joined by the column's schematic with its estimated wire loads. signoff labels these column benches "configured" in its tables, because their decks include the column's schematic around the drawn blocks. The datasheet (doc/datasheet.md) lists every row at every corner.
 
 Three-check mode, the specification's rows and the project rows that go with them:
 
 | row | limit | result | where | view | bench, longest analysis time in CI |
 |---|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.81% | tt | extracted, co-simulated | recon, 149 s |
+| reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.81% | tt | extracted, co-simulated | recon, 121 s |
 | the same with mismatch, three fixed seeds at each corner | 5% at most | 2.04% worst | fast, seed 3 (0.66 to 2.04% over the nine runs) | extracted, co-simulated | recon |
 | saturated pixels, the same runs | 0 | 0 in every run | tt, slow, fast with their seeds | extracted, co-simulated | recon |
 | average power per pixel | 2 nW at most | 0.69 nW | tt | extracted, co-simulated | recon |
-| dynamic-range extension | 17 dB at least | 18.31 dB worst | fast (18.36 dB at tt and slow) | extracted, co-simulated | drx, 65 s |
-| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 9 s |
+| dynamic-range extension | 17 dB at least | 18.31 dB worst | fast (18.36 dB at tt and slow) | extracted, co-simulated | drx, 60 s |
+| sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 8 s |
 | dark droop over one exposure | 15 mV at most | 5.19 mV | fast | extracted | droop, 5 s |
-| wake-up to a correct decision | 200 ns at most | 45.8 ns worst | slow | extracted pixel | wakeup, 19 s |
-| net shift of a check cycle, clearing cycle included (both configurations) | 5 mV at most | 1.45 mV worst | fast | extracted pixel | shift, 43 s |
+| wake-up to a correct decision | 200 ns at most | 45.8 ns worst | slow | extracted pixel | wakeup, 18 s |
+| net shift of a check cycle, clearing cycle included (both configurations) | 5 mV at most | 1.45 mV worst | fast | extracted pixel | shift, 41 s |
 | sleep current per pixel, five exponent bits | 5 nA at most | 3.90 nA | fast | extracted pixel | sleep, 7 s |
 | model against transistors on the reconstructed value, eight recon currents | 2% at most | 0.41% | tt | model, extracted | model |
 | sequencer testbench failures, both modes | 0 | 0 | | RTL | sequencer |
 | worst setup and hold slack at slow and fast, 5% derate | 0 ns at least | 0.108 ns (hold at fast) | | routed | flow |
 | routing violations and DRC markers | 0 | 0 | | routed | flow |
-| end drop at the worst check of either mode, trimmed (project row) | 300 mV at most | 265.1 mV worst | slow, seed 3, check 5 of the five-check mode (244.2 mV at check 3) | extracted | margin, 34 s |
+| end drop at the worst check of either mode, trimmed (project row) | 300 mV at most | 265.1 mV worst | slow, seed 3, check 5 of the five-check mode (244.2 mV at check 3) | extracted | margin, 28 s |
 | reconstruction at fast, 85 C and 1.08 V (project row) | 5% at most | 3.43% | fast, 1.08 V | extracted, co-simulated | recon |
 | swing at fast, 85 C and 1.08 V (project row) | 300 mV at least | 578 mV | fast, 1.08 V | extracted | swing |
 | dark droop at fast, 85 C and 1.08 V (project row) | 15 mV at most | 12.6 mV | fast, 1.08 V | extracted | droop |
 | control lines' first edges against the table, and high levels (project rows) | 5 ns, 5 mV at most | 0.5 ns, 0.05 mV worst | every recon run | extracted, co-simulated | recon |
 | ones in e4 or e5 in a three-check output slot, every pixel started at e4 = e5 = 1 (project row) | 0 | 0 in every run | every recon run | extracted, co-simulated | recon |
-| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.81, 0.75, 0.88 mV, missed at tt and fast | tt, slow, fast | extracted | noise, 6 s |
-| comparator offset sigma before trim (stretch) | 5 mV at most | 8.4 mV, missed | tt, 30 seeds | extracted pixel | offset, 8 s a seed |
+| read noise at the sense node, .noise estimate (stretch) | 0.8 mV at most | 0.81, 0.75, 0.88 mV, missed at tt and fast (pending) | tt, slow, fast | extracted | noise, 1 s |
+| comparator offset sigma before trim (stretch) | 5 mV at most | 8.4 mV, missed (pending) | tt, 30 seeds | extracted pixel | offset, 7 s a seed |
 | pixel DRC and LVS (signoff/pixel.toml) | zero errors, a match | 0 DRC errors, LVS match, SIGNOFF PASS | | drawn | make layout and signoff |
 
 Five-check mode (checks5 high), project rows:
 
 | row | limit | result | where | view | bench, longest analysis time in CI |
 |---|---|---|---|---|---|
-| reconstruction, eight currents from 0.25 to 28 times full scale, two-point fit | 3% at tt, 5% at slow and fast | 1.12, 0.89, 1.55% | tt, slow, fast | extracted, co-simulated | recon_five, 143 s |
+| reconstruction, eight currents from 0.25 to 28 times full scale, two-point fit | 3% at tt, 5% at slow and fast | 1.12, 0.89, 1.55% | tt, slow, fast | extracted, co-simulated | recon_five, 134 s |
 | saturated pixels, the same runs | 0 | 0 | tt, slow, fast | extracted, co-simulated | recon_five |
 | average power per pixel | 2 nW at most | 0.71 nW | tt | extracted, co-simulated | recon_five |
-| dynamic-range extension | 29 dB at least | 30.55 dB worst | fast (30.57 dB at tt and slow) | extracted, co-simulated | drx_five, 70 s |
-| dark droop over one exposure | 15 mV at most | 5.74 mV, and 13.2 mV at 1.08 V | fast, and fast at 1.08 V | extracted | droop_five, 6 s |
-| ones in e4 or e5 in the three-check frame after a five-check frame, checks5 dropped inside the first | 0 | 0 | tt | extracted, co-simulated | recon_five_to_three, 142 s |
+| dynamic-range extension | 29 dB at least | 30.55 dB worst | fast (30.57 dB at tt and slow) | extracted, co-simulated | drx_five, 69 s |
+| dark droop over one exposure | 15 mV at most | 5.74 mV, and 13.2 mV at 1.08 V | fast, and fast at 1.08 V | extracted | droop_five, 5 s |
+| ones in e4 or e5 in the three-check frame after a five-check frame, checks5 dropped inside the first | 0 | 0 | tt | extracted, co-simulated | recon_five_to_three, 126 s |
+| model against transistors on the reconstructed value, eight recon_five currents | 2% at most | 0.60% | tt | model, extracted | model_five |
+
+In an image sensor's terms (the datasheet's "Sensor figures", generated by `benches/sensor_table.py`), the sense node carries 25.02 fF at tt, so the conversion gain is 6.40 uV/e- and the full well at the 300 mV swing is 47,800 e-. The temporal dark noise is 127 e- rms (the noise bench's .noise estimate), the dynamic range is 69.7 dB with three checks and 81.6 dB with five, and the largest SNR is 45.2 and 43.0 dB. The capacitance comes from the model's block run on the three extracted blocks (`make model-params` at commit 3f64323), the noise and the dark current (-65 fA at 27 C and -198 fA at 85 C, which raises the dark node) from `make sensor-table-runs` at commit 406bfd3, and the dynamic range and SNR from the model. The benches keep the specification's 94 pA as their unit of full scale, while the node's own 300 mV over the exposure takes 117.3 pA.
 
 The readout's own configurations, each on its drawn block alone:
 
@@ -107,7 +110,7 @@ With all three blocks extracted the reconstruction error at tt is 0.81%, against
 
 The recon bench also prints post_reset_spread_mv (0.33 mV) and select_kick_mv (3.1 mV) at tt, and vth_trim_v (from 0.888 to 0.907 V over the corners and seeds of the CI run). Power at fast is printed too (5.4 to 6.2 nW), but the specification binds power at tt alone. The faults check replayed four planted faults, each caught by its row on a short bench: the column bias resistor drawn short in the cell and its layout script (swing, 172 to 276 mV at the three corners), pixel 2's reset hold drawn a tenth as wide in the cell and its layout script (read_memory_mv in signoff/sample_hold.toml, 40.3 to 42.6 mV), each exponent write decoded two clocks late (sequencer_bench, 58 failures) and, in signoff/pixel.toml, the input pair's dummies tied to the tail (LVS). No fault replays a column run.
 
-The whole `.ci/run` took 9.5 minutes on 8 cores and 64.6 CPU-minutes (user 64 min 21 s and system 15 s, from `time bash .ci/run`, which the run also prints with the shell's `times`), against the 30 minutes and 2 CPU-hours aimed for. The analysis times in the table are the time that ngspice reports for its analyses in one run, with up to eight runs sharing the machine. In signoff/tidal_snap.toml they add up to about 3,200 s, 1,510 s of it in the eleven recon runs (the locked rows with their seeds and the fast 1.08 V row), 570 s in recon_five and the mode change, 390 s in drx and drx_five, 270 s in margin's nine runs and 190 s in the offset bench's 30 seeds. Earlier CI runs took 30 to 46 minutes, and their analysis times for the same benches were two to three times longer, more than the changes below account for. doc/step_comparison.md counts where a column run's time points go (68% in the check cycles and the readout, which a longer largest step cannot remove) and records the changes made for CPU time: offset's search in 7 runs a seed in place of 11 and margin at ngspice's default chgtol, each with the same figures, and the narrow-hold fault on a short bench in place of a whole recon run. Every co-simulated deck keeps its 50 ns step: 500 ns moved a slow recon seed by 0.16 points, and drx_five at slow stopped at it once (failure note "drx_five stalled at slow on the co-simulation's first output").
+The whole `.ci/run` took 8.7 minutes on 8 cores and 60.1 CPU-minutes (user 59 min 51 s and system 13 s, from `time bash .ci/run`, which the run also prints with the shell's `times`), against the 30 minutes and 2 CPU-hours aimed for. The model_five bench, new in this run, adds one block run and one recon_five run. The analysis times in the table are the time that ngspice reports for its analyses in one run, with up to eight runs sharing the machine. In signoff/tidal_snap.toml the plain decks add up to about 2,820 s, 1,280 s of it in the eleven recon runs (the locked rows with their seeds and the fast 1.08 V row), 520 s in recon_five and the mode change, 370 s in drx and drx_five, 230 s in margin's nine runs and 180 s in the offset bench's 30 seeds. The model and model_five benches run ngspice themselves and are not in that count. The CI run of commit 4500c96 took 9.5 minutes and 64.6 CPU-minutes with the same figures to the fourth digit, and earlier CI runs took 30 to 46 minutes, with analysis times for the same benches two to three times longer, more than the changes below account for. doc/step_comparison.md counts where a column run's time points go (68% in the check cycles and the readout, which a longer largest step cannot remove) and records the changes made for CPU time: offset's search in 7 runs a seed in place of 11 and margin at ngspice's default chgtol, each with the same figures, and the narrow-hold fault on a short bench in place of a whole recon run. Every co-simulated deck keeps its 50 ns step: 500 ns moved a slow recon seed by 0.16 points, and drx_five at slow stopped at it once (failure note "drx_five stalled at slow on the co-simulation's first output").
 
 CI runs seeds 1 to 3 at each corner in the three-check mode. Outside CI, `make recon-seeds` runs 30 seeds at each corner and `make recon-five-seeds` 10 seeds of recon_five at each corner, both with all three blocks drawn and extracted and the column driven by the sequencer RTL. Their records (doc/recon_seeds_extracted.md and doc/recon_five_seeds.md, made at commit 9d8820b, which has the column of the CI run below) hold every one of the 90 and 30 runs. None stopped and none saturated a pixel. The worst errors were 1.02%, 0.90% and 2.25% at tt, slow and fast in the three-check mode (seeds 3, 29 and 24) and 1.40%, 1.46% and 2.60% in the five-check mode (seeds 5, 5 and 6), against 5%. Earlier records on the schematic are doc/recon_seeds_schematic.md and doc/recon_five_seeds_schematic.md. On the schematic with estimated wire loads 2 of 30 seeds stopped with 'timestep too small' at tt and 2 of 30 at slow, and the cause of those stops is still open on the pending list.
 
@@ -127,7 +130,7 @@ The pixel is 2899 um2 (41.8 by 69.3 um), the same outline as the three-bit pixel
 
 column_bias is drawn in three rows. The mirror's diode and sink (8/8 um each, drawn as two 4/8 um halves) form a common-centroid pair over the lower two rows, diode and sink in the bottom row and sink and diode above them, with a 4/8 um dummy at each row end. The top row holds the enables, the pull-down, the keeper, the PMOS pair in its own well and the rhigh reference, one serpentine of ten 20 um stripes between two dummy stripes. The block is 38.3 by 41.2 um (1577 um2), and its extraction puts 10.3 fF of wiring on the column and 36.1 fF on the mirror's gate (`signoff extract signoff/column_bias.toml column_bias` on the layout of commit 4500c96, failure note "Column bias wider than the column pitch").
 
-The row on the block alone is bias_settle_ns, from bias_on rising to the sink current within 1% of its final value (the mean from 2.8 to 3.0 us after bias_on). Its bench (`benches/bias_settle.sp`) loads the drawn block with the real column at the post-reset level: four pixels (schematic, since the configuration holds column_bias alone) with their sense nodes at 1.0 V and pixel 1 selected, the 40 fF column wire and sample_hold. The first signal sample starts 0.8 us after bias_on, so a sink still settling then would give pixel 1 alone an offset. In the CI run of commit 4500c96 it settled in 179.5, 225.5 and 147.5 ns at tt, slow and fast, with the sink's final current at about 1.5 uA at tt, against 500 ns, and the block passed DRC and LVS.
+The row on the block alone is bias_settle_ns, from bias_on rising to the sink current within 1% of its final value (the mean from 2.8 to 3.0 us after bias_on). Its bench (`benches/bias_settle.sp`) loads the drawn block with the real column at the post-reset level: four pixels (schematic, since the configuration holds column_bias alone) with their sense nodes at 1.0 V and pixel 1 selected, the 40 fF column wire and sample_hold. The first signal sample starts 0.8 us after bias_on, so a sink still settling then would give pixel 1 alone an offset. In the CI run of commit c49e850 it settled in 179.5, 225.5 and 147.5 ns at tt, slow and fast, with the sink's final current at about 1.5 uA at tt, against 500 ns, and the block passed DRC and LVS.
 
 The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows, so that the block fits under the pixel's 41.8 um pitch. Each row holds one pixel's signal and reset side by side, and the pairs swap sides from row to row:
 
@@ -140,7 +143,7 @@ The eight 234 fF holds (cap_cmim, 12.5 um square) form two columns of four rows,
 
 The signal holds and the reset holds therefore share one centroid in both directions. A TopMetal1 vss grid surrounds every hold, because 1.0 fF between neighbouring top plates was enough to break read memory (failure note "Neighbouring holds coupled through their top plates"). Each top plate drops to a Metal5 island cut out of the common bottom plate, and a Metal4 riser takes it down under the bottom plate to its switch pair, with a vss strip between every two risers. The 17 switches sit in one row below the array, each column's four pairs under that column and the output clear between them, and every track runs below the switch row. vsig and vrst_out run the block's full width between two vss tracks.
 
-The block is 36.9 by 92.2 um (3402 um2). In the CI run of commit 4500c96 it passed DRC and LVS and gave hold_droop_mv of 0.059, 0.053 and 0.096 mV and read_memory_mv of 0.007, 0.018 and 0.012 mV at tt, slow and fast, and the narrow-reset-hold fault moved read_memory_mv to 40.3 to 42.6 mV. Every hold's riser runs up to the top row's island, past its own where it is shorter, because risers of their own row's length gave the rows 7.7 to 16.6 fF of wiring and so four readout gains 0.7% apart (failure note "Each row of holds read with its own gain"). Each vsig stub also runs on past its track to the vrst_out track's level, because vrst_out's stubs cross the vsig track on their way down, and outputs 0.4 fF apart kept a share of the cleared level (failure note "Outputs of unequal capacitance kept a share of the cleared level"). The block's extraction (`signoff extract signoff/sample_hold.toml sample_hold` on the layout of commit 4500c96) puts 16.55 to 17.01 fF of wiring on the eight holds, 10.18 fF on vsig and 10.17 fF on vrst_out. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
+The block is 36.9 by 92.2 um (3402 um2). In the CI run of commit c49e850 it passed DRC and LVS and gave hold_droop_mv of 0.059, 0.053 and 0.096 mV and read_memory_mv of 0.007, 0.018 and 0.012 mV at tt, slow and fast, and the narrow-reset-hold fault moved read_memory_mv to 40.3 to 42.6 mV. Every hold's riser runs up to the top row's island, past its own where it is shorter, because risers of their own row's length gave the rows 7.7 to 16.6 fF of wiring and so four readout gains 0.7% apart (failure note "Each row of holds read with its own gain"). Each vsig stub also runs on past its track to the vrst_out track's level, because vrst_out's stubs cross the vsig track on their way down, and outputs 0.4 fF apart kept a share of the cleared level (failure note "Outputs of unequal capacitance kept a share of the cleared level"). The block's extraction (`signoff extract signoff/sample_hold.toml sample_hold` on the layout of commit 4500c96) puts 16.55 to 17.01 fF of wiring on the eight holds, 10.18 fF on vsig and 10.17 fF on vrst_out. The largest coupling between two holds is 0.006 fF, between neighbouring switch pairs (failure note "Hold risers coupled between neighbouring switch pairs").
 
 ![sample_hold layout](doc/sample_hold_layout.png)
 
@@ -177,7 +180,7 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from both timing tables
 
 | row | limit | result | run |
 |---|---|---|---|
-| sequencer bench failures, both modes | 0 | 0 | the CI run of commit 4500c96 |
+| sequencer bench failures, both modes | 0 | 0 | the CI run of commit c49e850 |
 | worst setup and hold slack at slow and fast | 0 ns at least | 0.108 ns, hold at fast (setup 3.51 ns at slow) | the same run |
 | routing violations and DRC markers | 0 | 0 | the same run |
 
@@ -196,7 +199,8 @@ The testbench (`tb/sequencer_tb.sv`) takes its reference from both timing tables
 | `make crossings` | the short benches and recon at the crossings of the specification's ranges, for doc/corners.md |
 | `make margin-edge` | pixel 4 placed 1 mV short of its own trip point at check 3, at slow |
 | `make sequencer`, `make flow` | the sequencer's testbench in both modes, and its stock ORFS flow with slack and violations |
-| `make model-params`, `make model-records` | the model's block runs at tt, slow and fast into `model/params/`, and the model's records in doc/model_records.md from them |
+| `make model-params`, `make model-records` | the model's block runs at tt, slow and fast into `model/params/`, and the model's records of both modes in doc/model_records.md and its two plots from them |
+| `make sensor-table-runs`, `make sensor-table` | the noise bench and the dark-current bench (27 and 85 C) at tt, and the datasheet's sensor figures from them and `model/params/tt.json` |
 | `make leakage-sweep`, `make timing` | the off-current sweep in doc/leakage_sweep.md, and the generated timing files of both modes and the mode change from their tables |
 
 The project needs ngspice with its Icarus Verilog bridge (`ivlng.so` and `ivlng.vpi`), KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, checks the drawn pixel's DRC and LVS, simulates its extraction, and holds each figure to the locked limits. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
