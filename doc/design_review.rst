@@ -517,7 +517,8 @@ extractions of all three blocks.
        (user and system of ``time bash .ci/run``), against 30 minutes and
        2 CPU-hours. That run's analysis times were about a third of the
        earlier runs' for the same benches, so the cut did not all come from
-       the changes above.
+       the changes above. The CI run of commit c49e850, with the model_five
+       bench added, took 8.7 minutes and 60.1 CPU-minutes in the same way.
    * - T4-3
      - minor
      - A sink still settling during pixel 1's signal sample would give
