@@ -282,4 +282,4 @@ Every binding row of the specification and every project row is met at every cor
 - Power at fast and 85 C is 5.4 to 6.2 nW a pixel. The specification binds power at tt alone.
 - The sequencer's DRC in its flow runs without the kit's global density rules, which the chip's own fill must meet.
 
-The pending list (signoff/pending) holds each of these with its reason.
+The two missed stretch rows and the untraced stops are the rows of the pending list (signoff/pending), each with its reason. The other items say what the figures above do not cover.
