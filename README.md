@@ -62,7 +62,7 @@ Three-check mode, the specification's rows and the project rows that go with the
 | reconstruction, eight currents from 0.25 to 7 times full scale | 3% at most | 0.81% | tt | extracted, co-simulated | recon, 121 s |
 | the same with mismatch, three fixed seeds at each corner | 5% at most | 2.04% worst | fast, seed 3 (0.66 to 2.04% over the nine runs) | extracted, co-simulated | recon |
 | saturated pixels, the same runs | 0 | 0 in every run | tt, slow, fast with their seeds | extracted, co-simulated | recon |
-| average power per pixel | 2 nW at most | 0.69 nW | tt | extracted, co-simulated | recon |
+| average power per pixel, column only, sequencer logic not included | 2 nW at most | 0.69 nW | tt | extracted, co-simulated | recon |
 | dynamic-range extension | 17 dB at least | 18.31 dB worst | fast (18.36 dB at tt and slow) | extracted, co-simulated | drx, 60 s |
 | sense-node swing followed linearly | 300 mV at least | 485 mV worst | slow (up to 551 mV at fast) | extracted | swing, 8 s |
 | dark droop over one exposure | 15 mV at most | 5.19 mV | fast | extracted | droop, 5 s |
@@ -89,7 +89,7 @@ Five-check mode (checks5 high), project rows:
 |---|---|---|---|---|---|
 | reconstruction, eight currents from 0.25 to 28 times full scale, two-point fit | 3% at tt, 5% at slow and fast | 1.12, 0.89, 1.55% | tt, slow, fast | extracted, co-simulated | recon_five, 134 s |
 | saturated pixels, the same runs | 0 | 0 | tt, slow, fast | extracted, co-simulated | recon_five |
-| average power per pixel | 2 nW at most | 0.71 nW | tt | extracted, co-simulated | recon_five |
+| average power per pixel, column only, sequencer logic not included | 2 nW at most | 0.71 nW | tt | extracted, co-simulated | recon_five |
 | dynamic-range extension | 29 dB at least | 30.55 dB worst | fast (30.57 dB at tt and slow) | extracted, co-simulated | drx_five, 69 s |
 | dark droop over one exposure | 15 mV at most | 5.74 mV, and 13.2 mV at 1.08 V | fast, and fast at 1.08 V | extracted | droop_five, 5 s |
 | ones in e4 or e5 in the three-check frame after a five-check frame, checks5 dropped inside the first | 0 | 0 | tt | extracted, co-simulated | recon_five_to_three, 126 s |

@@ -225,7 +225,7 @@ The benches keep the specification's 94 pA as their unit of full scale. The node
 
 ## Power
 
-The power per pixel counts every source of the column, control lines included, over one frame, a quarter of it to each pixel, and the idle current for the rest of the 33 ms frame period. The specification binds it at tt (2 nW at most).
+The power per pixel counts every source of the column, control lines included, over one frame, a quarter of it to each pixel, and the idle current for the rest of the 33 ms frame period. The figures leave out the sequencer's logic (its flip-flops' leakage and clock power), which is not simulated on transistors. The specification binds it at tt (2 nW at most).
 
 | corner | three-check mode | five-check mode | runs |
 |---|---|---|---|
